@@ -1,0 +1,61 @@
+.subckt jt_ota vdd vss inp inn ib out
+
+* TAIL BIAS
+* long L for mirror accuracy, 13.8 nA in, 124 nA out
+xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail5 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail6 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail7 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail8 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail9 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* SOURCE DEGENERATION
+* W/L 12 keeps about 4 UT across the diode at ff_hot. At W/L 100 it falls to
+* 1.6 UT there and the gain rises by 13 %.
+xsource_a source_a source_a tail tail sky130_fd_pr__pfet_01v8_lvt w=85 l=7 ad=24.65 as=24.65 pd=170.58 ps=170.58
+xsource_b source_b source_b tail tail sky130_fd_pr__pfet_01v8_lvt w=85 l=7 ad=24.65 as=24.65 pd=170.58 ps=170.58
+
+* WELL INPUTS
+* W/L 500 per arm, halves placed common-centroid
+xwell_a1 gate_a gate_a source_a inp sky130_fd_pr__pfet_01v8 w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58
+xwell_a2 gate_a gate_a source_a inp sky130_fd_pr__pfet_01v8 w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58
+xwell_b1 gate_b gate_b source_b inn sky130_fd_pr__pfet_01v8 w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58
+xwell_b2 gate_b gate_b source_b inn sky130_fd_pr__pfet_01v8 w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58
+
+* GATE DEGENERATION
+* W/L 60 gives 4.8 UT at ff_hot and lowers the input sources at ss_cold
+xgate_a gate_a gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xgate_b gate_b gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+
+* BUMP PAIR
+* Sized 5 units on gate_a and 1 unit on gate_b instead of 2 and 2. Only inn moves,
+* so the well coupling of arm b bows the transfer by 2 % of span, and the skewed
+* bump cancels that bow while its geometric mean keeps the cubic term near zero.
+xbump_a1 bump_mid gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xbump_a2 bump_mid gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xbump_a3 bump_mid gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xbump_a4 bump_mid gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xbump_a5 bump_mid gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xbump_b1 tail gate_b bump_mid vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+
+* OUTPUT MIRRORS
+* arm a sinks from out, arm b sources into out through the pFET mirror
+xsink_a out gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xcopy_b mirror gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+* L=20 puts the mirror node near 0.9 V at tt
+xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xmirror_out out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
+
+* ESTIMATED WIRE LOAD
+ctail tail vss 5f
+csource_a source_a vss 5f
+csource_b source_b vss 5f
+cgate_a gate_a vss 5f
+cgate_b gate_b vss 5f
+cmirror mirror vss 5f
+
+.ends

@@ -1,0 +1,60 @@
+"""Start-up bench post script: time for the bias current to settle within 10 % of its final value."""
+
+import argparse
+
+import numpy as np
+
+from meas import linearity, post
+from meas.rawfile import read_plot
+
+BETA_RATIO = 8
+
+
+def settling_time(time, current, nominal, band=0.10, tolerance=0.30, window=0.10, drift=0.02):
+    """Last entry into final +- band, and the final value itself.
+
+    The final value is the mean over the last window of the run. It must not drift between the
+    last two windows and must lie within tolerance of nominal; otherwise the current never
+    settled where the design puts it, and the whole run length is returned.
+    """
+    time, current = linearity.ordered(time, current, least=20)
+    length = time[-1] - time[0]
+    last = time >= time[-1] - window * length
+    before = (time >= time[-1] - 2 * window * length) & ~last
+    if np.count_nonzero(last) < 3 or np.count_nonzero(before) < 3:
+        raise linearity.CurveError("too few points in the settling windows")
+    final = float(np.mean(current[last]))
+    previous = float(np.mean(current[before]))
+    if nominal <= 0:
+        raise linearity.CurveError(f"nominal current {nominal:.3g} A is not positive")
+    if abs(final - previous) > drift * abs(final) or abs(final - nominal) > tolerance * nominal:
+        return time[-1], final
+    outside = np.flatnonzero(np.abs(current - final) > band * abs(final))
+    if outside.size == 0:
+        return time[0], final
+    index = outside[-1]
+    if index + 1 >= len(time):
+        return time[-1], final
+    return time[index + 1], final
+
+
+def nominal_current(segment_ohms, segments, celsius):
+    return linearity.thermal_voltage(celsius) * np.log(BETA_RATIO) / (segments * segment_ohms)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--segments", type=int, required=True, help="unit segments in Rb")
+    arguments = parser.parse_args()
+    plot = read_plot(post.run_folder() / "startup.raw")
+    segment = float(np.median(plot["rseg"]))
+    nominal = nominal_current(segment, arguments.segments, post.corner_temperature())
+    t90, final = settling_time(plot["time"], plot["ibias"], nominal)
+    post.figure("t90_ms", 1e3 * t90)
+    post.figure("ib_final_na", 1e9 * final)
+    post.figure("ib_nominal_na", 1e9 * nominal)
+    post.figure("ib_ratio", final / nominal)
+
+
+if __name__ == "__main__":
+    post.main_guard(main)
