@@ -1,7 +1,7 @@
 .subckt jt_feedback a b vss
 
 * RF
-xr001 a r001 vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 units, 10.05 Mohm
+xr001 a r001 vss sky130_fd_pr__res_high_po_0p35 l=100 $ 108 units, 10.85 Mohm: Rf/Rb = 108/39 for unity gain with the cascoded OTA
 xr002 r001 r002 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr003 r002 r003 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr004 r003 r004 vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -100,21 +100,29 @@ xr096 r095 r096 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr097 r096 r097 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr098 r097 r098 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr099 r098 r099 vss sky130_fd_pr__res_high_po_0p35 l=100
-xr100 r099 b vss sky130_fd_pr__res_high_po_0p35 l=100
+xr100 r099 r100 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr101 r100 r101 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr102 r101 r102 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr103 r102 r103 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr104 r103 r104 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr105 r104 r105 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr106 r105 r106 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr107 r106 r107 vss sky130_fd_pr__res_high_po_0p35 l=100
+xr108 r107 b vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * CF
 * Top plate (c0) on a and bottom plate (c1) on b, so the bottom plate's substrate
 * capacitance loads the op-amp output instead of the summing node.
-xc01 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 10 units, 15.8 pF, 1.0 kHz pole
-xc02 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc03 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc04 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc05 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc06 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc07 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc08 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc09 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xc10 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xc01 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 10 units, 14.7 pF, 1.0 kHz pole
+xc02 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc03 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc04 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc05 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc06 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc07 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc08 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc09 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc10 a b sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * WIRING
 cwire_a a vss 5f $ estimated wire load

@@ -44,8 +44,14 @@ xbump_b1 tail gate_b bump_mid vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73
 
 * OUTPUT MIRRORS
 * arm a sinks from out, arm b sources into out through the pFET mirror
-xsink_a out gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
-xcopy_b mirror gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xsink_a sink_a gate_a vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+xcopy_b copy_b gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 as=73.95 pd=510.58 ps=510.58
+
+* The copies' drains would sit at out and at the pFET diode, which moves with vdd and the
+* corner. Cascodes gated from the reference hold both drains one VGS below 0.9 V, so the
+* lvt output conductance no longer turns the corner into offset.
+xcascode_a out inp sink_a vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode_b mirror inp copy_b vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * L=20 puts the mirror node near 0.9 V at tt
 xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmirror_out out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
@@ -57,5 +63,7 @@ csource_b source_b vss 5f
 cgate_a gate_a vss 5f
 cgate_b gate_b vss 5f
 cmirror mirror vss 5f
+csink_a sink_a vss 5f
+ccopy_b copy_b vss 5f
 
 .ends

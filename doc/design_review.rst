@@ -24,7 +24,7 @@ and ff_hot, unless a row names another run.
      - Gate-degeneration diodes, their copies and the bump pair are nfet_01v8_lvt with long L. W/L went
        to 60 so that they hold 4.8 UT at ff_hot.
      - Operating-point table (``make optable``), gain and power rows.
-     - Gate-degeneration VGS is 203 to 267 mV at tt and ss_cold. Gain 0.898 to 1.118, power 0.673 uW.
+     - Gate-degeneration VGS is 203 to 267 mV at tt and ss_cold. Gain 0.897 to 1.115, power 0.661 uW.
    * - R2
      - Well-junction forward bias at ss_cold over 300 mV with a W/L 50 input device.
      - high
@@ -38,41 +38,43 @@ and ff_hot, unless a row names another run.
        five units on the reference arm and one on the vin arm, which cancels the bow. The model is to
        carry an even-order term.
      - inl row at every corner, the project's inl_even row, the transfer plot.
-     - INL 0.25 to 0.43 %, even part 0.10 to 0.25 %.
+     - INL 0.26 to 0.50 %, even part 0.10 to 0.34 %.
    * - R4
      - With bodies on vss, Iref = UT ln(K)/Rb, so g is 0.063 and VL 0.82 V, and the gain as first drawn
        is 0.56.
      - high
-     - G = 3 g ln(K) Rf/Rb with Rf/Rb = 100/39 unit segments, IB about 124 nA, mirrors of about 1,100 um2.
+     - G = 3 g ln(K) Rf/Rb with IB about 124 nA and mirrors of about 1,100 um2. Rf/Rb is 108/39 unit
+       segments, because the cascoded output copies give 8 % less current than the plan's.
      - gain and offset_sigma rows, VL and g from the transfer post script.
-     - At tt gm = 100 nS, IB = 124 nA, VL = 0.826 V, g = 0.0627. Offset sigma 5.78 mV over 50 samples.
+     - At tt gm = 92 nS, IB = 124 nA, VL = 0.895 V, g = 0.058. Offset sigma 5.35 mV over 50 samples.
    * - R5
      - A 25 nA class-A second stage cuts off while sinking the feedback current at vd = -250 mV.
      - high
      - Second stage sinks 76 nA at tt from 20 repeated units. The loop bench takes the worst of
        vd = -250, 0 and +250 mV.
      - gain, inl, function rows, phase_margin at the span ends.
-     - Worst phase margin 65.5 degrees (ff_hot, vd = -250 mV).
+     - Worst phase margin 66.5 degrees (ss_cold, vd = -250 mV).
    * - R6
      - The transimpedance stage inverts, so the trim and the channel gain can come out with the wrong sign.
      - medium
      - vin drives the OTA input (inn) whose rise makes the OTA sink current from the summing node.
        trim_up switches sink legs.
      - gain row (positive slope), trim rows (positive only when vout moves the named way).
-     - Gain +1.001 at tt. Trim up 49.2 to 54.9 mV, down 48.8 to 57.4 mV.
+     - Gain +0.997 at tt. Trim up 53.2 to 59.5 mV, down 52.8 to 62.2 mV.
    * - R7
      - The input-referred trim range shrinks at ss_cold below 36 mV.
      - medium
      - Full scale of about 5 nA at tt, tracking Iref.
      - trim_up and trim_down rows at every corner.
-     - 48.8 mV least, at ss_cold.
+     - 52.8 mV least, at ss_cold.
    * - R8
      - Noise referred to vntc reads high by the divider ratio.
      - medium
      - The noise bench drives the channel from the divider's Thevenin equivalent (1.87 kOhm at
        vd = 0) and refers vout noise to that source.
      - noise row, and a hand estimate beside the .noise result in the README.
-     - 117 to 124 uV rms against 300 uV.
+     - 119 to 125 uV rms against 300 uV. 3.8 uV/rtHz at 100 Hz against a hand estimate of
+       3.4 uV/rtHz for the shot-noise floor.
    * - S1
      - Driving one well only misses the INL row, and driving the reference well with an inverted copy
        of vin doubles the gain and halves the trim range.
@@ -91,4 +93,5 @@ and ff_hot, unless a row names another run.
        +-10 % of it. Otherwise it reports the whole run length.
      - startup row, the project's startup_final row, the planted start-up fault, and the extractor
        tests for a current stuck at leakage and one still rising at the end of the run.
-     - t90 0.32 to 0.44 ms; settled current 0.96 to 1.06 of nominal. The fault reads 5 ms at tt.
+     - t90 0.33 to 0.44 ms, and the settled current is 0.96 to 1.06 of nominal. The fault reads
+       5 ms at tt.

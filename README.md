@@ -1,10 +1,10 @@
 # julep-therm
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.67 uW at 1.8 V.
+It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.66 uW at 1.8 V.
 
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
-Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10 MOhm of res_high_po) in parallel with Cf (15.9 pF of cap_mim_m3_1).
+Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
 A subthreshold beta multiplier biases every block, and a static trim DAC adds a current at the summing node.
 
 ```
@@ -22,37 +22,39 @@ A subthreshold beta multiplier biases every block, and a static trim DAC adds a 
 
 With I the OTA current into the summing node, vout = vref - Rf I and G = gm Rf.
 The OTA's gm is 2 IB / (3 VL) with IB = 9 UT ln(8) / Rb, so G = 3 g ln(8) Rf/Rb and UT cancels.
-Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 100 of them in Rf and 39 in Rb, so their ratio holds over process and temperature.
+Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 108 of them in Rf and 39 in Rb, so their ratio holds over process and temperature.
 
 ## Results
 
 The table comes from `signoff run signoff/julep_therm.toml` on the schematic netlists (first-cut transistors with drawn junction areas and estimated wire loads; nothing is laid out yet).
 Offset is the sigma of 50 fixed-seed mismatch samples at tt.
-The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the model row is open because the model is not built yet.
+The verdict of that run is SIGNOFF OPEN: every transistor row of the specification is met, the model row is open because the model is not built yet, and the project's own open-NTC row is missed (see Open items).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain (V/V) | 0.8 to 1.2 | 1.001 | 0.898 | 1.118 |
-| INL (% of span) | 1.5 | 0.35 | 0.43 | 0.25 |
-| INL at typical, stretch (%) | 0.5 | 0.35 | | |
+| Gain (V/V) | 0.8 to 1.2 | 0.997 | 0.897 | 1.115 |
+| INL (% of span) | 1.5 | 0.38 | 0.50 | 0.26 |
+| INL at typical, stretch (%) | 0.5 | 0.38 | | |
 | Well forward bias (mV) | 300 | 183 | 264 | 67 |
-| Offset sigma before trim (mV) | 12 | 5.78 | | |
-| Trim up, full scale (mV) | 36 or more | 51.0 | 49.2 | 54.9 |
-| Trim down, full scale (mV) | 36 or more | 52.0 | 48.8 | 57.4 |
-| -3 dB bandwidth (kHz) | 0.5 to 2 | 1.00 | 0.82 | 1.25 |
-| Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | 65.7 | 66.3 | 65.5 |
-| Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | 119 | 124 | 117 |
-| Power, divider excluded (uW) | 1.0 | 0.673 | | |
-| Power, stretch (uW) | 0.6 | 0.673, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | 0.38 | 0.44 | 0.32 |
-| Function, worst settled error of five steps (mV) | 70 (25 at tt) | 5.5 | 52.2 | 56.2 |
+| Offset sigma before trim (mV) | 12 | 5.35 | | |
+| Trim up, full scale (mV) | 36 or more | 55.3 | 53.2 | 59.5 |
+| Trim down, full scale (mV) | 36 or more | 56.4 | 52.8 | 62.2 |
+| -3 dB bandwidth (kHz) | 0.5 to 2 | 1.00 | 0.82 | 1.24 |
+| Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | 66.7 | 66.5 | 67.4 |
+| Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | 121 | 125 | 119 |
+| Power, divider excluded (uW) | 1.0 | 0.661 | | |
+| Power, stretch (uW) | 0.6 | 0.661, missed | | |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | 0.38 | 0.44 | 0.33 |
+| Function, worst settled error of five steps (mV) | 70 (25 at tt) | 2.2 | 34.5 | 38.0 |
 | Model against transistors (mV) | 3 | not built | | |
-| Even part of the INL, own row (%) | 1.5 | 0.20 | 0.25 | 0.10 |
+| Even part of the INL, own row (%) | 1.5 | 0.24 | 0.34 | 0.10 |
+| vout with the NTC shorted, own row (V) | 1.3 or more | 1.68 | 1.59 | 1.79 |
+| vout with the NTC open, own row (V) | 0.58 or less | 0.620, missed | 0.656, missed | 0.577 |
 | Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | 1.00 | 0.96 | 1.06 |
 
-The transfer bench also reports the OTA's own figures at tt: gm = 100 nS, IB = 124 nA, VL = 0.83 V and g = 0.063, against 0.82 V and 0.063 from the kit's slope factors.
-The function error at ss_cold and ff_hot is mostly the OTA's systematic offset, which moves from +30 mV to -25 mV with the corner (see doc/failures/ota-systematic-offset.md), plus the gain error at the span ends.
-Power at ff_hot (1.98 V, 70 C) is 1.02 uW in the same run's power bench, where the specification sets no limit.
+The transfer bench also reports the OTA's own figures at tt: gm = 92 nS at the cascoded output, IB = 124 nA, VL = 0.90 V and g = 0.058, against 0.82 V and 0.063 from the kit's slope factors.
+The function error at ss_cold and ff_hot is mostly the gain spread (0.90 to 1.12), with an OTA systematic offset of -11 to +9 mV (see doc/failures/ota-systematic-offset.md).
+Power at ff_hot (1.98 V, 70 C) is 0.997 uW from the power bench run alone at that corner, where the specification sets no limit.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
@@ -61,8 +63,8 @@ The plot is made by `make run` from the transfer bench at tt (schematic).
 ### Noise
 
 The noise bench drives the channel from the divider's Thevenin equivalent at vd = 0 and refers the vout noise to that source.
-At tt its .noise run gives 3.7 uV/rtHz at 100 Hz and 119 uV rms from 0.1 Hz to 1 kHz.
-For a hand estimate of the shot-noise floor we count 2 q I from about five devices of 62 nA on the way to the output, which is 3.2e-13 A/rtHz, or 3.2 uV/rtHz at the input with gm = 100 nS.
+At tt its .noise run gives 3.8 uV/rtHz at 100 Hz and 121 uV rms from 0.1 Hz to 1 kHz.
+For a hand estimate of the shot-noise floor we count 2 q I from about five devices of 62 nA on the way to the output, which is 3.2e-13 A/rtHz, or 3.4 uV/rtHz at the input with gm = 92 nS.
 That is about 100 uV rms over 1 kHz, and the rest of the .noise result is flicker noise and the op-amp.
 
 ## Sensor
@@ -88,6 +90,7 @@ The transfer, offset, trim, ac, loop and noise benches drive vin from the Theven
 - The source of the vin device sits above its well when vin is low, so the source-well junction is forward biased. The input devices are W/L 500 to keep this under 300 mV. The worst is 264 mV at ss_cold with vin at 0.65 V.
 - The op-amp has an nFET input pair because vref at 0.9 V leaves only 0.72 V above it at 1.62 V.
 - The bump pair is skewed (five units on the vref arm, one on the vin arm) to cancel the even-order bow that one-sided well drive gives.
+- The OTA's output copies are cascoded from the reference, so that both copy drains sit at the same voltage whatever the supply and corner.
 
 ## Use
 
@@ -118,4 +121,5 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 
 signoff/pending lists what is not met or not built yet.
 In this release that is the Python model and its bench, the OTA core layout with its own analog configuration, and the two planted faults that need them.
+The project's own open-NTC row is missed at tt and ss_cold: with the 7.15 kOhm resistor across the NTC, an open NTC puts vin only 32 mV below the span, and the channel's gain and offset spread can bring that back inside the valid readings. A shorted NTC drives vout to 1.59 V or more at every corner, which is clearly out of range.
 The bias core starts without its start-up device at ff_hot (doc/failures/bias-self-start-without-startup.md), so the planted start-up fault is caught at tt and ss_cold only.
