@@ -7,3 +7,5 @@ Cause: the nfet_01v8_lvt units were in moderate inversion, where the beta multip
 Fix: every core, output and sense nFET is one stack of two lvt devices (W = 40 um, L = 4 um each, W/L 5), and the unit's diode loop is closed through a normal-threshold follower that holds its drain near 0.8 V, close to gate_p and the output pins.
 Iref is now 13.72 nA at tt, and the outputs lie within -3.4 % and +3.3 % of it over the corners.
 The follower costs about 1.2 nA.
+
+The block runs quoted here were scratch ngspice decks with ideal bias sinks, run outside the project; they are not kept, and the channel figures come from signoff runs.

@@ -13,3 +13,5 @@ Three fixes were tried at block level, none with a capacitor added for the fault
 
 Status: the circuit is kept, since starting late without help is benign.
 The planted start-up fault is still caught, at tt and ss_cold, where its startup row reads the full 5 ms run.
+
+The block runs quoted here were scratch ngspice decks with ideal bias sinks, run outside the project; they are not kept, and the channel figures come from signoff runs.

@@ -6,3 +6,5 @@ The kit's narrow-width effects on threshold are large in weak inversion, where a
 
 Fix: every ratio in the op-amp and OTA mirrors is made of repeated unit devices of one width and length.
 The tail is 3 units and the second-stage sink 20 units of one nFET unit (W = 3 um, L = 2 um), which gives 10.5 nA and 76 nA at tt.
+
+The block runs quoted here were scratch ngspice decks with ideal bias sinks, run outside the project; they are not kept, and the channel figures come from signoff runs.

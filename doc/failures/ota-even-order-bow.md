@@ -12,3 +12,5 @@ Fix: the bump pair is skewed, with five unit devices on gate_a (the vref arm) an
 An unequal pair adds an even-order term of the opposite sign, and the geometric mean of the two strengths (about 2.2) keeps the cubic term near zero.
 The same block sweep then gave 0.35 % at tt, 0.44 % at ss_cold and 0.25 % at ff_hot.
 We chose this over driving the reference well with an inverted copy of vin, because that needs an inverting amplifier with its own power, noise and offset, and halves the trim range at the input.
+
+The block runs quoted here were scratch ngspice decks with ideal bias sinks, run outside the project; they are not kept, and the channel figures come from signoff runs.

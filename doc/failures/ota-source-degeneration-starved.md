@@ -6,3 +6,5 @@ The diode carried half of 159 nA with only 48 mV (1.6 UT) across it, so it left 
 Fix: W/L 12 (W = 85 um, L = 7 um), which keeps at least 130 mV across the diode at ff_hot.
 gm Rf in the block sweep is now 1.00 at tt, 0.94 at ss_cold and 1.07 at ff_hot.
 The gate-degeneration diodes went from W/L 30 to 60 (4.8 UT at ff_hot), which also lowers the input sources and the well forward bias.
+
+The block runs quoted here were scratch ngspice decks with ideal bias sinks, run outside the project; they are not kept, and the channel figures come from signoff runs.

@@ -1,6 +1,6 @@
 # OTA systematic offset moved with the corner
 
-The first channel runs put the OTA's systematic offset at -4.8 mV at tt, -30.6 mV at ss_cold and +24.5 mV at ff_hot, input-referred (transfer bench, line crossing of vout with vref).
+The first channel runs (transfer bench through signoff sim at each corner) put the OTA's systematic offset at -4.8 mV at tt, -30.6 mV at ss_cold and +24.5 mV at ff_hot, input-referred (transfer bench, line crossing of vout with vref).
 The function row's worst error at the corners was 52 mV at ss_cold and 56 mV at ff_hot, most of it this offset.
 
 Cause: the nFET copies of the two gate-degeneration diodes had their drains at out (held at 0.9 V) and at the pFET mirror's diode, which sits one VSG below vdd (0.63 V at ss_cold, 1.12 V at ff_hot).
