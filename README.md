@@ -122,4 +122,5 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 signoff/pending lists what is not met or not built yet.
 In this release that is the Python model and its bench, the OTA core layout with its own analog configuration, and the two planted faults that need them.
 The project's own open-NTC row is missed at tt and ss_cold: with the 7.15 kOhm resistor across the NTC, an open NTC puts vin only 32 mV below the span, and the channel's gain and offset spread can bring that back inside the valid readings. A shorted NTC drives vout to 1.59 V or more at every corner, which is clearly out of range.
+With the startup bench's ramp stretched to 10 ms (a scratch copy run through signoff sim, not part of the sign-off), the bias comes up during the ramp, at 6.5 ms at tt, 7.3 ms at ss_cold and 6.1 ms at ff_hot.
 The bias core starts without its start-up device at ff_hot (doc/failures/bias-self-start-without-startup.md), so the planted start-up fault is caught at tt and ss_cold only.
