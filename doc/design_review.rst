@@ -1,8 +1,8 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the requirements and
-the plan, and a second reading of the plan added two cases (S1 and S2). Each case below keeps its
+The architecture was checked against the requirements before any design work, from the requirements
+and the plan alone, and a second reading of the plan added two cases (S1 and S2). Each case below keeps its
 failing case, severity, fix, the test or run that covers it, and its result in the schematic release.
 Results come from ``signoff run signoff/julep_therm.toml`` on the schematic netlists at tt, ss_cold
 and ff_hot, unless a row names another run.
