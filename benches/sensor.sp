@@ -3,9 +3,10 @@
 * DIVIDER
 * Beta-law NTC (R25 10 kOhm, B 3435 K) from vntc to vin with a parallel 7.15 kOhm, and 3.74 kOhm
 * to ground. The node tbat carries the battery temperature in volts (1 V = 1 C), so a bench can
-* step or sweep it. -20 C gives 0.655 V and 60 C gives 1.152 V.
-.subckt jt_ntc_divider vntc vin vss tbat
-bntc vntc vin i = v(vntc, vin) / (10k * exp(3435 * (1 / (v(tbat) + 273.15) - 1 / 298.15)))
+* step or sweep it. -20 C gives 0.655 V and 60 C gives 1.152 V. scale multiplies the NTC's
+* resistance, for an open (large) or shorted (small) thermistor.
+.subckt jt_ntc_divider vntc vin vss tbat scale=1
+bntc vntc vin i = v(vntc, vin) / (scale * 10k * exp(3435 * (1 / (v(tbat) + 273.15) - 1 / 298.15)))
 rparallel vntc vin 7.15k
 rbottom vin vss 3.74k
 .ends

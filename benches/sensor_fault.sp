@@ -1,14 +1,14 @@
 * julep-therm sensor_fault: settled vout with the NTC open and with it shorted
 .include ../cells/julep_therm.spice
+.include sensor.sp
 
-.param ntc_ohms=1e12
+.param ntc_scale=1e12
 vsupply vdd 0 pwl(0 0 100u {vdd})
 vreference reference 0 {vcm}
 rreference reference vref 1k
 vntc ntc 0 {vntc}
-rsensor ntc vin {ntc_ohms}
-rparallel ntc vin 7.15k
-rbottom vin 0 3.74k
+vbattery tbat 0 25
+xsensor ntc vin 0 tbat jt_ntc_divider scale={ntc_scale}
 xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
@@ -22,7 +22,7 @@ set open_vout = "$&open_v"
 set open_vin = "$&open_in"
 
 * NTC shorted
-alterparam ntc_ohms = 1
+alterparam ntc_scale = 1e-4
 reset
 tran 5u 3m
 meas tran short_v avg v(vout) from = 2.5m to = 3m
