@@ -56,14 +56,4 @@ xcascode_b mirror inp copy_b vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 
 xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmirror_out out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
-* ESTIMATED WIRE LOAD
-ctail tail vss 5f
-csource_a source_a vss 5f
-csource_b source_b vss 5f
-cgate_a gate_a vss 5f
-cgate_b gate_b vss 5f
-cmirror mirror vss 5f
-csink_a sink_a vss 5f
-ccopy_b copy_b vss 5f
-
 .ends
