@@ -1,8 +1,9 @@
 CONFIG := signoff/julep_therm.toml
 SIM := build/signoff/julep_therm.sim
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run check test signoff optable clean
+.PHONY: run check test signoff optable gds crossings records clean
 
 # Whole channel at typical: power-up and divider steps, then the transfer sweep and its plot
 run:
@@ -20,6 +21,18 @@ check: test signoff
 
 optable:
 	$(PYTHON) -m tools.optable
+
+# Crossing corners, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) -m tools.crossings
+
+# Noise by source, parasitic PNP and op-amp figures; writes doc/block_figures.md
+records:
+	$(PYTHON) -m tools.block_figures
+
+# OTA core layout, from the klayout.db script
+gds:
+	$(PYTHON_EXE) layout/jt_ota.py
 
 clean:
 	rm -rf build
