@@ -14,8 +14,12 @@ run:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration in signoff/, each run whole even when one before it fails
+signoff: gds
+	@status=0; for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  signoff run "$$config" || status=1; \
+	done; exit $$status
 
 check: test signoff
 

@@ -7,7 +7,7 @@
 .param loop_series=0 loop_shunt=0
 .subckt jt_channel_probed vdd vss vin vref vout
 + trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
-xbias vdd vss ib_ota_bias ib_amp ib_trim jt_bias
+xbias vdd vss ib_ota_bias ib_amp ib_trim ib_range jt_bias
 vsense_ib ib_ota ib_ota_bias dc 0
 xota vdd vss vref vin ib_ota ota_out jt_ota
 vsense_out ota_out sum dc 0
@@ -18,4 +18,5 @@ vloop_v break amp_out dc 0 ac {loop_series}
 vloop_a break vout dc 0
 iloop vss break dc 0 ac {loop_shunt}
 xfeedback sum vout vss jt_feedback
+xrange vdd vss vin vref ib_range sum vout jt_range
 .ends

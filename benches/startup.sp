@@ -3,6 +3,9 @@
 .include channel_probed.sp
 .include sensor.sp
 
+* Gear keeps the trapezoidal ringing of the bias current out of the settling time.
+.option method=gear
+
 vsupply vdd 0 pwl(0 0 100u {vdd})
 vreference reference 0 {vcm}
 rreference reference vref 1k

@@ -1,4 +1,4 @@
-.subckt jt_bias vdd vss ib_ota ib_amp ib_trim
+.subckt jt_bias vdd vss ib_ota ib_amp ib_trim ib_range
 
 * PMOS MIRROR
 * Each side is three long devices in series. This keeps the pair in moderate
@@ -90,14 +90,20 @@ xout_amp_top ib_amp gate_n out_amp_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 
 xout_amp_bottom out_amp_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout_trim_top ib_trim gate_n out_trim_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout_trim_bottom out_trim_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout_range_top ib_range gate_n out_range_mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; half-width stack, half a leg
+xout_range_bottom out_range_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * START-UP
-* The supply ramp couples start high through the capacitor, and the injector
-* pulls gate_p down until the core runs. The sense device then holds start at vss,
-* so no current flows after start-up. It acts on the supply ramp only.
-xstart_cap vdd start sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF
-xsense start gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; outruns the ramp current
-xinjector gate_p start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; normal Vt for low leakage
+* A dead core holds gate_p near vdd and gate_n near vss, which turns the detector on. It lifts
+* start, and the injector passes current from gate_p into gate_n until the sense device pulls
+* start back to vss. Running, the detector sees gate_p - gate_n (0.23 to 0.80 V) with its source
+* about 1 V below its well, so it stays off and the group draws only picoamperes.
+* The injector ends on gate_n, not on vss, so its kick fades as the two gates meet. Pulling
+* gate_p to vss overshot the bias 30 to 90 times and made the op-amp loop ring.
+xdetect start gate_n gate_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; hvt, 9 pA at ff_hot 1.98 V
+xsense start gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; short, ends the kick early
+xinjector gate_p start injector_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two long devices, normal Vt
+xinjector_bottom injector_mid start gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
 cwire_gate_n gate_n vss 2f ; estimated wire load

@@ -38,6 +38,39 @@ def settling_time(time, current, nominal, band=0.10, tolerance=0.30, window=0.10
     return time[index + 1], final
 
 
+def settling_after(time, current, nominal, since):
+    """Settling time counted from since (a release or the supply's return), and the final value.
+
+    Only the points from since on are judged, so what the current did before the event does not
+    count. A current that stays within the band from since on gives zero.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1:
+        raise linearity.CurveError(f"time and current differ in shape ({time.shape} against {current.shape})")
+    if not time.size or since < time[0] or since >= time[-1]:
+        raise linearity.CurveError(f"event at {since:.3g} s is outside the run")
+    after = time >= since
+    settled, final = settling_time(time[after], current[after], nominal)
+    return settled - since, final
+
+
+def peak_above(time, signal, reference, since):
+    """Largest signal - reference from since on, and when it happened."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if not (time.shape == signal.shape == reference.shape) or time.ndim != 1:
+        raise linearity.CurveError("time, signal and reference differ in shape")
+    after = np.flatnonzero(time >= since)
+    if after.size == 0:
+        raise linearity.CurveError(f"no points after {since:.3g} s")
+    excess = signal[after] - reference[after]
+    if not np.all(np.isfinite(excess)):
+        raise linearity.CurveError("signal holds values that are not finite")
+    index = int(np.argmax(excess))
+    return float(excess[index]), float(time[after[index]])
+
+
 def nominal_current(segment_ohms, segments, celsius):
     return linearity.thermal_voltage(celsius) * np.log(BETA_RATIO) / (segments * segment_ohms)
 
@@ -45,15 +78,22 @@ def nominal_current(segment_ohms, segments, celsius):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--segments", type=int, required=True, help="unit segments in Rb")
+    parser.add_argument("--raw", default="startup.raw", help="raw file in the run folder")
+    parser.add_argument("--since", type=float, default=0.0, help="time the settling is counted from, in s")
+    parser.add_argument("--overshoot-from", type=float, help="also print vout above the supply from this time on, in s")
     arguments = parser.parse_args()
-    plot = read_plot(post.run_folder() / "startup.raw")
+    plot = read_plot(post.run_folder() / arguments.raw)
     segment = float(np.median(plot["rseg"]))
     nominal = nominal_current(segment, arguments.segments, post.corner_temperature())
-    t90, final = settling_time(plot["time"], plot["ibias"], nominal)
+    t90, final = settling_after(plot["time"], plot["ibias"], nominal, arguments.since)
     post.figure("t90_ms", 1e3 * t90)
     post.figure("ib_final_na", 1e9 * final)
     post.figure("ib_nominal_na", 1e9 * nominal)
     post.figure("ib_ratio", final / nominal)
+    if arguments.overshoot_from is not None:
+        excess, when = peak_above(plot["time"], plot["vout"], plot["supply"], arguments.overshoot_from)
+        post.figure("vout_above_vdd_mv", 1e3 * excess)
+        post.figure("vout_above_vdd_at_ms", 1e3 * when)
 
 
 if __name__ == "__main__":

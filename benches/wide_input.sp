@@ -1,0 +1,25 @@
+* julep-therm wide_input: DC sweep of the divider from vss to vdd through its Thevenin resistance
+.include ../cells/julep_therm.spice
+.include sensor.sp
+
+vsupply vdd 0 {vdd}
+vreference reference 0 {vcm}
+rreference reference vref 1k
+vdivider source 0 {vcm}
+xsource source vin jt_ntc_thevenin
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 julep_therm
+cadc vout 0 2p
+
+.control
+save v(vin) v(vout) v(xdut.xrange.flag)
+let top = @vsupply[dc]
+let half = top / 2
+dc vdivider 0 $&top 0.005
+let vin = v(vin)
+let vout = v(vout)
+write wide_input.raw vin vout
+
+* The guard's flag is high below its threshold; the sweep rises, so the last fall is the trip.
+meas dc guard_trip_v find v(vin) when v(xdut.xrange.flag) = $&half fall = last
+.endc
+.end

@@ -1,0 +1,205 @@
+"""Runs the record benches (noise_split, pnp, opamp_dc) at the locked corners and writes doc/block_figures.md."""
+
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from meas import linearity
+from meas.rawfile import read_plot, read_raw
+
+CONFIG = "signoff/julep_therm.toml"
+BENCHES = ["noise_split", "pnp", "opamp_dc"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+OUT = Path("build/records")
+REPORT = Path("doc/block_figures.md")
+
+# source perimeter and area of one input device (two halves of w = 250 um), and the kit card's emitter
+INPUT_PERIMETER_UM = 2 * 500.58
+INPUT_AREA_UM2 = 2 * 72.5
+CARD_PERIMETER_UM = 4 * 3.4
+CARD_AREA_UM2 = 3.4 * 3.4
+ARM_CURRENT = 62e-9
+SPAN = (0.65, 1.15)
+BLOCKS = {"xota": "OTA (jt_ota)", "xamp": "op-amp (jt_opamp)", "xfeedback": "feedback (jt_feedback)",
+          "xbias": "bias (jt_bias)", "xtrim": "trim (jt_trim)"}
+
+
+def noise_terms(plot):
+    """Each element's integrated input noise split into white and flicker parts, in V rms."""
+    total = None
+    parts = defaultdict(lambda: {"white": 0.0, "flicker": 0.0})
+    for name, values in zip(plot.variables, plot.data):
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if not name.startswith("inoise_total"):
+            continue
+        value = float(np.real(values[0]))
+        rest = name[len("inoise_total"):]
+        if not rest:
+            total = value
+            continue
+        words = rest.lstrip("._").split(".")
+        leaf = words[-1]
+        if words[0] == "m" or words[0].startswith("m"):
+            if leaf.startswith("msky130") or leaf.startswith("sky130"):
+                continue
+            element, term = ".".join(words[1:-1]), leaf
+        else:
+            match = re.fullmatch(r"(.*)_(thermal|1overf)", leaf)
+            if not match:
+                continue
+            element, term = ".".join(words[1:-1] + [match.group(1)]), match.group(2)
+        kind = "flicker" if term == "1overf" else "white"
+        parts[element][kind] += value ** 2
+    if total is None:
+        raise linearity.CurveError("noise_split.raw holds no inoise_total")
+    summed = np.sqrt(sum(part["white"] + part["flicker"] for part in parts.values()))
+    if abs(summed - total) > 0.02 * total:
+        raise linearity.CurveError(f"the contributions add to {1e6 * summed:.1f} uV, the total is {1e6 * total:.1f} uV")
+    return total, parts
+
+
+def group(parts, key):
+    grouped = defaultdict(lambda: {"white": 0.0, "flicker": 0.0})
+    for element, part in parts.items():
+        for kind in ("white", "flicker"):
+            grouped[key(element)][kind] += part[kind]
+    return grouped
+
+
+def block_of(element):
+    words = element.split(".")
+    return words[1] if len(words) > 1 and words[0] == "xdut" else words[0]
+
+
+def device_of(element):
+    words = element.split(".")
+    return ".".join(words[1:3]) if words[0] == "xdut" else element
+
+
+def rms(part):
+    return 1e6 * np.sqrt(part["white"] + part["flicker"])
+
+
+def pnp_rows(plot):
+    vin = plot["vin"]
+    rows = {}
+    inside = (vin >= SPAN[0] - 1e-9) & (vin <= SPAN[1] + 1e-9)
+    for arm in ("a", "b"):
+        card = np.abs(plot[f"ie_{arm}"])
+        veb = plot[f"veb_{arm}"]
+        rows[arm] = {
+            "span_veb": float(np.max(veb[inside])),
+            "span_perimeter": float(np.max(card[inside])) * INPUT_PERIMETER_UM / CARD_PERIMETER_UM,
+            "span_area": float(np.max(card[inside])) * INPUT_AREA_UM2 / CARD_AREA_UM2,
+            "vss_veb": float(veb[np.argmin(vin)]),
+            "vss_perimeter": float(card[np.argmin(vin)]) * INPUT_PERIMETER_UM / CARD_PERIMETER_UM,
+            "worst_perimeter": float(np.max(card)) * INPUT_PERIMETER_UM / CARD_PERIMETER_UM,
+            "worst_vin": float(vin[np.argmax(card)]),
+        }
+    return rows
+
+
+def opamp_figures(channel, log):
+    vout, error = linearity.ordered(channel["vout"], channel["error"])
+    slope, intercept = np.polyfit(error, vout, 1)
+    offset = (0.9 - intercept) / slope
+    found = {}
+    for name in ("offset_alone_uv", "gain_alone_db"):
+        match = re.search(rf"^{name} = (\S+)", log, re.MULTILINE)
+        if not match:
+            raise linearity.CurveError(f"the opamp_dc log has no {name}")
+        found[name] = float(match.group(1))
+    return {"gain_channel_db": 20 * np.log10(abs(slope)), "offset_channel_uv": 1e6 * offset, **found}
+
+
+def run_folder(bench, corner):
+    return OUT / "spec" / bench / corner
+
+
+def main():
+    command = ["signoff", "sim", CONFIG, *BENCHES, "-j", "3", "--out", str(OUT)]
+    for corner in CORNERS:
+        run = subprocess.run(command + ["--corner", corner], capture_output=True, text=True)
+        if run.returncode != 0:
+            sys.exit(f"block_figures: signoff sim failed at {corner}\n{run.stdout}{run.stderr}")
+        for bench in BENCHES:
+            target = OUT / "runs" / bench / corner
+            target.parent.mkdir(parents=True, exist_ok=True)
+            subprocess.run(["rm", "-rf", str(target)], check=True)
+            subprocess.run(["cp", "-r", str(run_folder(bench, corner)), str(target)], check=True)
+
+    lines = ["<!-- Generated by 'make records' (tools/block_figures.py) from signoff sim runs of the "
+             "noise_split, pnp and opamp_dc benches. -->", "",
+             "# Block figures", "",
+             "These figures come from `" + " ".join(command) + " --corner CORNER` at tt, ss_cold and ff_hot,",
+             "on the netlists that signoff/julep_therm.toml names (the extracted OTA core where its layout key is set).", ""]
+
+    lines += ["## Noise by source", "",
+              "Input-referred noise from 0.1 Hz to 1 kHz at vd = 0, referred to the divider's Thevenin source as",
+              "in the noise bench. ngspice's noise_details splits each device's integrated noise into its terms.",
+              "White is the channel's thermal or shot noise and the resistors' thermal noise, flicker is the 1/f term.", "",
+              "| Corner | Block | White (uV rms) | Flicker (uV rms) | Total (uV rms) |", "|---|---|---|---|---|"]
+    top_lines = ["", "The largest single devices:", "", "| Corner | Device | White (uV rms) | Flicker (uV rms) |",
+                 "|---|---|---|---|"]
+    for corner in CORNERS:
+        plots = read_raw(OUT / "runs" / "noise_split" / corner / "noise_split.raw")
+        total, parts = noise_terms(plots[-1])
+        for block, part in sorted(group(parts, block_of).items(), key=lambda item: -rms(item[1])):
+            lines.append(f"| {corner} | {BLOCKS.get(block, block)} | {1e6 * np.sqrt(part['white']):.1f} | "
+                         f"{1e6 * np.sqrt(part['flicker']):.1f} | {rms(part):.1f} |")
+        lines.append(f"| {corner} | all | | | {1e6 * total:.1f} |")
+        for device, part in sorted(group(parts, device_of).items(), key=lambda item: -rms(item[1]))[:6]:
+            top_lines.append(f"| {corner} | {device} | {1e6 * np.sqrt(part['white']):.1f} | "
+                             f"{1e6 * np.sqrt(part['flicker']):.1f} |")
+    lines += top_lines
+
+    lines += ["", "## Parasitic PNP of the input devices", "",
+              "Each input device's p+ source, its n-well and the substrate form a vertical PNP. The pnp bench",
+              "sweeps vin from 0 to 1.8 V and applies each device's source-to-well bias (VEB) and well-to-substrate",
+              "bias to a kit sky130_fd_pr__pnp_05v5_W3p40L3p40 card. The card's current is scaled to the input",
+              f"device by source perimeter ({INPUT_PERIMETER_UM:.0f} um against {CARD_PERIMETER_UM:.1f} um) and,",
+              f"for comparison, by area ({INPUT_AREA_UM2:.0f} um2 against {CARD_AREA_UM2:.2f} um2). An arm carries "
+              f"about {1e9 * ARM_CURRENT:.0f} nA at tt.", "",
+              "| Corner | Device | Largest VEB over the span (mV) | PNP over the span, by perimeter | by area "
+              "| VEB at vin = 0 (mV) | PNP at vin = 0, by perimeter | Largest over 0 to 1.8 V |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        rows = pnp_rows(read_plot(OUT / "runs" / "pnp" / corner / "pnp.raw"))
+        for arm, label in (("a", "vref device"), ("b", "vin device")):
+            row = rows[arm]
+            lines.append(f"| {corner} | {label} | {1e3 * row['span_veb']:.0f} | {amps(row['span_perimeter'])} | "
+                         f"{amps(row['span_area'])} | {1e3 * row['vss_veb']:.0f} | {amps(row['vss_perimeter'])} | "
+                         f"{amps(row['worst_perimeter'])} at vin = {row['worst_vin']:.2f} V |")
+
+    lines += ["", "## Op-amp gain and offset", "",
+              "In the channel, the opamp_dc bench sweeps vin over the span and reads vref - v(sum), the op-amp's",
+              "input error, against vout. Its slope is the loaded DC gain, and the error where vout = 0.9 V is the",
+              "input offset in the channel. Alone, a second op-amp with its own bias core and 2 pF load is held",
+              "as a follower through 1 TOhm, which gives its systematic offset (vref - out), and driven through",
+              "1 F for the open-loop gain at 0.1 mHz.", "",
+              "| Corner | DC gain in the channel (dB) | Input error at vout = 0.9 V (uV) | Open-loop gain alone (dB) "
+              "| Offset alone, vref - out (uV) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        folder = OUT / "runs" / "opamp_dc" / corner
+        figures = opamp_figures(read_plot(folder / "opamp_channel.raw"), (folder / "run.log").read_text())
+        lines.append(f"| {corner} | {figures['gain_channel_db']:.1f} | {figures['offset_channel_uv']:.0f} | "
+                     f"{figures['gain_alone_db']:.1f} | {figures['offset_alone_uv']:.0f} |")
+    REPORT.write_text("\n".join(lines) + "\n")
+    print(f"block_figures: wrote {REPORT}")
+
+
+def amps(value):
+    for scale, unit in ((1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA"), (1e-15, "fA")):
+        if abs(value) >= scale:
+            return f"{value / scale:.3g} {unit}"
+    return f"{value / 1e-18:.3g} aA"
+
+
+if __name__ == "__main__":
+    main()
