@@ -2,9 +2,6 @@
 .include ../cells/julep_therm.spice
 .include sensor.sp
 
-* The range guard's clamp releases during power-up; trapezoidal integration rings on that edge.
-.option method=gear
-
 vsupply vdd 0 pwl(0 0 100u {vdd})
 vreference reference 0 {vcm}
 rreference reference vref 1k

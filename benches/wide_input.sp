@@ -14,7 +14,7 @@ cadc vout 0 2p
 save v(vin) v(vout) v(xdut.xrange.flag)
 let top = @vsupply[dc]
 let half = top / 2
-dc vdivider 0 $&top 0.005
+dc vdivider 0 $&top 0.01
 let vin = v(vin)
 let vout = v(vout)
 write wide_input.raw vin vout
