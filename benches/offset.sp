@@ -12,7 +12,7 @@ cadc vout 0 2p
 
 .control
 save v(vin) v(vref) v(vout)
-dc vdivider 0.87 0.93 0.005
+dc vdivider 0.87 0.93 0.01
 let vd = v(vin) - v(vref)
 let vout = v(vout)
 let vref = v(vref)

@@ -17,7 +17,7 @@ cadc vout 0 2p
 save v(vin) v(vref) v(vout)
 
 * code zero
-dc vdivider 0.80 1.00 0.005
+dc vdivider 0.80 1.00 0.01
 let vd = v(vin) - v(vref)
 let vout = v(vout)
 let vref = v(vref)
@@ -26,7 +26,7 @@ write trim_zero.raw vd vout vref
 * trim_up at full scale
 alterparam up = 1
 reset
-dc vdivider 0.80 1.00 0.005
+dc vdivider 0.80 1.00 0.01
 let vd = v(vin) - v(vref)
 let vout = v(vout)
 let vref = v(vref)
@@ -36,7 +36,7 @@ write trim_up.raw vd vout vref
 alterparam up = 0
 alterparam down = 1
 reset
-dc vdivider 0.80 1.00 0.005
+dc vdivider 0.80 1.00 0.01
 let vd = v(vin) - v(vref)
 let vout = v(vout)
 let vref = v(vref)

@@ -15,3 +15,5 @@ Status: the circuit is kept, since starting late without help is benign.
 The planted start-up fault is still caught, at tt and ss_cold, where its startup row reads the full 5 ms run.
 
 The block runs quoted here were scratch ngspice decks with ideal bias sinks, run outside the project; they are not kept, and the channel figures come from signoff runs.
+
+The capacitor start-up has since been replaced by a static one (see the note on the held-off start), and the planted fault now leaves that start-up's injector open. It fails the held-off start row at every corner.

@@ -13,13 +13,12 @@ The tail node then falls to 0.82 V at tt, below the vref well, so arm a is cut o
 In silicon the vertical PNP formed by the same source, the n-well and the substrate takes part of that current to the substrate, with the same effect on the arms.
 The kit's MOSFET card models only the junction.
 
-Fix: a range guard (jt_range) forces vout to its low end whenever vin is below about 0.45 V.
+Fix: a range guard (jt_range) forces vout to its low end whenever vin is below about 0.43 V.
 A detector nFET with its gate on vref and its source on vin trips against a copy of a new leg of jt_bias, a half-width stack that carries 7 nA at tt.
-Once tripped it turns on a clamp from vout to vss first, and then an injection of about 140 nA into the summing node, so the loop gives up and the clamp holds vout within 1 mV of vss.
-The trip is at 0.453 V at tt, 0.418 V at ss_cold and 0.493 V at ff_hot, clear of the fold-back below 0.31 V and of the span.
-With the guard the wide_input margins are 49.4, 44.8 and 54.2 mV below the span and 47.8, 42.5 and 54.0 mV above it.
-The worst reading below the span is now the one at vin = 0.60 V, set by the channel's gain.
-Over the span the guard leaks under 0.1 pA into the summing node at every corner (gmin lowered to 1e-15 S), and it takes 7 nA from the supply when idle, so the power at tt goes from 0.661 to 0.673 uW.
+Once tripped it parks the op-amp: a 21 nA pull-up turns the output driver off and the class-A sinks take vout to vss.
+The first cut injected current into the summing node and clamped vout instead, which chattered (see the note on the guard's chatter).
+The trip moves with the corner and sits between the fold-back below 0.31 V and the span, with about 20 mV of hysteresis.
+Over the span the guard is off and connects to nothing but vin, vref and the op-amp's park input, and it takes 7 nA from the supply when idle, so the power at tt goes from 0.661 to 0.673 uW.
 A first leg of four full units in series added about 5 pF to gate_n and slowed the start-up t90 from 0.38 to 0.44 ms at tt, and the half-width stack brings it back to 0.40 ms.
 
 The figures come from signoff sim of the wide_input, startup, power and function benches on the schematic, with and without the guard.
