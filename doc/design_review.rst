@@ -95,3 +95,132 @@ and ff_hot, unless a row names another run.
        tests for a current stuck at leakage and one still rising at the end of the run.
      - t90 0.33 to 0.44 ms, and the settled current is 0.96 to 1.06 of nominal. The fault reads
        5 ms at tt.
+
+Hard-core release
+-----------------
+
+The schematic release's netlists and waveforms were reviewed again before the OTA was drawn, and the
+range guard and the static start-up, which changed the architecture, were reviewed once more from their
+requirements alone. Results below come from ``signoff run signoff/julep_therm.toml`` with the
+extracted jt_ota (C only) and the other blocks as schematics, at tt, ss_cold and ff_hot, unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - H1
+     - Below about 0.41 V the vin device's source-to-well junction takes the whole tail current, both
+       arms starve and vout climbs back to 0.898 V at vin = 0. A sensor pin shorted to ground reads as
+       a battery near 31 C.
+     - high
+     - Range guard (jt_range). A detector nFET, gate on vref and source on vin, trips against a
+       7 nA leg of jt_bias and parks the op-amp, whose sinks then take vout to vss.
+     - The wide_input bench (DC, vin from vss to vdd) and its own rows wide_low and wide_high, 30 mV.
+     - Margins 49.8 / 45.0 / 55.4 mV below the span and 47.7 / 42.4 / 54.0 mV above it. The trip is
+       at 0.43 V at tt.
+   * - H2
+     - The first guard had no hysteresis, and its 140 nA injection kicked its own bias node, so it
+       chattered at the trip (1,020 flag edges in 1 ms at tt) and lifted vout to 0.76 V with vin
+       below the span.
+     - high
+     - Park the op-amp with a 21 nA current instead of injecting into the summing node, and two
+       pull-up units that drop to one once tripped (about 20 mV of hysteresis).
+     - The guard_cross bench (vin ramps to 0.30 V and back at 0.2 V/ms) and its own rows
+       guard_edges (exactly 2) and guard_cross_margin (30 mV).
+     - 2 edges at every corner, margin 49.8 / 44.9 / 55.6 mV. A hold 1 mV under the trip at tt stays
+       tripped with no edge (scratch deck).
+   * - H3
+     - A switch parking the op-amp lifted vout to 2.06 V, 80 mV above vdd, through Cc during
+       power-up at ff_hot.
+     - medium
+     - The park is a current from six op-amp bias units.
+     - Power-up transient at ff_hot with vin at 0.654 V (scratch deck).
+     - vout peaks at 1.96 V, under vdd. The guard's flag still rises to half the supply for some tens
+       of microseconds before the bias runs, which only parks vout low while the output is not yet
+       valid. Kept, and stated in the README.
+   * - H4
+     - With the supply up and the bias core held off, the capacitor start-up does nothing, and the
+       core leaves the off state by leakage after 1.3 to 50 ms.
+     - high
+     - Static start-up: a long hvt detector from gate_p to start, gated by gate_n, an injector from
+       gate_p into gate_n, and a sense copy of the core that turns it off. It draws at most 9 pA once
+       the core runs.
+     - Own rows startup_held and brownout (1 ms), startup_final, and the planted start-up fault, which
+       now fails startup_held.
+     - Held-off start 0.12 / 0.27 / 0.08 ms, brown-out 0.13 / 0.18 / 0.04 ms, settled bias 1.00 /
+       0.96 / 1.06 of UT ln 8 / Rb. The fault fails startup_held at every corner.
+   * - H5
+     - vout rose 0.29 V above vdd after a dip of the supply to 0 V at ff_hot.
+     - medium
+     - The overshoot was trapezoidal integration of the op-amp loop ringing after the capacitor
+       start-up's kick. Start-up and supply-event benches use gear.
+     - brownout bench (vout against the supply after the return).
+     - vout stays at or below 1.61 V after the return at every corner. During the fall vout stands up
+       to 0.68 V above the collapsing supply for about 1 us, returned through the driver's drain
+       junction. No device sees more than vdd.
+   * - H6
+     - The ss_cold function bench rang at 80 to 120 us of power-up while the bias was low.
+     - medium
+     - None in the op-amp. The ringing came from the bias overshooting after the capacitor
+       start-up's kick, and the static start-up keeps the peak bias at 1.0 to 3.5 times its final
+       value.
+     - Loop bench at a half and a quarter of the op-amp bias (scratch copy with an ideal sink).
+     - Half bias 48.6 to 49.4 deg at vd = -250 mV and 68.7 to 76.6 deg at 0 and +250 mV. Quarter
+       bias 65.6 to 77.5 deg at 0 and +250 mV and no crossover at -250 mV, where the sink runs out.
+       Nominal 66.3 to 67.2 deg. The loop stays stable while the bias comes up. The ss_cold function bench changes
+       direction 3 times in its first 0.5 ms, against 52 before.
+   * - H7
+     - The transfer residual steps at vd of about -107 mV at tt.
+     - low
+     - None. It is the kit's DIBL term of pfet_01v8 in the L = 1 to 2 um bin, which reaches its floor
+       at 65.9 mV of forward body bias.
+     - One input device swept alone against its well (scratch deck).
+     - The step is 0.25 % of gm and adds far less than 0.1 % of span to the INL.
+   * - H8
+     - benches/channel_probed.sp repeats the channel's instances and could drift from the product.
+     - medium
+     - A test parses both and compares them, with the probe sources taken out and their nodes merged.
+     - tests/test_channel_copy.py, with four planted drifts.
+     - Passes, and catches each planted drift.
+   * - H9
+     - Mismatch was run at tt only.
+     - medium
+     - Own rows offset_sigma_corners (30 samples at ss_cold and ff_hot, sigma at most 12 mV) and
+       function_mismatch (20 samples at every corner, each within 70 mV).
+     - Those rows.
+     - Offset sigma 5.54 mV at tt (50 samples), 5.68 mV at ss_cold and 5.92 mV at ff_hot. Function
+       error with mismatch 2.8 to 20.1 mV at tt, 23.2 to 51.2 mV at ss_cold and 22.1 to 54.6 mV at
+       ff_hot.
+   * - H10
+     - The crossings of process, supply, temperature and passives were not run.
+     - medium
+     - ``make crossings`` runs the transfer, start-up, loop, function, wide-input and guard benches at
+       eight crossings and the function bench with 20 mismatch samples at the worst one.
+     - doc/crossings.md.
+     - See doc/crossings.md.
+   * - H11
+     - The first layout split the tail diode and the cascodes into 5 um fingers. The kit's pfet_01v8
+       models change bin at 7 um, so the diode carried 1.66 times the current per um, and the gain
+       fell to 0.851 although LVS passed.
+     - high
+     - Every drawn finger is 7 um wide or more.
+     - jt_ota's own row (gm times the channel's Rf, 0.8 to 1.2) in signoff/jt_ota.toml, and every
+       channel row on the extracted core.
+     - gm Rf 0.996 / 0.937 / 1.063. Channel gain 0.995 / 0.895 / 1.115 against 0.997 / 0.897 / 1.115
+       on the schematic.
+   * - H12
+     - Noise by source, the input devices' parasitic PNP and the op-amp's gain and offset had no run
+       of the project's own.
+     - low
+     - ``make records`` runs the noise_split, pnp and opamp_dc benches at the locked corners.
+     - doc/block_figures.md.
+     - The OTA gives 114 to 119 uV of the 119 to 126 uV, led by the output copies. The PNP estimate
+       is 2.7 to 5.7 pA over the span. The op-amp has 67 to 70 dB in the channel and 82 to 83 dB
+       alone, with 0.65 to 0.76 mV of systematic offset.

@@ -1,11 +1,11 @@
 # julep-therm
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.66 uW at 1.8 V.
+It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.67 uW at 1.8 V.
 
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
 Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
-A subthreshold beta multiplier biases every block, and a static trim DAC adds a current at the summing node.
+A subthreshold beta multiplier with a static start-up biases every block, a static trim DAC adds a current at the summing node, and a range guard parks the output at its low end when vin falls far below the span.
 
 ```
                               ┌────── jt_feedback (Rf ∥ Cf) ──────┐
@@ -13,57 +13,82 @@ A subthreshold beta multiplier biases every block, and a static trim DAC adds a 
  vin ─► well ┌──────────┐ out │ sum  inn ┌───────────┐            │
              │  jt_ota  ├─────●─────────►│ jt_opamp  ├────────────●──► vout (ADC, 2 pF)
  vref ► well └────┬─────┘     │    vref ►│           │
-                  │ ib   jt_trim ┘   inp └─────┬─────┘
-                  │         │ ib               │ ib
-              ┌───┴─────────┴──────────────────┴───┐
-              │              jt_bias               │
-              └────────────────────────────────────┘
+                  │ ib   jt_trim ┘   inp └──┬──┬─────┘
+                  │         │ ib            │  │ enable
+                  │         │               │ ┌┴─────────┐
+                  │         │               │ │ jt_range │◄── vin, vref
+                  │         │            ib │ └────┬─────┘
+              ┌───┴─────────┴───────────────┴──────┴───┐
+              │                 jt_bias                │
+              └────────────────────────────────────────┘
 ```
-
 With I the OTA current into the summing node, vout = vref - Rf I and G = gm Rf.
 The OTA's gm is 2 IB / (3 VL) with IB = 9 UT ln(8) / Rb, so G = 3 g ln(8) Rf/Rb and UT cancels.
 Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 108 of them in Rf and 39 in Rb, so their ratio holds over process and temperature.
 
 ## Results
 
-The table comes from `signoff run signoff/julep_therm.toml` on the schematic netlists (first-cut transistors with drawn junction areas and estimated wire loads; nothing is laid out yet).
-Offset is the sigma of 50 fixed-seed mismatch samples at tt.
-The verdict of that run is SIGNOFF OPEN: every transistor row of the specification is met, the model row is open because the model is not built yet, and the project's own open-NTC row is missed (see Open items).
+The channel's figures come from `signoff run signoff/julep_therm.toml`, which simulates the OTA core (jt_ota) from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, with drawn junction areas and estimated wire loads.
+The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault, and ends in SIGNOFF PASS.
+The channel's verdict is SIGNOFF OPEN: the model row is open because the model is not built yet, and the project's own open-NTC row is missed (see Open items). Every other row is met.
+Offset and the function row with mismatch use fixed-seed samples (50 at tt for the locked row, 30 at ss_cold and ff_hot, 20 a corner for the function).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Gain (V/V) | 0.8 to 1.2 | 0.997 | 0.897 | 1.115 |
-| INL (% of span) | 1.5 | 0.38 | 0.50 | 0.26 |
-| INL at typical, stretch (%) | 0.5 | 0.38 | | |
-| Well forward bias (mV) | 300 | 183 | 264 | 67 |
-| Offset sigma before trim (mV) | 12 | 5.35 | | |
-| Trim up, full scale (mV) | 36 or more | 55.3 | 53.2 | 59.5 |
-| Trim down, full scale (mV) | 36 or more | 56.4 | 52.8 | 62.2 |
-| -3 dB bandwidth (kHz) | 0.5 to 2 | 1.00 | 0.82 | 1.24 |
-| Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | 66.7 | 66.5 | 67.4 |
-| Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | 121 | 125 | 119 |
-| Power, divider excluded (uW) | 1.0 | 0.661 | | |
-| Power, stretch (uW) | 0.6 | 0.661, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | 0.38 | 0.44 | 0.33 |
-| Function, worst settled error of five steps (mV) | 70 (25 at tt) | 2.2 | 34.5 | 38.0 |
-| Model against transistors (mV) | 3 | not built | | |
-| Even part of the INL, own row (%) | 1.5 | 0.24 | 0.34 | 0.10 |
-| vout with the NTC shorted, own row (V) | 1.3 or more | 1.68 | 1.59 | 1.79 |
-| vout with the NTC open, own row (V) | 0.58 or less | 0.620, missed | 0.656, missed | 0.577 |
-| Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | 1.00 | 0.96 | 1.06 |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Gain (V/V) | 0.8 to 1.2 | extracted core | 0.995 | 0.895 | 1.115 |
+| INL (% of span) | 1.5 | extracted core | 0.39 | 0.51 | 0.28 |
+| INL at typical, stretch (%) | 0.5 | extracted core | 0.39 | | |
+| Well forward bias (mV) | 300 | extracted core | 182 | 263 | 65 |
+| Offset sigma before trim (mV) | 12 | extracted core | 5.54 | 5.68 (own row) | 5.92 (own row) |
+| Trim up, full scale (mV) | 36 or more | extracted core | 55.4 | 53.3 | 59.6 |
+| Trim down, full scale (mV) | 36 or more | extracted core | 56.5 | 52.9 | 62.3 |
+| -3 dB bandwidth (kHz) | 0.5 to 2 | extracted core | 0.99 | 0.82 | 1.24 |
+| Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | extracted core | 66.5 | 66.3 | 67.2 |
+| Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 122 | 126 | 119 |
+| Power, divider excluded (uW) | 1.0 | extracted core | 0.673 | | |
+| Power, stretch (uW) | 0.6 | extracted core | 0.673, missed | | |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.30 | 0.26 | 0.25 |
+| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 2.2 | 34.9 | 38.4 |
+| Model against transistors (mV) | 3 | | not built | | |
+| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 20.1 | 51.2 | 54.6 |
+| Even part of the INL, own row (%) | 1.5 | extracted core | 0.26 | 0.35 | 0.16 |
+| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.12 | 0.27 | 0.08 |
+| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.13 | 0.18 | 0.04 |
+| Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | extracted core | 1.00 | 0.96 | 1.06 |
+| Below the span, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.8 | 45.0 | 55.4 |
+| Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 42.4 | 54.0 |
+| Guard flag edges on a ramp through the trip and back, own row | exactly 2 | extracted core | 2 | 2 | 2 |
+| Guard ramp, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.8 | 44.9 | 55.6 |
+| vout with the NTC shorted, own row (V) | 1.3 or more | extracted core | 1.68 | 1.59 | 1.79 |
+| vout with the NTC open, own row (V) | 0.58 or less | extracted core | 0.620, missed | 0.657, missed | 0.576 |
+| OTA gm times Rf, jt_ota's own row (V/V) | 0.8 to 1.2 | extracted core | 0.996 | 0.937 | 1.063 |
 
-The transfer bench also reports the OTA's own figures at tt: gm = 92 nS at the cascoded output, IB = 124 nA, VL = 0.90 V and g = 0.058, against 0.82 V and 0.063 from the kit's slope factors.
-The function error at ss_cold and ff_hot is mostly the gain spread (0.90 to 1.12), with an OTA systematic offset of -11 to +9 mV (see doc/failures/ota-systematic-offset.md).
-Power at ff_hot (1.98 V, 70 C) is 0.997 uW from the power bench run alone at that corner, where the specification sets no limit.
+"Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics. Against the schematic of jt_ota, gain, INL, well bias and offset moved by at most 0.02 V/V, 0.02 %, 2 mV and 0.35 mV (offset sigma at tt), each well under a third of its margin (scratch configuration with and without the layout key).
+The function error at ss_cold and ff_hot is mostly the gain spread (0.90 to 1.11), with an OTA systematic offset of -12 to +9 mV (see doc/failures/ota-systematic-offset.md).
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), and the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset at the three corners are in doc/block_figures.md (`make records`).
+Both run outside CI.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
-The plot is made by `make run` from the transfer bench at tt (schematic).
+The plot is made by `make run` from the transfer bench at tt.
+
+### Layout
+
+![jt_ota layout](doc/jt_ota_layout.png)
+
+jt_ota, the OTA core with its tail bias mirror, is drawn by one klayout.db script (layout/jt_ota.py, `make gds`), which takes its sizes from one table that follows cells/jt_ota.spice and checks it against the schematic.
+The four input halves are placed ABBA, each in its own n-well with its own n-tap ring, and the halves of an arm are joined in metal.
+The ten lvt units of the gate-degeneration, bump, sink and copy devices form one array of two rows, the second the first reversed, so that every device has its centroid at the array centre, with dummies at both ends.
+The tail and output mirrors are interdigitated with dummies, the source-degeneration pair shares one n-well tied to tail, and p-tap guard rings to vss surround each group and the core.
+Every finger is 7 um wide or more, because the kit's pfet_01v8 models change bin at 7 um and a narrower finger carries up to twice the subthreshold current per um (doc/failures/ota-layout-finger-model-bin.md).
+The cell is 60,080 um2 with 3,121 fF of extracted wiring capacitance (`signoff run signoff/jt_ota.toml`), about 1.03 pF of it between vdd and vss.
+The floorplan is loose, with about 17,000 um2 of gate area.
+The picture is made by tools/plot_layout.py from build/gds/jt_ota.gds.
 
 ### Noise
 
 The noise bench drives the channel from the divider's Thevenin equivalent at vd = 0 and refers the vout noise to that source.
-At tt its .noise run gives 3.8 uV/rtHz at 100 Hz and 121 uV rms from 0.1 Hz to 1 kHz.
+At tt its .noise run gives 3.8 uV/rtHz at 100 Hz and 122 uV rms from 0.1 Hz to 1 kHz (channel with the extracted core).
 For a hand estimate of the shot-noise floor we count 2 q I from about five devices of 62 nA on the way to the output, which is 3.2e-13 A/rtHz, or 3.4 uV/rtHz at the input with gm = 92 nS.
 That is about 100 uV rms over 1 kHz, and the rest of the .noise result is flicker noise and the op-amp.
 
@@ -87,14 +112,34 @@ The transfer, offset, trim, ac, loop and noise benches drive vin from the Theven
 ## Design for 1.8 V
 
 - Each OTA arm stacks the tail source, a source-degeneration diode (pfet_01v8_lvt), the well-input device and a gate-degeneration diode (nfet_01v8_lvt). The pfet_01v8 input has a threshold near -1.06 V, so the other three are low-threshold parts in weak inversion. At ss_cold and 1.62 V the tail keeps 193 mV, 98 mV over 4 UT (doc/optable.md).
-- The source of the vin device sits above its well when vin is low, so the source-well junction is forward biased. The input devices are W/L 500 to keep this under 300 mV. The worst is 264 mV at ss_cold with vin at 0.65 V.
+- The source of the vin device sits above its well when vin is low, so the source-well junction is forward biased. The input devices are W/L 500 to keep this under 300 mV. The worst is 263 mV at ss_cold with vin at 0.65 V.
 - The op-amp has an nFET input pair because vref at 0.9 V leaves only 0.72 V above it at 1.62 V.
 - The bump pair is skewed (five units on the vref arm, one on the vin arm) to cancel the even-order bow that one-sided well drive gives.
 - The OTA's output copies are cascoded from the reference, so that both copy drains sit at the same voltage whatever the supply and corner.
 
+## Inputs outside the span
+
+Below the span, the vin device's source rises above its well until the source-to-well junction (and in silicon the vertical PNP to the substrate) takes the whole tail current, at about vin = 0.41 V.
+Both arms then starve, the OTA's output current falls back to zero, and without a guard vout climbed back to 0.898 V at vin = 0, the reading of a battery near 31 C.
+The range guard (jt_range) prevents that fold-back from reading inside the span.
+A detector nFET with its gate on vref and its source on vin trips against a 7 nA leg of jt_bias when vin falls below about 0.43 V (0.41 to 0.50 V over the corners and crossings), and parks the op-amp: a 21 nA pull-up turns its output driver off, and the class-A sinks take vout to within a few tens of millivolts of vss.
+Two pull-up units that drop to one once tripped give about 20 mV of hysteresis, so the guard trips and releases once as vin crosses.
+Over the span the guard is off and touches neither the summing node nor vout.
+Above the span the transfer saturates monotonically and needs no guard.
+The wide_input bench sweeps vin from vss to vdd (DC) and the guard_cross bench ramps vin through the trip and back, and their own rows are in the table above.
+During power-up at ff_hot with vin near the bottom of the span, the guard can park the output for some tens of microseconds before the bias runs. vout then reads below the span, and it settles normally once the bias and the 1 kHz filter do (about 1 ms).
+
+## Start-up
+
+The beta multiplier has a static start-up.
+A long hvt pFET from gate_p, with its gate on gate_n, conducts only while the core is dead (gate_p near vdd and gate_n near vss), and it turns on an injector that passes current from gate_p into gate_n.
+A copy of the running core current then turns the injector off, and the group draws at most 9 pA at any corner.
+The core starts within 0.3 ms of release with the supply already up, within 0.3 ms of a 100 us supply ramp, and within 0.2 ms of the supply's return after 100 us at 0 V.
+The start-up, held-off and brown-out benches use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md).
+
 ## Use
 
-The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on these machines.
+The project needs ngspice, Magic, Netgen and KLayout with its Python module (the machine's $PYTHON_EXE), the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on these machines.
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ```
@@ -102,25 +147,28 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the tests of the measurement code and the whole `signoff run`.
+`make check` runs the tests of the measurement code, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
+On 8 cores the two runs take about 12 minutes and about 70 CPU-minutes, most of it in the mismatch samples of the offset and function rows.
 `make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
-`make optable` writes the operating-point table of the OTA arms.
+`make crossings` and `make records` write doc/crossings.md and doc/block_figures.md, and `make optable` writes the operating-point table of the OTA arms.
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the channel top julep_therm |
+| layout/ | The klayout.db script that draws jt_ota |
 | benches/ | ngspice decks, one a bench, with the sensor model |
 | meas/ | Measurement code that the benches' post scripts run |
-| tools/ | Transfer plot and operating-point table |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurement code, their cases and the planted faults |
-| doc/ | Design review, operating points and notes on design failures |
+| tools/ | Plots, the operating-point table, and the crossings and block-figure records |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| crossings/ | The configuration of the crossing corners, outside CI |
+| tests/ | Tests of the measurement code and of the probed channel copy, their cases and the planted faults |
+| doc/ | Design review, records, operating points and notes on design failures |
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet.
-In this release that is the Python model and its bench, the OTA core layout with its own analog configuration, and the two planted faults that need them.
-The project's own open-NTC row is missed at tt and ss_cold: with the 7.15 kOhm resistor across the NTC, an open NTC puts vin only 32 mV below the span, and the channel's gain and offset spread can bring that back inside the valid readings. A shorted NTC drives vout to 1.59 V or more at every corner, which is clearly out of range.
-With the startup bench's ramp stretched to 10 ms (a scratch copy run through signoff sim, not part of the sign-off), the bias comes up during the ramp, at 6.5 ms at tt, 7.3 ms at ss_cold and 6.1 ms at ff_hot.
-The bias core starts without its start-up device at ff_hot (doc/failures/bias-self-start-without-startup.md), so the planted start-up fault is caught at tt and ss_cold only.
+signoff/pending lists what is not met or not built yet: the Python model with its bench and the planted bump-ratio fault that needs it (the next release), and the project's own open-NTC row.
+The open-NTC row is missed at tt and ss_cold: with the 7.15 kOhm resistor across the NTC, an open NTC puts vin at 0.618 V, only 32 mV below the span and above the range guard's trip, and the channel's gain and offset spread can bring that back inside the valid readings. A shorted NTC drives vout to 1.59 V or more at every corner, which is clearly out of range.
+The power stretch row (0.6 uW) is missed at 0.673 uW. It gates nothing.
+The planted start-up fault leaves the start-up's injector open, and the held-off start row catches it at every corner.
+Only jt_ota is drawn. The bias, trim, op-amp, feedback and range guard are simulated from their schematics with estimated wire loads.
