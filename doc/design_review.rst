@@ -204,7 +204,10 @@ names another run.
      - ``make crossings`` runs the transfer, start-up, loop, function, wide-input and guard benches at
        eight crossings and the function bench with 20 mismatch samples at the worst one.
      - doc/crossings.md.
-     - See doc/crossings.md.
+     - Every row holds at the eight crossings. The worst are gain 0.883 (ss_cold_low_rclow) and
+       1.139 (ff_hot_high_rchigh), phase margin 60.0 deg and well bias 276 mV (ss_cold_low_rclow),
+       and function error 45.7 mV (ff_hot_high_rchigh), whose 20 mismatch samples give 27.2 to
+       62.2 mV.
    * - H11
      - The first layout split the tail diode and the cascodes into 5 um fingers. The kit's pfet_01v8
        models change bin at 7 um, so the diode carried 1.66 times the current per um, and the gain
