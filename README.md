@@ -148,7 +148,7 @@ make check
 ```
 
 `make check` runs the tests of the measurement code, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 11 minutes and 66 CPU-minutes on a clean clone, most of it in the mismatch samples of the offset and function rows.
+On 8 cores .ci/run took 11 to 12 minutes and 66 to 75 CPU-minutes in two runs on a clean clone, most of it in the mismatch samples of the offset and function rows.
 `make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
 `make crossings` and `make records` write doc/crossings.md and doc/block_figures.md, and `make optable` writes the operating-point table of the OTA arms.
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
