@@ -19,7 +19,7 @@ let vin = v(vin)
 let vout = v(vout)
 write wide_input.raw vin vout
 
-* The guard's flag is high below its threshold; the sweep rises, so the last fall is the trip.
-meas dc guard_trip_v find v(vin) when v(xdut.xrange.flag) = $&half fall = last
+* The sweep rises, so the flag's last fall is where the tripped guard lets go, the top of its hysteresis.
+meas dc guard_release_v find v(vin) when v(xdut.xrange.flag) = $&half fall = last
 .endc
 .end

@@ -8,7 +8,7 @@ xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 * about 0.45 V below vref. Its body effect and temperature drift partly cancel, which keeps
 * the trip clear of the fold-back below 0.33 V and of the span above 0.60 V at every corner.
 * Two pull-up units hold sense high until the guard trips, and one once it has, so vin must
-* come back about 20 mV above the trip before the guard lets go.
+* come back about 25 mV above the trip before the guard lets go.
 xpullup sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy
 xpullup_extra extra ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second unit, off once tripped
 xhysteresis sense flag extra vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

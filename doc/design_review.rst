@@ -131,7 +131,7 @@ names another run.
        below the span.
      - high
      - Park the op-amp with a 21 nA current instead of injecting into the summing node, and two
-       pull-up units that drop to one once tripped (about 20 mV of hysteresis).
+       pull-up units that drop to one once tripped (about 25 mV of hysteresis).
      - The guard_cross bench (vin ramps to 0.30 V and back at 0.2 V/ms) and its own rows
        guard_edges (exactly 2) and guard_cross_margin (30 mV).
      - 2 edges at every corner, margin 49.8 / 44.9 / 55.6 mV. A hold 1 mV under the trip at tt stays

@@ -122,8 +122,8 @@ The transfer, offset, trim, ac, loop and noise benches drive vin from the Theven
 Below the span, the vin device's source rises above its well until the source-to-well junction (and in silicon the vertical PNP to the substrate) takes the whole tail current, at about vin = 0.41 V.
 Both arms then starve, the OTA's output current falls back to zero, and without a guard vout climbed back to 0.898 V at vin = 0, the reading of a battery near 31 C.
 The range guard (jt_range) prevents that fold-back from reading inside the span.
-A detector nFET with its gate on vref and its source on vin trips against a 7 nA leg of jt_bias when vin falls below about 0.43 V (0.41 to 0.50 V over the corners and crossings), and parks the op-amp: a 21 nA pull-up turns its output driver off, and the class-A sinks take vout to within a few tens of millivolts of vss.
-Two pull-up units that drop to one once tripped give about 20 mV of hysteresis, so the guard trips and releases once as vin crosses.
+A detector nFET with its gate on vref and its source on vin trips against a 7 nA leg of jt_bias when vin falls below 0.43 V at tt (0.39 to 0.48 V over the locked and crossing corners, from the guard_cross bench in `signoff run` and `make crossings`), and parks the op-amp: a 21 nA pull-up turns its output driver off, and the class-A sinks take vout to within a few tens of millivolts of vss.
+Two pull-up units that drop to one once tripped give about 25 mV of hysteresis, so the guard trips and releases once as vin crosses.
 Over the span the guard is off and touches neither the summing node nor vout.
 Above the span the transfer saturates monotonically and needs no guard.
 The wide_input bench sweeps vin from vss to vdd (DC) and the guard_cross bench ramps vin through the trip and back, and their own rows are in the table above.
@@ -133,7 +133,7 @@ During power-up at ff_hot with vin near the bottom of the span, the guard can pa
 
 The beta multiplier has a static start-up.
 A long hvt pFET from gate_p, with its gate on gate_n, conducts only while the core is dead (gate_p near vdd and gate_n near vss), and it turns on an injector that passes current from gate_p into gate_n.
-A copy of the running core current then turns the injector off, and the group draws at most 9 pA at any corner.
+A copy of the running core current then turns the injector off, and the group draws at most 9 pA at any corner (ff_hot at 1.98 V is the worst), read with zero-volt sources in a scratch copy of the cell run through signoff sim at 1.62, 1.8 and 1.98 V.
 The core starts within 0.3 ms of release with the supply already up, within 0.3 ms of a 100 us supply ramp, and within 0.2 ms of the supply's return after 100 us at 0 V.
 The start-up, held-off and brown-out benches use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md).
 

@@ -11,7 +11,7 @@ Each release with the summing node near 1 V let vout jump up.
 
 Fix: the guard no longer touches the summing node or vout.
 Its output (enable) parks the op-amp: six op-amp bias units pull the driver's gate up, so the class-A sinks take vout to vss.
-No large device switches, so the bias node holds still, and two pull-up units that drop to one once the guard trips give about 20 mV of hysteresis.
+No large device switches, so the bias node holds still, and two pull-up units that drop to one once the guard trips give about 25 mV of hysteresis.
 The guard_cross bench ramps vin through the trip and back, and its own rows hold the flag to one trip and one release and the readings below 0.60 V to 30 mV under the reading at 0.65 V.
 
 A first cut of the park used a switch from vdd to the driver's gate.

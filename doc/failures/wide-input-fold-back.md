@@ -17,7 +17,7 @@ Fix: a range guard (jt_range) forces vout to its low end whenever vin is below a
 A detector nFET with its gate on vref and its source on vin trips against a copy of a new leg of jt_bias, a half-width stack that carries 7 nA at tt.
 Once tripped it parks the op-amp: a 21 nA pull-up turns the output driver off and the class-A sinks take vout to vss.
 The first cut injected current into the summing node and clamped vout instead, which chattered (see the note on the guard's chatter).
-The trip moves with the corner and sits between the fold-back below 0.31 V and the span, with about 20 mV of hysteresis.
+The trip moves with the corner and sits between the fold-back below 0.31 V and the span, with about 25 mV of hysteresis.
 Over the span the guard is off and connects to nothing but vin, vref and the op-amp's park input, and it takes 7 nA from the supply when idle, so the power at tt goes from 0.661 to 0.673 uW.
 A first leg of four full units in series added about 5 pF to gate_n and slowed the start-up t90 from 0.38 to 0.44 ms at tt, and the half-width stack brings it back to 0.40 ms.
 
