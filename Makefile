@@ -3,7 +3,7 @@ SIM := build/signoff/julep_therm.sim
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run check test signoff optable gds crossings records clean
+.PHONY: run check test signoff optable gds crossings records datasheet population clean
 
 # Whole channel at typical: power-up and divider steps, then the transfer sweep and its plot
 run:
@@ -33,6 +33,26 @@ crossings:
 # Noise by source, parasitic PNP and op-amp figures; writes doc/block_figures.md
 records:
 	$(PYTHON) -m tools.block_figures
+
+# Datasheet plots: transfer, ac, start-up and model at the locked corners, psrr at tt; outside CI.
+# Each run has its own folder, because signoff sim empties its folder first.
+DATASHEET := build/datasheet
+
+datasheet: gds
+	rm -rf $(DATASHEET)
+	for corner in tt ss_cold ff_hot; do \
+	  for bench in transfer ac startup model; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(DATASHEET)/$$bench-$$corner || exit 1; \
+	  done; \
+	done
+	signoff sim $(CONFIG) psrr --corner tt --out $(DATASHEET)/psrr-tt
+	$(PYTHON) -m tools.plot_datasheet $(DATASHEET)
+	$(PYTHON_EXE) -m tools.plot_layout
+
+# Mismatch population, 200 samples at tt and 100 at each extreme corner; outside CI.
+# Writes doc/population.md and the offset and temperature-error histograms.
+population:
+	$(PYTHON) -m tools.population tt:200 ss_cold:100 ff_hot:100
 
 # OTA core layout, from the klayout.db script
 gds:

@@ -13,6 +13,7 @@ cadc vout 0 2p
 .control
 save v(vout)
 ac dec 40 1 100k
+write ac.raw v(vout)
 let magnitude = vdb(vout)
 meas ac passband find magnitude at = 10
 let corner = passband - 3

@@ -11,7 +11,7 @@ vsupply vdd 0 pwl(0 {vdd} 0.5m {vdd} 0.501m 0 0.601m 0 0.602m {vdd})
 vreference reference 0 {vcm}
 rreference reference vref 1k
 vntc ntc 0 {vntc}
-vbattery tbat 0 31.4
+vbattery tbat 0 28.9
 xsensor ntc vin 0 tbat jt_ntc_divider
 xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 jt_channel_probed
 cadc vout 0 2p

@@ -118,7 +118,7 @@ names another run.
    * - H1
      - Below about 0.41 V the vin device's source-to-well junction takes the whole tail current, both
        arms starve and vout climbs back to 0.898 V at vin = 0. A sensor pin shorted to ground reads as
-       a battery near 31 C.
+       a battery near 31 C (29 C with the sensor network of the model and datasheet release).
      - high
      - Range guard (jt_range). A detector nFET, gate on vref and source on vin, trips against a
        7 nA leg of jt_bias and parks the op-amp, whose sinks then take vout to vss.

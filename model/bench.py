@@ -1,0 +1,212 @@
+"""Command benches of the model: python3 -m model.bench model|ota|population."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from meas import sensor
+from model import blocks, fit
+from model.blocks import SimulationError
+from model.fit import FitError
+
+SPAN = 0.25
+NOISE_BAND = (0.1, 1e3)
+
+
+def figure(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01):
+    """Run the block harness once and gather what the fits need."""
+    for stale in setting.folder.glob("*.raw"):
+        stale.unlink()
+    blocks.run(setting, blocks.harness_deck(setting, ota_step, parts), "harness", "harness_done")
+
+    ota = blocks.plot(setting, "ota.raw")
+    held = blocks.plot(setting, "ota_output.raw")
+    result = {
+        "vd": blocks.vector(ota, "vd"),
+        "isink": -blocks.vector(ota, "iota"),
+        "ibias": blocks.vector(ota, "ibias"),
+        "vheld": blocks.vector(held, "vheld"),
+        "isink_held": -blocks.vector(held, "iota"),
+    }
+    if parts == ("ota",):
+        return result
+
+    amp = blocks.plot(setting, "opamp.raw")
+    admittance = blocks.plot(setting, "feedback.raw")
+    trim = [-float(blocks.vector(blocks.plot(setting, "trim.raw", index), "itrim")[0])
+            for index in range(1 + 2 * blocks.TRIM_BITS)]
+    result.update({
+        "vout": blocks.vector(amp, "vout"),
+        "vinn": blocks.vector(amp, "vinn"),
+        "vinp": blocks.vector(amp, "vinp"),
+        "admittance": blocks.vector(admittance, "yfeedback")[0],
+        "admittance_hz": float(np.real(blocks.vector(admittance, "frequency")[0])),
+        "trim": trim,
+    })
+    if "noise" in parts:
+        ota_noise = blocks.plot(setting, "ota_noise.raw")
+        amp_noise = blocks.plot(setting, "opamp_noise.raw")
+        result["noise"] = (np.real(blocks.vector(ota_noise, "frequency")),
+                           np.abs(blocks.vector(ota_noise, "ota_density")),
+                           np.real(blocks.vector(amp_noise, "frequency")),
+                           np.abs(blocks.vector(amp_noise, "amp_density")))
+    return result
+
+
+def channel_sweep(setting, sweeps, code=0, with_noise=False, zero_sweeps=()):
+    """Curves (vd, vout) of each sweep at the code, then of each sweep at code zero."""
+    deck = blocks.channel_deck(setting, sweeps, code, with_noise, zero_sweeps)
+    blocks.run(setting, deck, "channel", "channel_done")
+    names = [f"channel{index}.raw" for index in range(len(sweeps))]
+    names += [f"zero{index}.raw" for index in range(len(zero_sweeps))]
+    curves = []
+    for name in names:
+        plot = blocks.plot(setting, name)
+        curves.append((blocks.vector(plot, "vd"), blocks.vector(plot, "vout")))
+    return curves
+
+
+def crossing(vd, vout, vref):
+    """Input-referred offset from a short sweep about vd = 0: where its line meets vref."""
+    slope, intercept = np.polyfit(vd, vout - vref, 1)
+    if slope <= 0:
+        raise ValueError("channel output does not rise with vd about vd = 0")
+    return -intercept / slope
+
+
+def print_parameters(model):
+    ota = model.ota
+    figure("ib_na", 1e9 * ota.ib)
+    figure("vl_v", ota.vl)
+    figure("w", ota.w)
+    figure("vos_mv", 1e3 * ota.vos)
+    figure("even", ota.even)
+    figure("even_pct", ota.even_pct(SPAN))
+    figure("residual_pct", 100 * residual_share(model))
+    figure("go_ns", 1e9 * ota.go)
+    figure("rf_mohm", 1e-6 * model.feedback.rf)
+    figure("cf_pf", 1e12 * model.feedback.cf)
+    figure("opamp_gain_db", 20 * np.log10(model.opamp.gain))
+    figure("opamp_vos_mv", 1e3 * model.opamp.vos)
+    figure("trim_zero_pa", 1e12 * model.trim.zero)
+    figure("trim_lsb_pa", 1e12 * model.trim.lsb())
+
+
+def residual_share(model):
+    """Largest fifth-order residual over the span, as a share of the OTA current at its edge."""
+    ota = model.ota
+    x = (np.linspace(-SPAN, SPAN, 101) - ota.vos) / ota.vl
+    return float(np.max(np.abs(ota.ib * np.polyval(ota.residual, x))) / abs(ota.current(SPAN)))
+
+
+def write_noise_table(setting, model, frequency, channel_density):
+    """Model and transistor input-referred densities side by side, for the datasheet."""
+    sources = model.named_sources(frequency)
+    names = list(sources)
+    header = "frequency_hz,channel_v2hz,model_v2hz," + ",".join(names)
+    rows = np.column_stack([frequency, channel_density**2, model.input_density(frequency)]
+                           + [sources[name] for name in names])
+    np.savetxt(setting.folder / "noise_psd.csv", rows, delimiter=",", header=header, comments="")
+
+
+def run_model(setting):
+    """Fit from the blocks, then hold the model against the channel's transfer sweep."""
+    model = fit.channel(harness_results(setting, ota_step=0.02), setting.vcm, setting.temp)
+    print_parameters(model)
+
+    (vd, vout), = channel_sweep(setting, [(setting.vcm - SPAN, setting.vcm + SPAN, 0.01)], with_noise=True)
+    error = model.vout(vd) - vout
+    figure("error_mv", 1e3 * float(np.max(np.abs(error))))
+    figure("error_at_mv", 1e3 * float(vd[np.argmax(np.abs(error))]))
+    np.savetxt(setting.folder / "transfer_model.csv", np.column_stack([vd, vout, model.vout(vd)]),
+               delimiter=",", header="vd_v,vout_channel_v,vout_model_v", comments="")
+
+    total = blocks.vector(blocks.plot(setting, "channel_noise_total.raw"), "vn_total")[0]
+    spectrum = blocks.plot(setting, "channel_noise.raw")
+    frequency = np.real(blocks.vector(spectrum, "frequency"))
+    write_noise_table(setting, model, frequency, np.abs(blocks.vector(spectrum, "density")))
+    figure("noise_model_uv", 1e6 * model.noise_rms(*NOISE_BAND))
+    figure("noise_channel_uv", 1e6 * float(np.abs(total)))
+    figure("gm_r", model.ota.gm() * model.feedback.rf)
+
+
+def run_ota(setting):
+    """OTA law alone, for the even-order row: bias and OTA from the harness, no noise."""
+    results = harness_results(setting, parts=("ota",), ota_step=0.025)
+    go = fit.output_conductance(results["vheld"], results["isink_held"])
+    ota = fit.ota(results["vd"], results["isink"], results["ibias"], setting.vcm, go)
+    figure("vl_v", ota.vl)
+    figure("w", ota.w)
+    figure("vos_mv", 1e3 * ota.vos)
+    figure("even", ota.even)
+    figure("even_pct", ota.even_pct(SPAN))
+
+
+# POPULATION
+BATTERY_C = np.arange(0.0, 60.0 + 1e-9, 10.0)
+POPULATION_PARTS = ("ota", "opamp", "feedback", "trim")
+
+
+def temperature_error(vin, reading):
+    """Battery temperature read through the divider's inverse, less the true one, in C."""
+    return sensor.temperature_at(reading) - sensor.temperature_at(vin)
+
+
+def run_population(setting):
+    """One mismatch sample: fit, predict the reading error before and after trim, check on transistors."""
+    model = fit.channel(harness_results(setting, POPULATION_PARTS, ota_step=0.05), setting.vcm, setting.temp)
+    vin = sensor.divider(BATTERY_C)[0]
+    vd = vin - setting.vcm
+
+    # the firmware reads vout as vin, at unity gain about vref
+    untrimmed = temperature_error(vin, model.vout(vd, 0))
+    code = model.best_code()
+    trimmed = temperature_error(vin, model.vout(vd, code))
+    figure("code", code)
+    figure("untrimmed_c", float(np.max(np.abs(untrimmed))))
+    figure("trimmed_model_c", float(np.max(np.abs(trimmed))))
+    figure("residual_model_mv", 1e3 * model.offset(code))
+
+    # transistors at the chosen code over the battery range and about vd = 0, then at code zero
+    low, high = float(vin[0]), float(vin[-1])
+    step = (high - low) / (len(vin) - 1)
+    centre = (setting.vcm - 0.01, setting.vcm + 0.01, 0.01)
+    (vd_battery, vout_battery), (vd_centre, vout_centre), (vd_zero, vout_zero) = channel_sweep(
+        setting, [(low, high, step), centre], code, zero_sweeps=[centre])
+    measured = temperature_error(vd_battery + setting.vcm, vout_battery)
+    predicted = temperature_error(vd_battery + setting.vcm, model.vout(vd_battery, code))
+    residual = crossing(vd_centre, vout_centre, setting.vcm)
+    figure("offset_mv", 1e3 * crossing(vd_zero, vout_zero, setting.vcm))
+    figure("offset_model_mv", 1e3 * model.offset(0))
+    figure("trimmed_c", float(np.max(np.abs(measured))))
+    figure("residual_mv", 1e3 * residual)
+    figure("residual_lsb", abs(residual) / input_lsb(model))
+    figure("model_gap_c", float(np.max(np.abs(predicted - measured))))
+
+
+def input_lsb(model):
+    """One trim step referred to the input through the model's gain about vd = 0, V."""
+    gain = (model.vout(0.01) - model.vout(-0.01)) / 0.02
+    return model.trim.lsb() * model.feedback.rf / gain
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "ota", "population"])
+    arguments = parser.parse_args(argv)
+    try:
+        setting = blocks.Setting.from_environment()
+        {"model": run_model, "ota": run_ota, "population": run_population}[arguments.bench](setting)
+    except (SimulationError, FitError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

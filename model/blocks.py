@@ -1,0 +1,253 @@
+"""Block and channel decks for the model, run in ngspice through the sign-off header and netlist."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from meas.rawfile import RawFileError, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_BITS = 5
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Setting:
+    """Where and at what conditions the decks run, from the sign-off environment."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    vcm: float
+    temp: float
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_VDD", "SIGNOFF_VCM", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not set: " + ", ".join(missing))
+        return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_VCM"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def channel_top():
+    """The julep_therm subcircuit without its .include lines; the netlist carries the blocks."""
+    text = (ROOT / "cells" / "julep_therm.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def code_levels(code, vdd):
+    """Pin voltages of a signed trim code: positive codes set the up bits, negative the down bits."""
+    if not -(2**TRIM_BITS - 1) <= code <= 2**TRIM_BITS - 1:
+        raise ValueError(f"trim code {code} is outside +-{2**TRIM_BITS - 1}")
+    up = [vdd if code > 0 and (code >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
+    down = [vdd if code < 0 and (-code >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
+    return up, down
+
+
+def _preamble(setting, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        f".include {ROOT / 'benches' / 'sensor.sp'}",
+        "",
+    ])
+
+
+# BLOCK HARNESS
+# The blocks sit in one subcircuit in the channel top's instance order, so a mismatch sample
+# draws the same devices as the channel deck of the same seed. Each block is wired as its
+# own testbench: the OTA and trim outputs are held at vcm, the op-amp follows its output
+# through vshift with Rf and the ADC load on it, and the far end of Rf is held at vcm.
+HARNESS = """
+.subckt jt_blocks vdd vss vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a
++ up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0
+xbias vdd vss ib_bias ib_amp ib_trim ib_range jt_bias
+xota vdd vss vref vin ib_ota ota_out jt_ota
+xtrim vdd vss ib_trim up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 trim_out jt_trim
+xamp vdd vss vref amp_inn ib_amp amp_out amp_enable jt_opamp
+xfeedback fb_a amp_out vss jt_feedback
+xrange vdd vss vin vref ib_range amp_enable jt_range
+.ends
+
+vsupply vdd 0 {vdd}
+vreference reference 0 {vcm}
+rreference reference vref 1k
+vdivider source 0 dc {vcm} ac 1
+xsource source vin jt_ntc_thevenin
+xblocks vdd 0 vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a
++ up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 jt_blocks
+vsense_ib ib_bias ib_ota dc 0
+vota ota_out 0 dc {vcm}
+vtrim trim_out 0 dc {vcm}
+vshift amp_inn amp_out dc 0 ac 1
+vfeedback fb_a 0 dc {vcm}
+cadc amp_out 0 2p
+hota ota_noise 0 vota 1
+{code_sources}
+"""
+
+
+ALL_PARTS = ("ota", "opamp", "feedback", "trim", "noise")
+
+
+def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS):
+    sources = "\n".join(f"v{side}{bit} {side}{bit} 0 dc 0"
+                        for side in ("up", "dn") for bit in range(TRIM_BITS))
+    body = HARNESS.format(vdd=setting.vdd, vcm=setting.vcm, code_sources=sources)
+    low, high = setting.vcm - 0.25, setting.vcm + 0.25
+    analyses = {}
+
+    # OTA: vin over the span with its output held at vcm, then the held voltage moved at vd = 0
+    analyses["ota"] = [
+        f"dc vdivider {low:.4f} {high + 1e-9:.4f} {ota_step}",
+        "let vd = v(vin) - v(vref)",
+        "let iota = i(vota)",
+        "let ibias = i(vsense_ib)",
+        "write ota.raw vd iota ibias",
+        f"dc vota {setting.vcm - 0.05:.4f} {setting.vcm + 0.05 + 1e-9:.4f} 0.05",
+        "let vheld = v(ota_out)",
+        "let iota = i(vota)",
+        "write ota_output.raw vheld iota",
+    ]
+
+    # OP-AMP: output level set through vshift, Rf to vcm as its load
+    analyses["opamp"] = [
+        "dc vshift -0.3 0.3 0.1",
+        "let vout = v(amp_out)",
+        "let vinn = v(amp_inn)",
+        "let vinp = v(vref)",
+        "let ifeedback = i(vfeedback)",
+        "write opamp.raw vout vinn vinp ifeedback",
+    ]
+
+    # FEEDBACK: admittance of Rf and Cf at 1 kHz, driven by the op-amp output
+    analyses["feedback"] = [
+        "ac lin 1 1k 1k",
+        "let yfeedback = i(vfeedback) / v(amp_out)",
+        "write feedback.raw yfeedback",
+    ]
+
+    # TRIM: code zero, then one bit at a time, one plot each in trim.raw
+    analyses["trim"] = ["set appendwrite", "op", "let itrim = i(vtrim)", "write trim.raw itrim"]
+    for side in ("up", "dn"):
+        for bit in range(TRIM_BITS):
+            analyses["trim"] += [f"alter v{side}{bit} dc = {setting.vdd}", "op",
+                                 "let itrim = i(vtrim)", "write trim.raw itrim",
+                                 f"alter v{side}{bit} dc = 0"]
+    analyses["trim"] += ["unset appendwrite"]
+
+    # NOISE: the OTA's output current, read through hota, and the op-amp referred to vshift
+    analyses["noise"] = [
+        "noise v(ota_noise) vdivider dec 10 0.1 1k",
+        "setplot previous",
+        "let ota_density = onoise_spectrum",
+        "write ota_noise.raw ota_density",
+        "noise v(amp_out) vshift dec 10 0.1 1k",
+        "setplot previous",
+        "let amp_density = inoise_spectrum",
+        "write opamp_noise.raw amp_density",
+    ]
+
+    control = [".control", "set wr_singlescale", "save all"]
+    for part in parts:
+        control += analyses[part]
+    control += ["echo harness_done", ".endc", ".end"]
+    return _preamble(setting, "julep-therm model: block harness") + body + "\n".join(control) + "\n"
+
+
+# CHANNEL
+CHANNEL = """
+vsupply vdd 0 {vdd}
+vreference reference 0 {vcm}
+rreference reference vref 1k
+vdivider source 0 dc {vcm} ac 1
+xsource source vin jt_ntc_thevenin
+xdut vdd 0 vin vref vout {pins} julep_therm
+cadc vout 0 2p
+"""
+
+
+def channel_deck(setting, sweeps, code=0, with_noise=False, zero_sweeps=()):
+    """The whole channel at one trim code, then at code zero.
+
+    Sweeps are (low, high, step) of the divider source.
+    """
+    up, down = code_levels(code, setting.vdd)
+    levels = list(reversed(up)) + list(reversed(down))
+    pins = " ".join(f"trim{index}" for index in range(2 * TRIM_BITS))
+    sources = "\n".join(f"vtrim{index} trim{index} 0 dc {level:g}" for index, level in enumerate(levels))
+    body = CHANNEL.format(vdd=setting.vdd, vcm=setting.vcm, pins=pins) + sources + "\n"
+
+    control = [".control", "save all"]
+    for index, (low, high, step) in enumerate(sweeps):
+        control += [f"dc vdivider {low:.4f} {high + 1e-9:.4f} {step}",
+                    "let vd = v(vin) - v(vref)",
+                    "let vout = v(vout)",
+                    "let vref = v(vref)",
+                    f"write channel{index}.raw vd vout vref"]
+    if zero_sweeps:
+        control += [f"alter vtrim{index} dc = 0" for index in range(2 * TRIM_BITS)]
+    for index, (low, high, step) in enumerate(zero_sweeps):
+        control += [f"dc vdivider {low:.4f} {high + 1e-9:.4f} {step}",
+                    "let vd = v(vin) - v(vref)",
+                    "let vout = v(vout)",
+                    f"write zero{index}.raw vd vout"]
+    if with_noise:
+        control += [f"alter vdivider dc = {setting.vcm}",
+                    "noise v(vout) vdivider dec 20 0.1 1k 1",
+                    "let vn_total = inoise_total",
+                    "write channel_noise_total.raw vn_total",
+                    "setplot previous",
+                    "let density = inoise_spectrum",
+                    "write channel_noise.raw density"]
+    control += ["echo channel_done", ".endc", ".end"]
+    return (_preamble(setting, "julep-therm model: channel") + channel_top() + "\n" + body
+            + "\n".join(control) + "\n")
+
+
+def run(setting, deck_text, name, done_mark):
+    """Run one deck in the run folder; any ngspice error or a missing end mark fails."""
+    deck = setting.folder / f"{name}.sp"
+    log = setting.folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=setting.folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode} (see {log.name})")
+    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"no convergence", r"singular matrix",
+                    r"doAnalyses: TRAN:  Timestep too small"):
+        found = re.search(pattern, text, flags=re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise SimulationError(f"{deck.name}: '{found.group(0).strip()}' in {log.name}")
+    if done_mark not in text:
+        raise SimulationError(f"{deck.name}: ngspice stopped before the end (see {log.name})")
+    return text
+
+
+def plot(setting, file_name, index=0):
+    path = setting.folder / file_name
+    try:
+        return read_raw(path)[index]
+    except RawFileError as error:
+        raise SimulationError(str(error)) from None
+
+
+def vector(plot_, name):
+    if name not in plot_:
+        raise SimulationError(f"plot {plot_.name!r} has no vector {name!r}")
+    return np.asarray(plot_[name])

@@ -29,11 +29,12 @@ Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 10
 ## Results
 
 The channel's figures come from `signoff run signoff/julep_therm.toml`, which simulates the OTA core (jt_ota) from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, with drawn junction areas and estimated wire loads.
-The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault, and ends in SIGNOFF PASS.
-The channel's verdict is SIGNOFF OPEN: the model row is open because the model is not built yet, and the project's own open-NTC row is missed (see Open items). Every other row is met.
-Offset and the function row with mismatch use fixed-seed samples (50 at tt for the locked row, 30 at ss_cold and ff_hot, 20 a corner for the function).
+The model rows come from the Python model (model/), which the model, model_ota and population benches fit to block runs of the same corner and sample in that same run.
+The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault.
+Both configurations end in SIGNOFF PASS, and `signoff run --release` passes on both (see Release).
+Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt for the population).
 
-| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Gain (V/V) | 0.8 to 1.2 | extracted core | 0.995 | 0.895 | 1.115 |
 | INL (% of span) | 1.5 | extracted core | 0.39 | 0.51 | 0.28 |
@@ -47,10 +48,14 @@ Offset and the function row with mismatch use fixed-seed samples (50 at tt for t
 | Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 122 | 126 | 119 |
 | Power, divider excluded (uW) | 1.0 | extracted core | 0.673 | | |
 | Power, stretch (uW) | 0.6 | extracted core | 0.673, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.30 | 0.26 | 0.25 |
-| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 2.2 | 34.9 | 38.4 |
-| Model against transistors (mV) | 3 | | not built | | |
-| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 20.1 | 51.2 | 54.6 |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.30 | 0.26 | 0.22 |
+| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | FN_TT | FN_SS | FN_FF |
+| Model against transistors over the input sweep (mV) | 3 | model | 0.026 | 0.024 | 0.020 |
+| Model against transistors, stretch, own row (mV) | 1 | model | 0.026 | 0.024 | 0.020 |
+| Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | -0.75 | -0.96 | -0.52 |
+| Offset after trim at the model's code, 20 samples, own row (LSB) | 1 | model and extracted core | 0.005 to 0.48 | | |
+| Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0023 to 0.0037 | | |
+| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | FNM_TT | FNM_SS | FNM_FF |
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.26 | 0.35 | 0.16 |
 | Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.12 | 0.27 | 0.08 |
 | Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.13 | 0.18 | 0.04 |
@@ -59,14 +64,17 @@ Offset and the function row with mismatch use fixed-seed samples (50 at tt for t
 | Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 42.4 | 54.0 |
 | Guard flag edges on a ramp through the trip and back, own row | exactly 2 | extracted core | 2 | 2 | 2 |
 | Guard ramp, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.8 | 44.9 | 55.6 |
-| vout with the NTC shorted, own row (V) | 1.3 or more | extracted core | 1.68 | 1.59 | 1.79 |
-| vout with the NTC open, own row (V) | 0.58 or less | extracted core | 0.620, missed | 0.657, missed | 0.576 |
-| OTA gm times Rf, jt_ota's own row (V/V) | 0.8 to 1.2 | extracted core | 0.996 | 0.937 | 1.063 |
+| vout with the NTC shorted, own row (V) | 1.3 or more | extracted core | 1.41 | 1.36 | 1.46 |
+| vout with the NTC open, own row (V) | 0.58 or less | extracted core | 0.472 | 0.521 | 0.022 |
+| Open NTC, margin under the reading at 0 C, own row (mV) | 100 or more | extracted core | 186 | 169 | 596 |
+| Shorted NTC, margin over the reading at 60 C, own row (mV) | 100 or more | extracted core | 264 | 232 | 302 |
+| OTA gm times Rf, jt_ota's own row (V/V) | 0.8 to 1.2 | extracted OTA alone | 0.996 | 0.937 | 1.063 |
 
-"Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics. Against the schematic of jt_ota, gain, INL, well bias and offset moved by at most 0.02 V/V, 0.02 %, 2 mV and 0.35 mV (offset sigma at tt), each well under a third of its margin (scratch configuration with and without the layout key).
+"Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics, "model" the fitted Python model, and "model and extracted core" a comparison of the two on one mismatch sample.
 The function error at ss_cold and ff_hot is mostly the gain spread (0.90 to 1.11), with an OTA systematic offset of -12 to +9 mV (see doc/failures/ota-systematic-offset.md).
-The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), and the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset at the three corners are in doc/block_figures.md (`make records`).
-Both run outside CI.
+The datasheet (doc/datasheet.md) has the curves, the model's parameters at each corner, the supply rejection and the application notes.
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset in doc/block_figures.md (`make records`), and the larger mismatch population in doc/population.md (`make population`).
+These run outside CI.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
@@ -94,20 +102,24 @@ That is about 100 uV rms over 1 kHz, and the rest of the .noise result is flicke
 
 ## Sensor
 
-The benches model the battery sensor as a beta-law NTC with R25 = 10 kOhm and B = 3435 K between vntc (1.8 V) and vin, a 7.15 kOhm resistor in parallel with it, and 3.74 kOhm from vin to ground.
-A battery temperature of -20 C to +60 C then maps onto vin = 0.655 to 1.152 V.
+The benches model the battery sensor as a beta-law NTC (R25 = 10 kOhm, B = 3435 K) with 21.5 kOhm in parallel, 2.1 kOhm in series from that pair to vin, and 8.25 kOhm from vin to ground, fed from vntc (1.8 V).
+A battery at 0 C gives vin = 0.656 V and one at 60 C gives 1.145 V, so the span holds a charger's JEITA windows with about 5 mV to spare at each end.
+The series resistor holds a shorted NTC at 1.435 V and the parallel one holds an open NTC at 0.466 V, so both land outside the valid readings (doc/failures/open-ntc-inside-range.md).
+The source resistance is largest at the cold end of the span (5.27 kOhm at 0.65 V), and the benches that drive vin from a Thevenin equivalent use 4.125 kOhm, its value at vin = 0.9 V (28.9 C).
 
 | Battery | vin | Thevenin resistance |
 |---|---|---|
-| -20 C | 0.655 V | 2.38 kOhm |
-| 0 C | 0.711 V | 2.26 kOhm |
-| 20 C | 0.817 V | 2.04 kOhm |
-| 31.4 C | 0.900 V | 1.87 kOhm |
-| 40 C | 0.972 V | 1.72 kOhm |
-| 60 C | 1.152 V | 1.35 kOhm |
+| NTC open | 0.466 V | 6.11 kOhm |
+| 0 C | 0.656 V | 5.24 kOhm |
+| 15 C | 0.775 V | 4.70 kOhm |
+| 28.9 C | 0.900 V | 4.12 kOhm |
+| 30 C | 0.910 V | 4.08 kOhm |
+| 45 C | 1.038 V | 3.49 kOhm |
+| 60 C | 1.145 V | 3.00 kOhm |
+| NTC shorted | 1.435 V | 1.67 kOhm |
 
 The table is printed by `python3 -m meas.sensor`.
-The transfer, offset, trim, ac, loop and noise benches drive vin from the Thevenin equivalent at vd = 0, and the power, start-up and function benches use the whole divider.
+The transfer, offset, trim, ac, loop, noise and psrr benches drive vin from the Thevenin equivalent at vd = 0, and the power, start-up, function and sensor_fault benches use the whole network.
 
 ## Design for 1.8 V
 
@@ -120,7 +132,7 @@ The transfer, offset, trim, ac, loop and noise benches drive vin from the Theven
 ## Inputs outside the span
 
 Below the span, the vin device's source rises above its well until the source-to-well junction (and in silicon the vertical PNP to the substrate) takes the whole tail current, at about vin = 0.41 V.
-Both arms then starve, the OTA's output current falls back to zero, and without a guard vout climbed back to 0.898 V at vin = 0, the reading of a battery near 31 C.
+Both arms then starve, the OTA's output current falls back to zero, and without a guard vout climbed back to 0.898 V at vin = 0, the reading of a battery near 29 C.
 The range guard (jt_range) prevents that fold-back from reading inside the span.
 A detector nFET with its gate on vref and its source on vin trips against a 7 nA leg of jt_bias when vin falls below 0.43 V at tt (0.39 to 0.48 V over the locked and crossing corners, from the guard_cross bench in `signoff run` and `make crossings`), and parks the op-amp: a 21 nA pull-up turns its output driver off, and the class-A sinks take vout to within a few tens of millivolts of vss.
 Two pull-up units that drop to one once tripped give about 25 mV of hysteresis, so the guard trips and releases once as vin crosses.

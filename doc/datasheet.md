@@ -1,0 +1,233 @@
+# julep-therm datasheet
+
+julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
+It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.67 uW at 1.8 V with the divider excluded.
+It contains no logic: the trim code is a set of static pins, and the range guard is an analog comparator.
+
+The input stage is a wide-linear-range subthreshold OTA whose inputs drive the n-wells of two pfet_01v8 devices, with source and gate degeneration and a bump pair.
+Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
+A subthreshold beta multiplier with a static start-up biases every block, a binary trim DAC adds a current at the summing node, and a range guard parks the output low when vin falls far below the span.
+
+## Block diagram
+
+```
+                              ┌────── jt_feedback (Rf ∥ Cf) ──────┐
+                              │                                   │
+ vin ─► well ┌──────────┐ out │ sum  inn ┌───────────┐            │
+             │  jt_ota  ├─────●─────────►│ jt_opamp  ├────────────●──► vout (ADC, 2 pF)
+ vref ► well └────┬─────┘     │    vref ►│           │
+                  │ ib   jt_trim ┘   inp └──┬──┬─────┘
+                  │         │ ib            │  │ enable
+                  │         │               │ ┌┴─────────┐
+                  │         │               │ │ jt_range │◄── vin, vref
+                  │         │            ib │ └────┬─────┘
+              ┌───┴─────────┴───────────────┴──────┴───┐
+              │                 jt_bias                │
+              └────────────────────────────────────────┘
+```
+
+| Block | Cell | Netlist in the figures below |
+|---|---|---|
+| OTA core with its tail bias mirror | jt_ota | extracted layout (Magic, capacitance only) |
+| Beta-multiplier bias with static start-up | jt_bias | schematic, estimated wire loads |
+| Trim DAC, 5 bits a side | jt_trim | schematic, estimated wire loads |
+| Two-stage Miller op-amp | jt_opamp | schematic, estimated wire loads |
+| Rf and Cf | jt_feedback | schematic, estimated wire loads |
+| Range guard | jt_range | schematic, estimated wire loads |
+
+![jt_ota layout](jt_ota_layout.png)
+
+The OTA core (jt_ota, 60,080 um2) is drawn by layout/jt_ota.py with the input halves placed ABBA in their own n-wells, the lvt devices in one point-symmetric array and guard rings around each group. The picture is made by tools/plot_layout.py from the script's GDS.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground, also the substrate |
+| vin | analog input | NTC divider midpoint, 0.65 to 1.15 V in the span; drives an n-well and the range guard's detector source |
+| vref | analog input | 0.9 V reference; drives an n-well and the op-amp's non-inverting input |
+| vout | analog output | to the monitor ADC, at most 2 pF |
+| trim_up4 .. trim_up0 | static digital input | raise vout, binary weighted, MSB first; tie to vdd or vss |
+| trim_dn4 .. trim_dn0 | static digital input | lower vout, binary weighted, MSB first; tie to vdd or vss |
+
+Only one of the two trim groups should be non-zero. The code is the signed value of the up group less the down group, from -31 to +31.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Die temperature | 0 | 27 | 70 | C |
+| vref | | 0.9 | | V |
+| vin, linear span | 0.65 | | 1.15 | V |
+| vin, without harm | 0 | | vdd | V |
+| Source resistance at vin | | 4.1 | 5.3 | kOhm |
+| Load at vout | | 2 | | pF |
+
+The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap).
+
+## Electrical characteristics
+
+TABLE_CHARACTERISTICS
+
+The table is printed by `python3 -m tools.datasheet_table` from the values.csv of `signoff run signoff/julep_therm.toml`, which ran every row at tt, ss_cold and ff_hot.
+"Extracted core" is the whole channel in transistors with jt_ota from its layout, "model" is the Python model fitted from block runs at the same corner, and "model and extracted core" compares the two on one mismatch sample.
+Least and greatest are over the corners and, for sampled rows, over the samples. The offset sigma rows give one sigma a corner.
+The crossings of process, supply, temperature and passives are in doc/crossings.md.
+
+## Typical curves
+
+![Transfer and INL](datasheet_transfer.png)
+
+vout against vd = vin - vref, with each corner's residual from its best-fit line in % of its output span.
+
+![Frequency response](datasheet_ac.png)
+
+Gain and phase from the divider's Thevenin source to vout with the 2 pF ADC load.
+
+![Noise](datasheet_noise.png)
+
+Input-referred noise density at vd = 0 from the channel's .noise run, against the model's sum of named sources fitted from the OTA's and the op-amp's own .noise runs.
+
+![Start-up](datasheet_startup.png)
+
+Bias current into the OTA from the start of a 100 us supply ramp from 0 V. Dashed lines mark 90 % of each final value.
+
+![Supply rejection](datasheet_psrr.png)
+
+Gain from vdd and from the divider to vout at tt.
+
+The transfer, frequency-response and start-up plots come from `signoff sim signoff/julep_therm.toml transfer|ac|startup --corner X`, the noise plot from the model bench at each corner, and the supply plot from the psrr bench at tt, all run by `make datasheet` (tools/plot_datasheet.py) with the extracted OTA core.
+
+## Model
+
+The model (model/channel.py) is what the locked model row judges.
+Every parameter comes from block runs of the same corner and sample (model/blocks.py), never from the channel run that it is compared with.
+The blocks sit in one harness in the channel top's instance order, so that a mismatch seed draws the same devices as in the channel.
+
+- OTA: Iota = IB (sinh 2x / (1 + w/2 + cosh 2x) + e x^2) + IB r(x), x = (vd - vos) / VL, with r a fifth-order polynomial of what the law misses, and go (vsum - vheld) for the output conductance. IB is nine times the measured bias current into the OTA (the tail mirror ratio), and VL, w, vos and e are fitted to a DC sweep of the OTA with its output held at vref and its bias from jt_bias. Over +-250 mV the law cannot tell IB from VL and w, which is why IB is measured rather than fitted.
+- Trim: the current at code zero and the step of each of the ten bits, from eleven operating points.
+- Op-amp: gain A and input offset, from the op-amp following its own output through a level shift with Rf as its load.
+- Feedback: Rf and Cf, from the feedback block's admittance at 1 kHz.
+- Channel: vsum = vref + vos_amp - (vout - vref) / A and vout = vsum + Rf (Iota + Itrim), solved together.
+- Noise: the input-referred density is (SI,ota + 4kT/Rf) / gm^2 + en^2 |1/Rf + go + j w Cf|^2 / gm^2, where SI,ota is a white (shot) level plus a 1/f term fitted to the OTA's .noise, and en^2 a white level plus a 1/f term fitted to the op-amp's.
+
+TABLE_MODEL
+
+The table is printed by `python3 -m tools.datasheet_table` from the model bench's logs in the same run.
+The model meets the channel's transfer to 20 to 26 uV at every corner, against the locked 3 mV and the project's own stretch of 1 mV.
+The fifth-order residual is under 0.04 % of the OTA current at the span's edge, so the law and its even term carry almost all of the shape.
+Its noise integrates to within 3 % of the channel's .noise figure. Below 1 Hz it reads about 7 % low in density, and where the difference comes from has not been traced.
+
+The even-order term is the project's handle on the bump ratio.
+The design skews the bump pair five units to one, and the fitted term sits at -0.52 to -0.96 % at the corners.
+The planted bump-ratio fault (tests/faults/bump_swapped.patch) wires the pair to the wrong sides in the schematic and the layout alike and moves it to -12.8 % at tt, outside the own row's band of -2 to +0.5 %.
+
+## Mismatch and trim
+
+POPULATION
+
+The population bench runs one mismatch sample a run. It fits the model to the harness of that sample, predicts the battery-temperature reading error over 0 to 60 C before trim, picks the code that nulls the model's offset, and then runs the whole channel on transistors at that code.
+The firmware is assumed to read vout as vin at unit gain about vref and to turn it into a temperature through the divider's inverse.
+
+![Offset before and after trim](datasheet_offset.png)
+
+![Battery-temperature error](datasheet_temperature.png)
+
+A single trim code removes the offset but not the gain error of a sample, which is why the trimmed error still reaches about 2 C at the ends of the battery range in the worst samples. A second reading at a known temperature would let the firmware correct the gain as well.
+
+## Design for 1.8 V headroom
+
+- Each OTA arm stacks the tail source, a source-degeneration diode (pfet_01v8_lvt), the well-input device and a gate-degeneration diode (nfet_01v8_lvt). The pfet_01v8 input has a threshold near -1.06 V, so the other three are low-threshold parts in weak inversion. At ss_cold and 1.62 V the tail keeps 193 mV, 98 mV over 4 UT (doc/optable.md).
+- The inputs drive the wells, not the gates, of the input pair, so the gates sit at the gate-degeneration diodes' voltage near 0.25 V and the inputs can reach the middle of the supply.
+- The op-amp has an nFET input pair because vref at 0.9 V leaves only 0.72 V above it at 1.62 V.
+- The OTA's output copies are cascoded from vref, which holds both copy drains one VGS below 0.9 V whatever the supply.
+- The bump pair is skewed (five units on the vref arm, one on the vin arm) to cancel the even-order bow of one-sided well drive.
+
+## Well-junction bias limits
+
+The source of each input device sits above its well whenever the well (vin or vref) is below the source, so the source-to-well junction is forward biased.
+The input devices are W/L 500, deep in weak inversion, to keep that bias under the project's limit of 300 mV over the span.
+The worst is at vin = 0.65 V.
+
+| Corner | Largest forward bias over the span | Parasitic PNP current, vin device, by perimeter |
+|---|---|---|
+| tt | 182 mV | 3.5 pA |
+| ss_cold | 263 mV | 2.7 pA |
+| ff_hot | 65 mV | 5.7 pA |
+
+The PNP (p+ source, n-well, substrate) current is estimated from the kit's pnp_05v5 card scaled by source perimeter, in doc/block_figures.md (`make records`). Against an arm current of about 62 nA it is below 1e-4 over the span.
+Below about vin = 0.41 V the junction takes the whole tail current and the OTA folds back, which is why the range guard parks the output there.
+
+## gm R tracking
+
+With the bump law, gm = 4 IB / ((4 + w) VL). The bias sets IB = 9 UT ln(8) / Rb, so with g = 3 UT gm / IB the gain is G = gm Rf = 3 g ln(8) Rf / Rb, and UT cancels.
+Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 108 in Rf and 39 in Rb, so Rf / Rb = 2.77 at every corner.
+What is left to move G is g, the share of the tail current that the OTA turns into transconductance, and the bias's distance from its ideal current.
+
+TRACKING
+
+## Supply rejection
+
+The psrr bench (`signoff sim signoff/julep_therm.toml psrr --corner X`) drives the supply with an AC source and refers the vout response to the signal gain of a second run from the divider.
+
+| Corner | 1 Hz | 1 kHz | 1 MHz |
+|---|---|---|---|
+| tt | 27.5 dB | 21.6 dB | -23.6 dB |
+| ss_cold | 28.0 dB | 19.0 dB | -23.3 dB |
+| ff_hot | 27.2 dB | 23.7 dB | -24.5 dB |
+
+The DC figure is set by the drain conductance of the OTA's output mirror pFET (xmirror_out) into Rf: 3.9 nS at tt gives 42 mV/V, which is -27.5 dB, the run's figure.
+Above the loop's crossover the op-amp's driver acts as a diode from vdd to vout, and the supply gain peaks near 0 dB at 40 to 71 kHz before the 2 pF load rolls it off.
+The full supply range therefore moves vout by about 15 mV, which is inside the function row's corner results, but switching ripple between 10 and 100 kHz reaches the ADC almost unattenuated.
+The charger should filter the always-on supply there, or sample the ADC away from the switching edges. Cascoding xmirror_out would raise the DC figure. It is not done in this release, and no row of the specification covers PSRR.
+
+## Application notes
+
+### Sensor network
+
+The benches use a 10 kOhm, B = 3435 K NTC with 21.5 kOhm across it, 2.1 kOhm in series from that pair to vin, and 8.25 kOhm from vin to ground, fed from the ratiometric rail vntc (1.8 V).
+0 C lands at vin = 0.656 V and 60 C at 1.145 V, so the JEITA windows from 0 to 60 C sit inside the span.
+
+| Battery | vin | Source resistance |
+|---|---|---|
+| NTC open | 0.466 V | 6.11 kOhm |
+| 0 C | 0.656 V | 5.24 kOhm |
+| 28.9 C | 0.900 V | 4.12 kOhm |
+| 60 C | 1.145 V | 3.00 kOhm |
+| NTC shorted | 1.435 V | 1.67 kOhm |
+
+Any linear network makes vin a bilinear function of the NTC's resistance, so the NTC's R0/R60 fixes how far the open and shorted cases can sit outside the span once 0 to 60 C fills it (doc/failures/open-ntc-inside-range.md).
+Another NTC needs the three resistors chosen again to the same rule.
+
+### Source impedance and load
+
+The inputs are n-wells and draw only junction leakage and the parasitic PNP current (a few pA over the span).
+The largest source resistance tested is 5.27 kOhm, the network's own at the cold end of the span, in the function bench, and the Thevenin benches use 4.125 kOhm.
+A source of 100 kOhm would add under 1 uV from the PNP current, but that is not simulated.
+The output drives the ADC's 2 pF sampling capacitor. The op-amp's 76 nA class-A sink into Cf and the load slews at about 4.5 V/ms, three times what a full-span 1 kHz sine needs. The ADC's sampling kickback is not simulated.
+
+### Open and shorted thermistor
+
+The sensor_fault bench powers the channel up into an open NTC, then connects it at 0 C and 60 C and shorts it, in one transient.
+
+SENSOR
+
+An open NTC reads below the coldest valid reading, and at ff_hot the range guard trips and parks vout near vss. A shorted NTC reads above the hottest valid reading. Either can be flagged by the firmware with fixed thresholds at 0.58 V and 1.22 V, the span's edges widened by the function row's 70 mV.
+
+### Trim procedure
+
+1. Apply vin = vref (or hold the battery divider at a known temperature and compute its vin) with the trim pins at code zero.
+2. Read vout, and take the input-referred offset as vout - vin at unit gain.
+3. Set the code to the nearest integer of offset / step, where a step is about 1.8 mV at tt (1.5 mV at ss_cold and 2.2 mV at ff_hot, from the model's trim LSB times Rf). A positive offset needs the down group, a negative one the up group.
+4. Read vout again. The residual should be within one step, which the trim_residual row holds on the transistors for every sample of the population.
+
+The trim range is 53 to 62 mV each way, about ten times the untrimmed offset sigma.
+
+## What this release does not cover
+
+- Only jt_ota is drawn. The other blocks are simulated from their schematics with estimated wire loads.
+- There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.
+- ngspice has no periodic noise analysis, and the channel is not clocked, so every noise figure is a .noise result.
+- PSRR is printed and stated here and gates nothing.
