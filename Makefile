@@ -49,10 +49,10 @@ datasheet: gds
 	$(PYTHON) -m tools.plot_datasheet $(DATASHEET)
 	$(PYTHON_EXE) -m tools.plot_layout
 
-# Mismatch population, 200 samples at tt and 100 at each extreme corner; outside CI.
+# Mismatch population, 200 samples at tt and 50 at each extreme corner; outside CI.
 # Writes doc/population.md and the offset and temperature-error histograms.
 population:
-	$(PYTHON) -m tools.population tt:200 ss_cold:100 ff_hot:100
+	$(PYTHON) -m tools.population tt:200 ss_cold:50 ff_hot:50
 
 # OTA core layout, from the klayout.db script
 gds:

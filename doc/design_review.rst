@@ -227,3 +227,128 @@ names another run.
      - The OTA gives 114 to 119 uV of the 119 to 126 uV, led by the output copies. The PNP estimate
        is 2.7 to 5.7 pA over the span. The op-amp has 67 to 70 dB in the channel and 82 to 83 dB
        alone, with 0.65 to 0.76 mV of systematic offset.
+
+Model and datasheet release
+---------------------------
+
+The model, the population, the new sensor network and the datasheet's supply figures were reviewed from
+their requirements before they were built. Results come from ``signoff run signoff/julep_therm.toml``
+with the extracted jt_ota (C only) and the other blocks as schematics, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - M1
+     - An open NTC held vin at 0.618 V, 32 mV below the span, and read 0.620 V at tt and 0.657 V at
+       ss_cold, inside the valid readings.
+     - high
+     - A three-resistor sensor network (21.5 kOhm across the NTC, 2.1 kOhm in series, 8.25 kOhm to
+       ground) that maps 0 to 60 C onto 0.656 to 1.145 V and puts the open NTC at 0.466 V and the
+       short at 1.435 V. Every Thevenin bench follows it (4.125 kOhm).
+     - The sensor_fault bench (one transient: open, 0 C, 60 C, shorted) and its rows ntc_open,
+       ntc_short, ntc_open_margin and ntc_short_margin.
+     - Open 0.472 / 0.521 / 0.022 V, short 1.41 / 1.36 / 1.46 V, margins 186 / 169 / 596 mV and
+       264 / 232 / 302 mV.
+   * - M2
+     - Over +-250 mV the law's IB, VL and w are nearly degenerate, so a free fit wanders (IB from 95 to
+       148 nA for the same data) and its parameters mean nothing.
+     - medium
+     - IB is measured as nine times the bias current into the OTA in the same block run, and only VL,
+       w, vos and the even term are fitted. The fifth-order residual takes what the law misses.
+     - model bench at every corner, tests/test_model.py (a known law is recovered).
+     - VL 1.05 / 1.05 / 1.16 V, w 1.13 / 0.93 / 0.99, residual under 0.04 % of the edge current.
+   * - M3
+     - Block runs of a mismatch sample draw other devices than the channel run of the same seed, so
+       the population's prediction would be compared against another circuit.
+     - high
+     - The block harness instantiates the blocks in one subcircuit in the channel top's instance
+       order, so each device takes the same draw.
+     - population bench, own row model_temperature (0.05 C).
+     - Model against transistors within 0.0023 to 0.0037 C over 20 samples at tt.
+   * - M4
+     - A bump pair wired to the wrong sides keeps LVS clean and the gain near 1, and only the even
+       order moves.
+     - high
+     - Own row ota_even on the fitted even-order term (-2 to +0.5 % at 250 mV), and the planted
+       fault tests/faults/bump_swapped.patch in the schematic and the layout alike.
+     - model_ota bench and the fault, which reruns it at every corner.
+     - -0.75 / -0.96 / -0.52 % on the design. The fault gives -12.8 % at tt and fails the row.
+   * - M5
+     - The supply reaches vout with 27 dB of rejection at DC and almost none at 40 to 71 kHz, where a
+       charger switches.
+     - medium
+     - None in this release. The DC figure is the drain conductance of jt_ota's output mirror pFET
+       into Rf, and a cascode there would raise it. The datasheet states it with an application note.
+     - psrr bench (no row), run by ``make datasheet``.
+     - 27.5 / 28.0 / 27.2 dB at 1 Hz, 21.6 / 19.0 / 23.7 dB at 1 kHz, -23.6 / -23.3 / -24.5 dB at
+       1 MHz.
+   * - M6
+     - The model, population and fault benches push CI past its CPU aim.
+     - low
+     - Sweeps sized by their points, gear and a 10 us ramp in the function bench, and one transient in
+       sensor_fault (doc/failures/ci-time-dc-points-and-power-up.md).
+     - .ci/run on a clean clone.
+     - CI_RESULT
+
+Results of the earlier cases in this release, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60
+
+   * - Case
+     - Result in this release
+   * - R1
+     - Gain 0.895 to 1.115, power 0.673 uW. Unchanged.
+   * - R2
+     - 263 mV worst, at ss_cold with vin at 0.65 V. Unchanged.
+   * - R3, S1
+     - INL 0.28 to 0.51 %, even part 0.16 to 0.35 %. The model's even term is -0.52 to -0.96 % of
+       the OTA current at 250 mV.
+   * - R4
+     - The fitted law gives gm Rf 1.000 / 0.901 / 1.119 and g 0.058 / 0.054 / 0.061, which with
+       Rf/Rb = 108/39 and the bias at 1.00 / 0.96 / 1.06 of UT ln 8 / Rb gives the channel's gain
+       (datasheet, gm R tracking).
+   * - R5
+     - Worst phase margin 66.3 degrees (ss_cold). Unchanged.
+   * - R6
+     - Gain positive, trim up 53.3 to 59.6 mV and down 52.9 to 62.3 mV. The model's trim bits have the
+       signs the names say at every corner.
+   * - R7
+     - 52.9 mV least, at ss_cold. Unchanged.
+   * - R8
+     - 119 to 126 uV rms. The Thevenin equivalent is now 4.125 kOhm, and the model gives 116 to
+       122 uV from its named sources.
+   * - S2
+     - t90 0.22 to 0.30 ms, settled bias 0.96 to 1.06 of nominal, and the fault still fails
+       startup_held at every corner.
+   * - H1, H2
+     - Margins 49.8 / 45.0 / 55.4 mV below the span and 47.7 / 42.4 / 54.0 mV above it, 2 guard
+       edges at every corner. An open NTC now sits in the guard's trip band and reads low in either
+       state (M1).
+   * - H3, H5, H6
+     - Not rerun in this release (scratch decks of the hard-core release). The function bench now
+       powers up in 10 us with gear and reads the same.
+   * - H4
+     - Held-off start 0.12 / 0.27 / 0.08 ms, brown-out 0.14 / 0.18 / 0.04 ms.
+   * - H7
+     - Not rerun. The model's fifth-order residual, which would carry the step, is under 0.04 % of
+       the edge current.
+   * - H8
+     - tests/test_channel_copy.py passes and catches each planted drift.
+   * - H9
+     - Offset sigma 5.54 / 5.68 / 5.92 mV. Function error with mismatch 2.8 to 20.0 mV at tt, 23.1 to
+       51.0 mV at ss_cold and 21.7 to 54.5 mV at ff_hot.
+   * - H10
+     - Not rerun in this release. doc/crossings.md holds the hard-core release's crossings.
+   * - H11
+     - gm Rf 0.996 / 0.937 / 1.063 on jt_ota alone.
+   * - H12
+     - Not rerun in this release. doc/block_figures.md holds the hard-core release's records.

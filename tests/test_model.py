@@ -196,3 +196,24 @@ def test_channel_deck_returns_to_code_zero(tmp_path):
     deck = blocks.channel_deck(setting, [(0.89, 0.91, 0.01)], code=-3, zero_sweeps=[(0.89, 0.91, 0.01)])
     assert "vtrim5 trim5 0 dc 0" in deck and "vtrim9 trim9 0 dc 1.8" in deck and "vtrim8 trim8 0 dc 1.8" in deck
     assert deck.index("write channel0.raw") < deck.index("alter vtrim0 dc = 0") < deck.index("write zero0.raw")
+
+
+def instances(text, subckt):
+    """Instance names and cells of one subcircuit, in order, with continuation lines joined."""
+    lines, inside = [], False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and words and words[0] == ".ends":
+            break
+        elif inside and words and words[0].startswith("x"):
+            lines.append((words[0], words[-1]))
+    return lines
+
+
+def test_harness_keeps_the_channel_instance_order():
+    channel = instances((blocks.ROOT / "cells" / "julep_therm.spice").read_text(), "julep_therm")
+    harness = instances(blocks.HARNESS, "jt_blocks")
+    assert len(channel) == 6
+    assert harness == channel

@@ -4,6 +4,7 @@ Writes doc/population.md and the datasheet's offset and temperature-error histog
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -21,6 +22,7 @@ FIGURES = ("code", "untrimmed_c", "trimmed_model_c", "residual_model_mv", "offse
            "trimmed_c", "residual_mv", "residual_lsb", "model_gap_c")
 RESIDUAL_LIMIT = 1.0  # LSB, the trim_residual row
 GAP_LIMIT = 0.05  # C, the model_temperature row
+JOBS = max(1, (os.cpu_count() or 2) - 1)
 SIZE = (8.9, 4.2)
 DPI = 90
 
@@ -63,7 +65,7 @@ def collect(corner_folder):
 def run(corner, count):
     out = OUT / corner
     command = ["signoff", "sim", CONFIG, "population", "--corner", corner, "--samples", str(count),
-               "--out", str(out)]
+               "-j", str(JOBS), "--out", str(out)]
     print(" ".join(command), flush=True)
     # signoff exits 1 when a sample misses a row; the misses are read back from the folders
     subprocess.run(command, check=False)
@@ -75,30 +77,28 @@ def statistics(values):
     return f"{np.mean(values):.3g} | {np.std(values):.3g} | {np.min(values):.3g} | {np.max(values):.3g}"
 
 
-def histograms(results, path_offset, path_temperature):
-    figure, (before, after) = plt.subplots(1, 2, figsize=SIZE)
+def pair_of_histograms(results, left, right, path):
+    """Two histograms side by side, one trace a corner; left and right are (figure, axis label)."""
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
     for corner, (samples, _) in results.items():
-        offset = [sample["offset_mv"] for sample in samples.values()]
-        residual = [sample["residual_mv"] for sample in samples.values()]
-        before.hist(offset, bins=25, histtype="step", label=f"{corner} ({len(offset)})")
-        after.hist(residual, bins=25, histtype="step", label=corner)
-    before.set(xlabel="input-referred offset before trim (mV)", ylabel="samples")
-    after.set(xlabel="offset after trim at the model's code (mV)")
-    before.legend(fontsize=8)
+        for axis, (name, _) in zip(axes, (left, right)):
+            values = [sample[name] for sample in samples.values()]
+            axis.hist(values, bins=25, histtype="step", label=f"{corner} ({len(values)})")
+    for axis, (_, label) in zip(axes, (left, right)):
+        axis.set_xlabel(label)
+    axes[0].set_ylabel("samples")
+    axes[0].legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path_offset, dpi=DPI)
+    figure.savefig(path, dpi=DPI)
     plt.close(figure)
 
-    figure, (before, after) = plt.subplots(1, 2, figsize=SIZE)
-    for corner, (samples, _) in results.items():
-        before.hist([s["untrimmed_c"] for s in samples.values()], bins=25, histtype="step", label=corner)
-        after.hist([s["trimmed_c"] for s in samples.values()], bins=25, histtype="step", label=corner)
-    before.set(xlabel="worst battery-temperature error, untrimmed, model (C)", ylabel="samples")
-    after.set(xlabel="worst battery-temperature error, trimmed, transistors (C)")
-    before.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path_temperature, dpi=DPI)
-    plt.close(figure)
+
+def histograms(results, path_offset, path_temperature):
+    pair_of_histograms(results, ("offset_mv", "input-referred offset before trim (mV)"),
+                       ("residual_mv", "offset after trim at the model's code (mV)"), path_offset)
+    pair_of_histograms(results, ("untrimmed_c", "worst battery-temperature error, untrimmed, model (C)"),
+                       ("trimmed_c", "worst battery-temperature error, trimmed, transistors (C)"),
+                       path_temperature)
 
 
 def report(results, commands):
@@ -145,7 +145,7 @@ def main(argv=None):
             if arguments.collect:
                 folder = OUT / corner / "spec" / "population"
                 commands.append(f"signoff sim {CONFIG} population --corner {corner} "
-                                f"--samples {count} --out {OUT / corner}")
+                                f"--samples {count} -j {JOBS} --out {OUT / corner}")
             else:
                 command, folder = run(corner, int(count))
                 commands.append(command)

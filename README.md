@@ -6,6 +6,8 @@ It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V refere
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
 Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
 A subthreshold beta multiplier with a static start-up biases every block, a static trim DAC adds a current at the summing node, and a range guard parks the output at its low end when vin falls far below the span.
+There is no logic in the IP: the trim code is a set of static pins and the range guard is an analog comparator.
+A Python model fitted from block runs (model/) predicts the transfer, the noise and the trimmed temperature error, and doc/datasheet.md is the datasheet.
 
 ```
                               ┌────── jt_feedback (Rf ∥ Cf) ──────┐
@@ -99,6 +101,7 @@ The noise bench drives the channel from the divider's Thevenin equivalent at vd 
 At tt its .noise run gives 3.8 uV/rtHz at 100 Hz and 122 uV rms from 0.1 Hz to 1 kHz (channel with the extracted core).
 For a hand estimate of the shot-noise floor we count 2 q I from about five devices of 62 nA on the way to the output, which is 3.2e-13 A/rtHz, or 3.4 uV/rtHz at the input with gm = 92 nS.
 That is about 100 uV rms over 1 kHz, and the rest of the .noise result is flicker noise and the op-amp.
+The model bench fits a white and a 1/f term to the OTA's and the op-amp's own .noise runs and adds Rf's thermal noise. Its sum gives 118 / 122 / 116 uV rms against the channel's 122 / 126 / 119 uV at tt / ss_cold / ff_hot.
 
 ## Sensor
 
@@ -149,9 +152,26 @@ A copy of the running core current then turns the injector off, and the group dr
 The core starts within 0.3 ms of release with the supply already up, within 0.3 ms of a 100 us supply ramp, and within 0.2 ms of the supply's return after 100 us at 0 V.
 The start-up, held-off and brown-out benches use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md).
 
+## Model
+
+The Python model (model/) predicts the channel's output from block runs alone: vout = vsum + Rf (Iota + Itrim), with vsum = vref + vos_amp - (vout - vref) / A.
+The OTA follows Iota = IB (sinh 2x / (1 + w/2 + cosh 2x) + e x^2) + IB r(x) with x = (vd - vos) / VL, an even-order term e from the skewed bump pair, a fifth-order residual r, and its output conductance.
+IB is nine times the bias current into the OTA, read in the same run, because over +-250 mV the law alone cannot tell IB from VL and w.
+The noise density is the sum of the OTA's shot and flicker noise, Rf's thermal noise and the op-amp's input noise, each fitted to its own .noise run.
+model/blocks.py builds the decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST: one harness with every block wired as its own testbench in the channel top's instance order, so that a mismatch seed draws the same devices as the channel, and the channel itself.
+model/fit.py fits the parameters, and model/bench.py is the command of three benches:
+
+| Bench | Runs | Prints |
+|---|---|---|
+| model | harness with noise, channel sweep of 51 points and .noise, at each corner | fitted parameters, error_mv against the channel, model and channel noise |
+| model_ota | OTA part of the harness at each corner | VL, w, vos and the even-order term (even_pct), for the ota_even row and the bump-ratio fault |
+| population | harness of one mismatch sample, then the channel at the code that the model picks | code, untrimmed and trimmed battery-temperature errors, offsets before and after trim, residual in trim steps, model gap |
+
+The benches exit non-zero when a simulation, a raw file or a fit fails.
+
 ## Use
 
-The project needs ngspice, Magic, Netgen and KLayout with its Python module (the machine's $PYTHON_EXE), the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on these machines.
+The project needs ngspice, Magic, Netgen and KLayout with its Python module (the machine's $PYTHON_EXE), the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest), and `signoff`, the sign-off command installed on these machines.
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ```
@@ -159,10 +179,10 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the tests of the measurement code, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 11 to 12 minutes and 66 to 75 CPU-minutes in two runs on a clean clone, most of it in the mismatch samples of the offset and function rows.
+`make check` runs the tests of the measurement code, the model and the tools, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
+CI_TIME
 `make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
-`make crossings` and `make records` write doc/crossings.md and doc/block_figures.md, and `make optable` writes the operating-point table of the OTA arms.
+Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings` and `make records` write doc/crossings.md and doc/block_figures.md, and `make optable` writes the operating-point table of the OTA arms.
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
 
 | Folder | Contents |
@@ -170,17 +190,23 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 | cells/ | One SPICE subcircuit a block, and the channel top julep_therm |
 | layout/ | The klayout.db script that draws jt_ota |
 | benches/ | ngspice decks, one a bench, with the sensor model |
-| meas/ | Measurement code that the benches' post scripts run |
-| tools/ | Plots, the operating-point table, and the crossings and block-figure records |
+| meas/ | Measurement code that the benches' post scripts run, and the sensor network in Python |
+| model/ | The Python model, its block and channel decks, its fits and its command benches |
+| tools/ | Plots, datasheet tables, the population, the operating-point table, and the crossings and block-figure records |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing corners, outside CI |
-| tests/ | Tests of the measurement code and of the probed channel copy, their cases and the planted faults |
-| doc/ | Design review, records, operating points and notes on design failures |
+| tests/ | Tests of the measurement code, the model and the tools, their cases and the planted faults |
+| doc/ | Datasheet, design review, records, operating points and notes on design failures |
+
+## Release
+
+RELEASE
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet: the Python model with its bench and the planted bump-ratio fault that needs it (the next release), and the project's own open-NTC row.
-The open-NTC row is missed at tt and ss_cold: with the 7.15 kOhm resistor across the NTC, an open NTC puts vin at 0.618 V, only 32 mV below the span and above the range guard's trip, and the channel's gain and offset spread can bring that back inside the valid readings. A shorted NTC drives vout to 1.59 V or more at every corner, which is clearly out of range.
+signoff/pending is empty: every row of the specification and every own row is met on the extracted core or the model.
 The power stretch row (0.6 uW) is missed at 0.673 uW. It gates nothing.
-The planted start-up fault leaves the start-up's injector open, and the held-off start row catches it at every corner.
+The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
 Only jt_ota is drawn. The bias, trim, op-amp, feedback and range guard are simulated from their schematics with estimated wire loads.
+The supply rejection is 27 dB at DC and near 0 dB at 40 to 71 kHz (psrr bench, doc/datasheet.md). No row covers it, and a cascode on the OTA's output mirror would be the fix.
+There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.

@@ -166,7 +166,15 @@ With the bump law, gm = 4 IB / ((4 + w) VL). The bias sets IB = 9 UT ln(8) / Rb,
 Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 108 in Rf and 39 in Rb, so Rf / Rb = 2.77 at every corner.
 What is left to move G is g, the share of the tail current that the OTA turns into transconductance, and the bias's distance from its ideal current.
 
-TRACKING
+| Corner | IB (nA) | VL (V) | w | g | 3 g ln(8) Rf/Rb | Bias against UT ln 8 / Rb | gm Rf, fitted law | Channel gain |
+|---|---|---|---|---|---|---|---|---|
+| tt | 124.0 | 1.050 | 1.13 | 0.0577 | 0.996 | 1.00 | 1.000 | 0.995 |
+| ss_cold | 99.1 | 1.052 | 0.93 | 0.0544 | 0.940 | 0.96 | 0.901 | 0.895 |
+| ff_hot | 165.1 | 1.159 | 0.99 | 0.0613 | 1.060 | 1.06 | 1.119 | 1.115 |
+
+IB, VL, w and gm Rf come from the model bench, the bias ratio from the startup_final row and the channel gain from the transfer row, all in `signoff run signoff/julep_therm.toml`.
+The product of the last two formula columns gives the fitted gm Rf to within 0.1 %, and the channel's gain sits 0.4 to 0.7 % below it, through the op-amp's finite gain and the OTA's output conductance.
+The gain spread of 0.895 to 1.115 V/V is therefore g's spread (-6 to +6 %) times the bias's (-4 to +6 %). UT and the resistor value cancel as intended, but g, which is set by the well and gate coupling of the input devices, and the beta multiplier's deviation from its ideal current do not.
 
 ## Supply rejection
 
@@ -212,7 +220,13 @@ The output drives the ADC's 2 pF sampling capacitor. The op-amp's 76 nA class-A 
 
 The sensor_fault bench powers the channel up into an open NTC, then connects it at 0 C and 60 C and shorts it, in one transient.
 
-SENSOR
+| Corner | vout, open | vout, 0 C | vout, 60 C | vout, shorted | Open margin | Short margin |
+|---|---|---|---|---|---|---|
+| tt | 0.472 V | 0.658 V | 1.144 V | 1.407 V | 186 mV | 264 mV |
+| ss_cold | 0.521 V | 0.690 V | 1.127 V | 1.359 V | 169 mV | 232 mV |
+| ff_hot | 0.022 V | 0.618 V | 1.162 V | 1.463 V | 596 mV | 302 mV |
+
+The figures come from the sensor_fault bench in `signoff run signoff/julep_therm.toml` (extracted core, untrimmed).
 
 An open NTC reads below the coldest valid reading, and at ff_hot the range guard trips and parks vout near vss. A shorted NTC reads above the hottest valid reading. Either can be flagged by the firmware with fixed thresholds at 0.58 V and 1.22 V, the span's edges widened by the function row's 70 mV.
 
