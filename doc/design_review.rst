@@ -347,7 +347,10 @@ Results of the earlier cases in this release, from the same run:
      - Offset sigma 5.54 / 5.68 / 5.92 mV. Function error with mismatch 2.8 to 20.0 mV at tt, 23.1 to
        51.0 mV at ss_cold and 21.7 to 54.5 mV at ff_hot.
    * - H10
-     - Not rerun in this release. doc/crossings.md holds the hard-core release's crossings.
+     - Rerun with the sensor_fault and model_ota benches added (``make crossings``, doc/crossings.md).
+       Every row holds at the eight crossings. The worst function error is 45.5 mV
+       (ff_hot_high_rchigh), whose 20 mismatch samples give 26.6 to 62.0 mV. An open NTC reads at most
+       0.526 V, the margins are at least 168 and 228 mV, and ota_even lies from -1.15 to -0.32 %.
    * - H11
      - gm Rf 0.996 / 0.937 / 1.063 on jt_ota alone.
    * - H12

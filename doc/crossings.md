@@ -5,7 +5,7 @@
 The crossing corners add the ends of process, supply, temperature and passives that the locked
 corners do not combine. They run outside CI, from crossings/julep_therm.toml, which includes the
 project's configuration, so every block is simulated as the sign-off simulates it.
-This page comes from `signoff sim crossings/julep_therm.toml transfer startup startup_held loop function wide_input guard_cross -j 8 --samples 0 --out build/crossings/nominal` and, for the mismatch samples, `signoff sim crossings/julep_therm.toml function --corner ff_hot_high_rchigh -j 8 --samples 20 --out build/crossings/mismatch`.
+This page comes from `signoff sim crossings/julep_therm.toml transfer startup startup_held loop function wide_input guard_cross sensor_fault model_ota -j 8 --samples 0 --out build/crossings/nominal` and, for the mismatch samples, `signoff sim crossings/julep_therm.toml function --corner ff_hot_high_rchigh -j 8 --samples 20 --out build/crossings/mismatch`.
 
 ## Corners
 
@@ -25,49 +25,49 @@ This page comes from `signoff sim crossings/julep_therm.toml transfer startup st
 
 ## Rows at every corner
 
-| Corner | gain | inl | well_bias | phase_margin | startup | function | inl_even | startup_held | startup_final | wide_low | wide_high | guard_edges | guard_cross_margin |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9953 | 0.3898 | 182.2 | 66.55 | 0.297 | 2.171 | 0.2588 | 0.1203 | 1.004 | 49.76 | 47.7 | 2 | 49.81 |
-| ss_cold | 0.8953 | 0.5084 | 262.6 | 66.31 | 0.2607 | 34.89 | 0.3508 | 0.2706 | 0.9581 | 45.04 | 42.42 | 2 | 44.87 |
-| ff_hot | 1.115 | 0.2814 | 65.45 | 67.15 | 0.2512 | 38.38 | 0.1577 | 0.08298 | 1.056 | 55.38 | 53.97 | 2 | 55.57 |
-| sf_tt | 1.002 | 0.3787 | 192.9 | 66.92 | 0.437 | 3.91 | 0.248 | 0.1125 | 1.009 | 50.03 | 48.04 | 2 | 50.09 |
-| fs_tt | 0.9913 | 0.4024 | 171.6 | 66.17 | 0.2449 | 4.137 | 0.271 | 0.247 | 0.998 | 49.6 | 47.47 | 2 | 49.66 |
-| ss_hot_low | 1.009 | 0.2703 | 101.5 | 69.61 | 0.395 | 8.095 | 0.1311 | 0.1337 | 0.9915 | 49.53 | 48.86 | 2 | 49.98 |
-| ff_hot_low_rchigh | 1.047 | 0.2498 | 44.71 | 73.41 | 0.4596 | 16.65 | 0.1228 | 0.1295 | 1.01 | 51.85 | 50.78 | 2 | 51.97 |
-| ff_hot_high_rchigh | 1.139 | 0.2637 | 49.16 | 73.23 | 0.2361 | 45.67 | 0.1388 | 0.1054 | 1.061 | 56.51 | 55.22 | 2 | 56.63 |
-| ss_cold_low_rclow | 0.8829 | 0.5661 | 276.3 | 59.99 | 0.185 | 37.81 | 0.4095 | 0.1901 | 0.9602 | 44.59 | 41.69 | 2 | 44.51 |
-| ff_cold_high | 1.007 | 0.4866 | 225.6 | 64.02 | 0.257 | 7.506 | 0.3474 | 0.2231 | 1.034 | 50.73 | 47.9 | 2 | 50.64 |
-| ss_cold_high | 0.9875 | 0.5252 | 273.2 | 62.9 | 0.2455 | 9.563 | 0.3762 | 0.2459 | 1.016 | 49.83 | 46.79 | 2 | 49.71 |
+| Corner | gain | inl | well_bias | phase_margin | startup | function | ota_even | inl_even | startup_held | startup_final | ntc_short | ntc_open | ntc_open_margin | ntc_short_margin | wide_low | wide_high | guard_edges | guard_cross_margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9953 | 0.3898 | 182.2 | 66.55 | 0.297 | 2.186 | -0.7506 | 0.2588 | 0.1203 | 1.004 | 1.407 | 0.4723 | 185.6 | 263.7 | 49.76 | 47.7 | 2 | 49.81 |
+| ss_cold | 0.8953 | 0.5084 | 262.6 | 66.31 | 0.2607 | 34.75 | -0.9627 | 0.3508 | 0.2706 | 0.9581 | 1.359 | 0.5213 | 169.2 | 232.1 | 45.04 | 42.42 | 2 | 44.87 |
+| ff_hot | 1.115 | 0.2814 | 65.45 | 67.15 | 0.2174 | 38.23 | -0.5196 | 0.1577 | 0.08298 | 1.056 | 1.463 | 0.02166 | 595.9 | 301.5 | 55.38 | 53.97 | 2 | 55.56 |
+| sf_tt | 1.002 | 0.3787 | 192.9 | 66.92 | 0.437 | 3.717 | -0.7107 | 0.248 | 0.1125 | 1.009 | 1.412 | 0.02217 | 635.7 | 265.5 | 50.03 | 48.04 | 2 | 50.09 |
+| fs_tt | 0.9913 | 0.4024 | 171.6 | 66.17 | 0.2449 | 3.842 | -0.7949 | 0.271 | 0.247 | 0.998 | 1.404 | 0.4716 | 185.8 | 262.5 | 49.6 | 47.47 | 2 | 49.66 |
+| ss_hot_low | 1.009 | 0.2703 | 101.5 | 69.61 | 0.395 | 8.552 | -0.3466 | 0.1312 | 0.1337 | 0.9915 | 1.426 | 0.4882 | 172.3 | 272.5 | 49.53 | 48.86 | 2 | 49.98 |
+| ff_hot_low_rchigh | 1.047 | 0.2498 | 44.71 | 73.41 | 0.4586 | 16.51 | -0.3227 | 0.1228 | 0.1295 | 1.01 | 1.445 | 0.02035 | 629.8 | 284.2 | 51.85 | 50.78 | 2 | 51.97 |
+| ff_hot_high_rchigh | 1.139 | 0.2637 | 49.16 | 73.23 | 0.2361 | 45.49 | -0.4678 | 0.1388 | 0.1054 | 1.061 | 1.475 | 0.02216 | 587.8 | 309 | 56.51 | 55.22 | 2 | 56.63 |
+| ss_cold_low_rclow | 0.8829 | 0.5661 | 276.3 | 59.99 | 0.185 | 37.66 | -1.154 | 0.4095 | 0.1901 | 0.9602 | 1.352 | 0.5259 | 167.6 | 227.9 | 44.59 | 41.69 | 2 | 44.51 |
+| ff_cold_high | 1.007 | 0.4866 | 225.6 | 64.02 | 0.257 | 7.487 | -1.055 | 0.3474 | 0.2231 | 1.034 | 1.403 | 0.4557 | 192.6 | 263.2 | 50.73 | 47.9 | 2 | 50.64 |
+| ss_cold_high | 0.9875 | 0.5252 | 273.2 | 62.9 | 0.2455 | 9.185 | -1.133 | 0.3762 | 0.2459 | 1.016 | 1.392 | 0.4667 | 187.4 | 256.3 | 49.83 | 46.79 | 2 | 49.71 |
 
-Limits: gain at least 0.8 and at most 1.2 V/V; inl at most 1.5 %; well_bias at most 300 mV; phase_margin at least 55 deg; startup at most 1 ms; function at most 70 mV; inl_even at most 1.5 %; startup_held at most 1 ms; startup_final at least 0.7 and at most 1.3; wide_low at least 30 mV; wide_high at least 30 mV; guard_edges at least 2 and at most 2; guard_cross_margin at least 30 mV.
+Limits: gain at least 0.8 and at most 1.2 V/V; inl at most 1.5 %; well_bias at most 300 mV; phase_margin at least 55 deg; startup at most 1 ms; function at most 70 mV; ota_even at least -2 and at most 0.5 %; inl_even at most 1.5 %; startup_held at most 1 ms; startup_final at least 0.7 and at most 1.3; ntc_short at least 1.3 V; ntc_open at most 0.58 V; ntc_open_margin at least 100 mV; ntc_short_margin at least 100 mV; wide_low at least 30 mV; wide_high at least 30 mV; guard_edges at least 2 and at most 2; guard_cross_margin at least 30 mV.
 
 ## Function error with mismatch
 
-The worst crossing for the nominal function error is ff_hot_high_rchigh (45.67 mV).
-Its 20 fixed-seed mismatch samples give 27.18 to 62.21 mV (sample 17), against 70 mV.
+The worst crossing for the nominal function error is ff_hot_high_rchigh (45.49 mV).
+Its 20 fixed-seed mismatch samples give 26.63 to 62.02 mV (sample 17), against 70 mV.
 
 | Sample | Error (mV) |
 |---|---|
-| 1 | 59.4 |
-| 2 | 45.63 |
-| 3 | 57.26 |
-| 4 | 38.13 |
-| 5 | 38.89 |
-| 6 | 46.15 |
-| 7 | 34.36 |
-| 8 | 54.85 |
-| 9 | 44.95 |
-| 10 | 55.88 |
-| 11 | 55 |
-| 12 | 49.25 |
-| 13 | 38.84 |
-| 14 | 35.17 |
-| 15 | 27.18 |
-| 16 | 37.4 |
-| 17 | 62.21 |
-| 18 | 43.83 |
-| 19 | 51.54 |
-| 20 | 50.47 |
+| 1 | 59.19 |
+| 2 | 45.49 |
+| 3 | 57.03 |
+| 4 | 38.01 |
+| 5 | 38.72 |
+| 6 | 45.97 |
+| 7 | 34.25 |
+| 8 | 54.66 |
+| 9 | 44.75 |
+| 10 | 55.72 |
+| 11 | 54.82 |
+| 12 | 49.02 |
+| 13 | 38.69 |
+| 14 | 35.01 |
+| 15 | 26.63 |
+| 16 | 37.25 |
+| 17 | 62.02 |
+| 18 | 43.65 |
+| 19 | 51.37 |
+| 20 | 50.29 |
 
 ## Misses
 
