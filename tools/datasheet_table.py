@@ -32,7 +32,7 @@ CHARACTERISTICS = [
     ("power", "Power, divider excluded", "uW", "extracted core"),
     ("startup", "Start-up, t90 of the bias from a 100 us ramp", "ms", "extracted core"),
     ("function", "Settled error, five divider steps from power-up", "mV", "extracted core"),
-    ("function_mismatch", "Settled error with mismatch, worst of 20 samples", "mV", "extracted core"),
+    ("function_mismatch", "Settled error with mismatch, 20 samples a corner", "mV", "extracted core"),
     ("model", "Model against transistors over the input sweep", "mV", "model"),
     ("ota_even", "Even-order term of the fitted OTA law at 250 mV", "%", "model"),
     ("trim_residual", "Offset after trim at the model's code, 20 samples", "LSB", "model and extracted core"),

@@ -51,13 +51,13 @@ Offset, the function row with mismatch and the population use fixed-seed samples
 | Power, divider excluded (uW) | 1.0 | extracted core | 0.673 | | |
 | Power, stretch (uW) | 0.6 | extracted core | 0.673, missed | | |
 | Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.30 | 0.26 | 0.22 |
-| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | FN_TT | FN_SS | FN_FF |
+| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 2.2 | 34.8 | 38.2 |
 | Model against transistors over the input sweep (mV) | 3 | model | 0.026 | 0.024 | 0.020 |
 | Model against transistors, stretch, own row (mV) | 1 | model | 0.026 | 0.024 | 0.020 |
 | Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | -0.75 | -0.96 | -0.52 |
 | Offset after trim at the model's code, 20 samples, own row (LSB) | 1 | model and extracted core | 0.005 to 0.48 | | |
 | Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0023 to 0.0037 | | |
-| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | FNM_TT | FNM_SS | FNM_FF |
+| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 20.0 | 51.0 | 54.5 |
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.26 | 0.35 | 0.16 |
 | Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.12 | 0.27 | 0.08 |
 | Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.13 | 0.18 | 0.04 |
@@ -180,7 +180,7 @@ make check
 ```
 
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-CI_TIME
+On 8 cores .ci/run took 9.6 minutes and about 62 CPU-minutes on a clean clone (60.2 user and 1.5 system). Most of it is the mismatch samples of the offset, function and population rows, and the function bench's power-up at ff_hot (doc/failures/ci-time-dc-points-and-power-up.md).
 `make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
 Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings` and `make records` write doc/crossings.md and doc/block_figures.md, and `make optable` writes the operating-point table of the OTA arms.
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
@@ -200,7 +200,14 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 
 ## Release
 
-RELEASE
+`signoff run --release` ran once on each configuration in signoff/, outside CI, on this release. Its last lines were:
+
+```
+SIGNOFF PASS jt_ota: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS julep_therm: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The normal `signoff run` in CI ends in the same two verdicts. Nothing stands open in signoff/pending. What the release leaves open by its own choice is under Open items.
 
 ## Open items
 

@@ -46,7 +46,7 @@ The OTA core (jt_ota, 60,080 um2) is drawn by layout/jt_ota.py with the input ha
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground, also the substrate |
 | vin | analog input | NTC divider midpoint, 0.65 to 1.15 V in the span; drives an n-well and the range guard's detector source |
-| vref | analog input | 0.9 V reference; drives an n-well and the op-amp's non-inverting input |
+| vref | analog input | 0.9 V reference; drives an n-well, the OTA's cascode gates, the op-amp's non-inverting input and the range guard's detector gate |
 | vout | analog output | to the monitor ADC, at most 2 pF |
 | trim_up4 .. trim_up0 | static digital input | raise vout, binary weighted, MSB first; tie to vdd or vss |
 | trim_dn4 .. trim_dn0 | static digital input | lower vout, binary weighted, MSB first; tie to vdd or vss |
@@ -62,14 +62,35 @@ Only one of the two trim groups should be non-zero. The code is the signed value
 | vref | | 0.9 | | V |
 | vin, linear span | 0.65 | | 1.15 | V |
 | vin, without harm | 0 | | vdd | V |
-| Source resistance at vin | | 4.1 | 5.3 | kOhm |
+| Source resistance at vin (largest tested) | | 4.1 | 5.3 | kOhm |
 | Load at vout | | 2 | | pF |
 
 The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap).
 
 ## Electrical characteristics
 
-TABLE_CHARACTERISTICS
+| Parameter | Unit | Least | Typical (tt) | Greatest | Source |
+|---|---|---|---|---|---|
+| Gain, untrimmed (tt, ss_cold, ff_hot) | V/V | 0.8953 | 0.9953 | 1.115 | extracted core |
+| INL over the input span (tt, ss_cold, ff_hot) | % of span | 0.2814 | 0.3898 | 0.5084 | extracted core |
+| Source-to-well forward bias of the input devices (tt, ss_cold, ff_hot) | mV | 65.45 | 182.2 | 262.6 | extracted core |
+| Input-referred offset sigma before trim, 50 samples (tt) | mV | 5.536 | 5.536 | 5.536 | extracted core |
+| Input-referred offset sigma before trim, 30 samples (ss_cold, ff_hot) | mV | 5.68 |  | 5.916 | extracted core |
+| Trim range, positive full scale (tt, ss_cold, ff_hot) | mV | 53.34 | 55.44 | 59.6 | extracted core |
+| Trim range, negative full scale (tt, ss_cold, ff_hot) | mV | 52.91 | 56.54 | 62.27 | extracted core |
+| -3 dB bandwidth, 2 pF load (tt, ss_cold, ff_hot) | kHz | 0.8157 | 0.9943 | 1.244 | extracted core |
+| Phase margin of the op-amp loop, worst of three inputs (tt, ss_cold, ff_hot) | deg | 66.31 | 66.55 | 67.15 | extracted core |
+| Input-referred noise, 0.1 Hz to 1 kHz (tt, ss_cold, ff_hot) | uV rms | 118.8 | 121.6 | 125.8 | extracted core |
+| Power, divider excluded (tt) | uW | 0.6731 | 0.6731 | 0.6731 | extracted core |
+| Start-up, t90 of the bias from a 100 us ramp (tt, ss_cold, ff_hot) | ms | 0.2174 | 0.297 | 0.297 | extracted core |
+| Settled error, five divider steps from power-up (tt, ss_cold, ff_hot) | mV | 2.186 | 2.186 | 38.23 | extracted core |
+| Settled error with mismatch, 20 samples a corner (tt, ss_cold, ff_hot) | mV | 2.77 | 10.19 (median) | 54.45 | extracted core |
+| Model against transistors over the input sweep (tt, ss_cold, ff_hot) | mV | 0.01986 | 0.02624 | 0.02624 | model |
+| Even-order term of the fitted OTA law at 250 mV (tt, ss_cold, ff_hot) | % | -0.9627 | -0.7506 | -0.5196 | model |
+| Offset after trim at the model's code, 20 samples (tt) | LSB | 0.004546 | 0.2561 (median) | 0.4835 | model and extracted core |
+| Model against transistors, battery-temperature error, 20 samples (tt) | C | 0.002329 | 0.002689 (median) | 0.00365 | model and extracted core |
+| vout with the NTC open (tt, ss_cold, ff_hot) | V | 0.02166 | 0.4723 | 0.5213 | extracted core |
+| vout with the NTC shorted (tt, ss_cold, ff_hot) | V | 1.359 | 1.407 | 1.463 | extracted core |
 
 The table is printed by `python3 -m tools.datasheet_table` from the values.csv of `signoff run signoff/julep_therm.toml`, which ran every row at tt, ss_cold and ff_hot.
 "Extracted core" is the whole channel in transistors with jt_ota from its layout, "model" is the Python model fitted from block runs at the same corner, and "model and extracted core" compares the two on one mismatch sample.
@@ -110,10 +131,31 @@ The blocks sit in one harness in the channel top's instance order, so that a mis
 - Trim: the current at code zero and the step of each of the ten bits, from eleven operating points.
 - Op-amp: gain A and input offset, from the op-amp following its own output through a level shift with Rf as its load.
 - Feedback: Rf and Cf, from the feedback block's admittance at 1 kHz.
-- Channel: vsum = vref + vos_amp - (vout - vref) / A and vout = vsum + Rf (Iota + Itrim), solved together.
+- Channel: vsum = vref + vos_amp - (vout - vref) / A and vout = vsum + Rf (Iota + Itrim), solved together, where Iota and Itrim are the currents that the OTA and the trim block sink from the summing node.
 - Noise: the input-referred density is (SI,ota + 4kT/Rf) / gm^2 + en^2 |1/Rf + go + j w Cf|^2 / gm^2, where SI,ota is a white (shot) level plus a 1/f term fitted to the OTA's .noise, and en^2 a white level plus a 1/f term fitted to the op-amp's.
 
-TABLE_MODEL
+| Parameter | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA tail current IB, nine times the bias into the OTA | nA | 124 | 99.08 | 165.1 |
+| Linear range VL | V | 1.05 | 1.052 | 1.159 |
+| Bump term w |  | 1.125 | 0.9349 | 0.9925 |
+| OTA input offset vos, output held at vref | mV | -1.448 | -11.12 | 9.406 |
+| Even-order coefficient e |  | -0.02404 | -0.03073 | -0.01979 |
+| Even-order term at vd = 250 mV | % of Iota | -0.7484 | -0.9595 | -0.5187 |
+| Largest fifth-order residual over the span | % of Iota at 250 mV | 0.03458 | 0.03311 | 0.01459 |
+| OTA output conductance go | nS | 3.938 | 3.245 | 4.875 |
+| Rf | MOhm | 10.85 | 11.8 | 9.8 |
+| Cf | pF | 14.68 | 16.48 | 12.98 |
+| Op-amp open-loop DC gain | dB | 68.52 | 66.93 | 69.81 |
+| Op-amp input offset | mV | 0.6826 | 0.6638 | 0.7599 |
+| Trim current at code zero | pA | 9.053 | 9.005 | 10.75 |
+| Trim step, mean of both halves | pA | 166.3 | 130.7 | 224.3 |
+| gm Rf of the fitted law | V/V | 0.9998 | 0.901 | 1.119 |
+| Largest model error over the channel's sweep | mV | 0.02624 | 0.02429 | 0.01986 |
+| Model noise, 0.1 Hz to 1 kHz | uV rms | 118.1 | 121.6 | 115.7 |
+| Channel .noise, 0.1 Hz to 1 kHz | uV rms | 121.6 | 125.8 | 118.8 |
+| g = 3 UT gm / IB | | 0.0577 | 0.0544 | 0.0613 |
+| 3 g ln(8) Rf/Rb, with Rf/Rb = 108/39 | V/V | 0.9963 | 0.9404 | 1.0595 |
 
 The table is printed by `python3 -m tools.datasheet_table` from the model bench's logs in the same run.
 The model meets the channel's transfer to 20 to 26 uV at every corner, against the locked 3 mV and the project's own stretch of 1 mV.
@@ -126,7 +168,20 @@ The planted bump-ratio fault (tests/faults/bump_swapped.patch) wires the pair to
 
 ## Mismatch and trim
 
-POPULATION
+`make population` ran 200 fixed-seed samples at tt and 50 at each of ss_cold and ff_hot (doc/population.md). No sample failed a run, and none broke the rows' bounds.
+
+| Figure | tt (200) | ss_cold (50) | ff_hot (50) | Source |
+|---|---|---|---|---|
+| Offset before trim, mean and sigma | -2.5 mV, 5.35 mV | -12.1 mV, 5.37 mV | +8.5 mV, 5.59 mV | extracted core, code zero |
+| Model's offset before trim against the transistors', worst sample | 0.028 mV | 0.046 mV | 0.009 mV | model |
+| Trim code picked by the model | -9 to +6 | -14 to 0 | -2 to +11 | model |
+| Offset after trim, sigma (worst) | 0.54 mV (1.04 mV) | 0.47 mV (0.94 mV) | 0.54 mV (1.01 mV) | extracted core |
+| Offset after trim in trim steps, worst | 0.58 | 0.53 | 0.51 | extracted core |
+| Worst battery-temperature error, untrimmed, mean (worst) | 1.3 C (3.4 C) | 4.7 C (6.8 C) | 5.9 C (9.0 C) | model |
+| Worst battery-temperature error, trimmed, mean (worst) | 0.9 C (3.1 C) | 4.3 C (5.9 C) | 4.5 C (6.3 C) | extracted core |
+| Model against transistors, trimmed temperature error, worst | 0.009 C | 0.007 C | 0.009 C | model and extracted core |
+
+In CI the same bench runs 20 samples at tt, with the own rows trim_residual (at most one trim step) and model_temperature (at most 0.05 C).
 
 The population bench runs one mismatch sample a run. It fits the model to the harness of that sample, predicts the battery-temperature reading error over 0 to 60 C before trim, picks the code that nulls the model's offset, and then runs the whole channel on transistors at that code.
 The firmware is assumed to read vout as vin at unit gain about vref and to turn it into a temperature through the divider's inverse.
@@ -135,7 +190,11 @@ The firmware is assumed to read vout as vin at unit gain about vref and to turn 
 
 ![Battery-temperature error](datasheet_temperature.png)
 
-A single trim code removes the offset but not the gain error of a sample, which is why the trimmed error still reaches about 2 C at the ends of the battery range in the worst samples. A second reading at a known temperature would let the firmware correct the gain as well.
+A single trim code removes the offset but not the gain error, and the gain error sets what is left.
+At tt the trimmed error is about 1 C, and its worst samples reach 3 C at the ends of the battery range through their gain.
+At ss_cold and ff_hot the channel's gain is 0.895 and 1.115 V/V, which alone puts 4 to 6 C of error at the ends of the range.
+The population picks its code at the corner that it runs, so it shows what a trim at the operating condition can do. A trim at one test temperature also leaves the OTA's offset drift (-11 mV at ss_cold to +9 mV at ff_hot in the model's vos).
+For a battery reading within about 1 C over the die's range, the firmware must correct the gain as well, for example from a second reading with vin at a known voltage, or from vref and a known divider ratio.
 
 ## Design for 1.8 V headroom
 
@@ -206,6 +265,7 @@ The benches use a 10 kOhm, B = 3435 K NTC with 21.5 kOhm across it, 2.1 kOhm in 
 | 60 C | 1.145 V | 3.00 kOhm |
 | NTC shorted | 1.435 V | 1.67 kOhm |
 
+The table is printed by `python3 -m meas.sensor`, the network's Python copy, which a test holds equal to the bench's SPICE copy.
 Any linear network makes vin a bilinear function of the NTC's resistance, so the NTC's R0/R60 fixes how far the open and shorted cases can sit outside the span once 0 to 60 C fills it (doc/failures/open-ntc-inside-range.md).
 Another NTC needs the three resistors chosen again to the same rule.
 
