@@ -231,9 +231,10 @@ names another run.
 Model and datasheet release
 ---------------------------
 
-The model, the population, the new sensor network and the datasheet's supply figures were reviewed from
-their requirements before they were built. Results come from ``signoff run signoff/julep_therm.toml``
-with the extracted jt_ota (C only) and the other blocks as schematics, unless a row names another run.
+The cases below were found while the model, the population, the new sensor network and the datasheet's
+supply figures were built and checked. None of them changes the IP's architecture, so no separate review
+of the plan was held for this release. Results come from ``signoff run signoff/julep_therm.toml`` with
+the extracted jt_ota (C only) and the other blocks as schematics, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +258,9 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
      - Open 0.472 / 0.521 / 0.022 V, short 1.41 / 1.36 / 1.46 V, margins 186 / 169 / 596 mV and
        264 / 232 / 302 mV.
    * - M2
-     - Over +-250 mV the law's IB, VL and w are nearly degenerate, so a free fit wanders (IB from 95 to
-       148 nA for the same data) and its parameters mean nothing.
+     - Over +-250 mV the law's IB, VL and w are nearly degenerate, so a free fit wanders (a scratch fit
+       of the tt OTA sweep gave IB from 95 to 148 nA from three starting points) and its parameters mean
+       nothing.
      - medium
      - IB is measured as nine times the bias current into the OTA in the same block run, and only VL,
        w, vos and the even term are fitted. The fifth-order residual takes what the law misses.

@@ -62,7 +62,7 @@ Only one of the two trim groups should be non-zero. The code is the signed value
 | vref | | 0.9 | | V |
 | vin, linear span | 0.65 | | 1.15 | V |
 | vin, without harm | 0 | | vdd | V |
-| Source resistance at vin (largest tested) | | 4.1 | 5.3 | kOhm |
+| Source resistance at vin, in the span (largest tested) | | 4.1 | 5.24 | kOhm |
 | Load at vout | | 2 | | pF |
 
 The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap).
@@ -160,7 +160,8 @@ The blocks sit in one harness in the channel top's instance order, so that a mis
 The table is printed by `python3 -m tools.datasheet_table` from the model bench's logs in the same run.
 The model meets the channel's transfer to 20 to 26 uV at every corner, against the locked 3 mV and the project's own stretch of 1 mV.
 The fifth-order residual is under 0.04 % of the OTA current at the span's edge, so the law and its even term carry almost all of the shape.
-Its noise integrates to within 3 % of the channel's .noise figure. Below 1 Hz it reads about 7 % low in density, and where the difference comes from has not been traced.
+The trim block's current at code zero (9 to 11 pA, 0.1 mV at the output) is mostly ngspice's gmin across the pass devices' junctions, so the model carries it as the simulator gives it rather than as silicon would.
+Its noise integrates to 2.6 to 3.3 % under the channel's .noise figure. Below 1 Hz it reads about 7 % low in density, and where the difference comes from has not been traced.
 
 The even-order term is the project's handle on the bump ratio.
 The design skews the bump pair five units to one, and the fitted term sits at -0.52 to -0.96 % at the corners.
@@ -272,7 +273,7 @@ Another NTC needs the three resistors chosen again to the same rule.
 ### Source impedance and load
 
 The inputs are n-wells and draw only junction leakage and the parasitic PNP current (a few pA over the span).
-The largest source resistance tested is 5.27 kOhm, the network's own at the cold end of the span, in the function bench, and the Thevenin benches use 4.125 kOhm.
+The largest source resistance tested in the span is 5.24 kOhm, the network's own at 0 C, in the function and sensor_fault benches (6.11 kOhm with the NTC open), and the Thevenin benches use 4.125 kOhm.
 A source of 100 kOhm would add under 1 uV from the PNP current, but that is not simulated.
 The output drives the ADC's 2 pF sampling capacitor. The op-amp's 76 nA class-A sink into Cf and the load slews at about 4.5 V/ms, three times what a full-span 1 kHz sine needs. The ADC's sampling kickback is not simulated.
 
