@@ -297,7 +297,7 @@ the extracted jt_ota (C only) and the other blocks as schematics, unless a row n
      - Sweeps sized by their points, gear and a 10 us ramp in the function bench, and one transient in
        sensor_fault (doc/failures/ci-time-dc-points-and-power-up.md).
      - .ci/run on a clean clone.
-     - .ci/run took 9.6 minutes and about 62 CPU-minutes on 8 cores, with every row met.
+     - .ci/run took 8.5 and 9.6 minutes and 53 and 62 CPU-minutes on 8 cores in two runs on a clean clone, with every row met.
 
 Results of the earlier cases in this release, from the same run:
 

@@ -180,7 +180,7 @@ make check
 ```
 
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 9.6 minutes and about 62 CPU-minutes on a clean clone (60.2 user and 1.5 system). Most of it is the mismatch samples of the offset, function and population rows, and the function bench's power-up at ff_hot (doc/failures/ci-time-dc-points-and-power-up.md).
+On 8 cores .ci/run took 8.5 and 9.6 minutes and 53 and 62 CPU-minutes (user and system) in two runs on a clean clone. Most of it is the mismatch samples of the offset, function and population rows, and the function bench's power-up at ff_hot (doc/failures/ci-time-dc-points-and-power-up.md).
 `make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
 Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings` and `make records` write doc/crossings.md and doc/block_figures.md, and `make optable` writes the operating-point table of the OTA arms.
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
