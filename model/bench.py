@@ -6,16 +6,13 @@ import sys
 import numpy as np
 
 from meas import sensor
+from meas.post import figure
 from model import blocks, fit
 from model.blocks import SimulationError
 from model.fit import FitError
 
 SPAN = 0.25
 NOISE_BAND = (0.1, 1e3)
-
-
-def figure(name, value, digits=5):
-    print(f"{name} = {value:.{digits}g}")
 
 
 def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01):
@@ -72,7 +69,11 @@ def channel_sweep(setting, sweeps, code=0, with_noise=False, zero_sweeps=()):
 
 
 def crossing(vd, vout, vref):
-    """Input-referred offset from a short sweep about vd = 0: where its line meets vref."""
+    """Input-referred offset from a short sweep about vd = 0: where its line meets vref.
+
+    meas.linearity.crossing wants five points or more, and the population's sweeps about vd = 0
+    have three, to keep each sample short.
+    """
     slope, intercept = np.polyfit(vd, vout - vref, 1)
     if slope <= 0:
         raise ValueError("channel output does not rise with vd about vd = 0")
