@@ -1,17 +1,19 @@
 .subckt jt_ota vdd vss inp inn ib out
 
 * TAIL BIAS
-* long L for mirror accuracy, 13.8 nA in, 124 nA out
-xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail5 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail6 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail7 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail8 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail9 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 13.8 nA in, 124 nA out. Each device is five 10 um fingers at L = 4. In weak inversion the kit's
+* pfet_01v8 cards from L = 8 up give about 9 %/V of drain conductance against 1 %/V at L = 4, and the
+* tail's source-drain voltage follows vdd and the arm stack, so at L = 20 the gain moved 3 % with supply.
+xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail5 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail6 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail7 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail8 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail9 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * SOURCE DEGENERATION
 * W/L 12 keeps about 4 UT across the diode at ff_hot. At W/L 100 it falls to
@@ -52,8 +54,9 @@ xcopy_b copy_b gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=255 l=4.25 ad=73.95 
 * lvt output conductance no longer turns the corner into offset.
 xcascode_a out inp sink_a vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcascode_b mirror inp copy_b vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* L=20 puts the mirror node near 0.9 V at tt
-xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xmirror_out out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58
+* L = 4 for the same reason as the tail. The out side sits at vref and the diode side follows vdd,
+* so at L = 20 this pair moved the gain 1.6 % with supply. 1,100 um2 a device holds the offset budget.
+xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=275 l=4 ad=79.75 as=79.75 pd=550.58 ps=550.58
+xmirror_out out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=275 l=4 ad=79.75 as=79.75 pd=550.58 ps=550.58
 
 .ends

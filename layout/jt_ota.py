@@ -10,8 +10,8 @@ import klayout.db as db
 # which is where the schematic's devices fall.
 # name, model, w, l, units, fingers per unit, drain, gate, source, bulk
 DEVICES = [
-    ("xbias_diode", "pfet", 10, 20, 1, 1, "ib", "ib", "vdd", "vdd"),
-    *[(f"xtail{i}", "pfet", 10, 20, 1, 1, "tail", "ib", "vdd", "vdd") for i in range(1, 10)],
+    ("xbias_diode", "pfet", 50, 4, 1, 5, "ib", "ib", "vdd", "vdd"),
+    *[(f"xtail{i}", "pfet", 50, 4, 1, 5, "tail", "ib", "vdd", "vdd") for i in range(1, 10)],
     ("xsource_a", "pfet_lvt", 85, 7, 2, 2, "source_a", "source_a", "tail", "tail"),
     ("xsource_b", "pfet_lvt", 85, 7, 2, 2, "source_b", "source_b", "tail", "tail"),
     ("xwell_a1", "pfet", 250, 1, 1, 10, "gate_a", "gate_a", "source_a", "inp"),
@@ -26,8 +26,8 @@ DEVICES = [
     ("xcopy_b", "nfet_lvt", 255, 4.25, 2, 4, "copy_b", "gate_b", "vss", "vss"),
     ("xcascode_a", "nfet", 20, 1, 2, 1, "out", "inp", "sink_a", "vss"),
     ("xcascode_b", "nfet", 20, 1, 2, 1, "mirror", "inp", "copy_b", "vss"),
-    ("xmirror_diode", "pfet", 55, 20, 2, 1, "mirror", "mirror", "vdd", "vdd"),
-    ("xmirror_out", "pfet", 55, 20, 2, 1, "out", "mirror", "vdd", "vdd"),
+    ("xmirror_diode", "pfet", 275, 4, 2, 5, "mirror", "mirror", "vdd", "vdd"),
+    ("xmirror_out", "pfet", 275, 4, 2, 5, "out", "mirror", "vdd", "vdd"),
 ]
 
 # PLACEMENT
