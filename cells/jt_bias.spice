@@ -410,14 +410,16 @@ xout_range_bottom out_range_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 
 xout_range_cascode ib_range drain_unit range_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * START-UP
-* A dead core holds gate_p near vdd and gate_n near vss, which turns the detector on. It lifts
-* start, and the injector passes current from gate_p into gate_n until the sense device pulls
-* start back to vss. Running, the detector sees gate_p - gate_n (0.23 to 0.80 V) with its source
-* about 1 V below its well, so it stays off and the group draws only picoamperes.
+* A dead core leaves gate_p near vdd and drain_unit low, which turns the detector on. It lifts
+* start, and the injector passes current from gate_p into gate_n until drain_unit rises and
+* the sense device pulls start back to vss. Running, drain_unit sits within 0.45 V of gate_p
+* and the detector passes under 0.1 pA. The detector watches drain_unit, not gate_n, because
+* the cascodes take their gate from drain_unit. After a brown-out gate_n kept its charge, the
+* unit held drain_unit low, and a detector on gate_n saw a live core for up to 2 ms.
 * The injector ends on gate_n, not on vss, so its kick fades as the two gates meet. Pulling
 * gate_p to vss overshot the bias 30 to 90 times and made the op-amp loop ring.
-xdetect start gate_n gate_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; hvt, 9 pA at ff_hot 1.98 V
-xsense start drain_unit vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; short, ends the kick early
+xdetect start drain_unit gate_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, normal Vt
+xsense start drain_unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; normal Vt, lets go near 0.5 V
 xinjector gate_p start injector_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two long devices, normal Vt
 xinjector_bottom injector_mid start gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
