@@ -1,4 +1,4 @@
-* julep-therm trim: vd sweep at code zero and at each full-scale code
+* julep-therm trim: vd sweep at code zero and at each full-scale code, then short sweeps at 0, 27 and 70 C
 .include ../cells/julep_therm.spice
 .include sensor.sp
 
@@ -12,16 +12,30 @@ vup up 0 {up * vdd}
 vdown down 0 {down * vdd}
 xdut vdd 0 vin vref vout up up up up up down down down down down julep_therm
 cadc vout 0 2p
+* die temperature as a voltage, so that every plot records where it ran
+bcelsius celsius 0 v = temper
 
 .control
-save v(vin) v(vref) v(vout)
+save v(vin) v(vref) v(vout) v(celsius)
+set corner_temperature = $temp
 
 * code zero
 dc vdivider 0.80 1.00 0.01
 let vd = v(vin) - v(vref)
 let vout = v(vout)
 let vref = v(vref)
-write trim_zero.raw vd vout vref
+let celsius = v(celsius)
+write trim_zero.raw vd vout vref celsius
+foreach degrees 0 27 70
+  option temp=$degrees
+  dc vdivider 0.88 0.92 0.01
+  let vd = v(vin) - v(vref)
+  let vout = v(vout)
+  let vref = v(vref)
+  let celsius = v(celsius)
+  write trim_zero_{$degrees}c.raw vd vout vref celsius
+end
+option temp=$corner_temperature
 
 * trim_up at full scale
 alterparam up = 1
@@ -30,7 +44,18 @@ dc vdivider 0.80 1.00 0.01
 let vd = v(vin) - v(vref)
 let vout = v(vout)
 let vref = v(vref)
-write trim_up.raw vd vout vref
+let celsius = v(celsius)
+write trim_up.raw vd vout vref celsius
+foreach degrees 0 27 70
+  option temp=$degrees
+  dc vdivider 0.88 0.92 0.01
+  let vd = v(vin) - v(vref)
+  let vout = v(vout)
+  let vref = v(vref)
+  let celsius = v(celsius)
+  write trim_up_{$degrees}c.raw vd vout vref celsius
+end
+option temp=$corner_temperature
 
 * trim_dn at full scale
 alterparam up = 0
@@ -40,6 +65,16 @@ dc vdivider 0.80 1.00 0.01
 let vd = v(vin) - v(vref)
 let vout = v(vout)
 let vref = v(vref)
-write trim_down.raw vd vout vref
+let celsius = v(celsius)
+write trim_down.raw vd vout vref celsius
+foreach degrees 0 27 70
+  option temp=$degrees
+  dc vdivider 0.88 0.92 0.01
+  let vd = v(vin) - v(vref)
+  let vout = v(vout)
+  let vref = v(vref)
+  let celsius = v(celsius)
+  write trim_down_{$degrees}c.raw vd vout vref celsius
+end
 .endc
 .end

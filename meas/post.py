@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from meas.linearity import CurveError
 from meas.rawfile import RawFileError
 
@@ -20,6 +22,16 @@ def corner_temperature():
     if text is None:
         raise SystemExit("post: SIGNOFF_TEMP is not set")
     return float(text)
+
+
+def check_temperature(celsius, expected, label, tolerance=0.01):
+    """Stop unless every point of a sweep ran at the expected die temperature (C)."""
+    celsius = np.atleast_1d(np.asarray(celsius, dtype=float))
+    if celsius.size == 0:
+        raise CurveError(f"{label} holds no points")
+    away = np.abs(celsius - expected) > tolerance
+    if np.any(away):
+        raise CurveError(f"{label} ran at {celsius[away][0]:.4g} C, not at {expected:.4g} C")
 
 
 def figure(name, value, digits=5):

@@ -1,0 +1,269 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import gain_drift, post, trim
+from meas.linearity import CurveError
+
+ROOT = Path(__file__).parent.parent
+VD = np.linspace(-0.25, 0.25, 5)
+
+
+def temperature_sweeps(gains, bow=0.0):
+    """(vd, vout, celsius) of one 5-point sweep at each temperature, gain as given."""
+    parts = [(VD, 0.9 + gain * VD + bow * VD ** 2, np.full(VD.size, float(degrees)))
+             for degrees, gain in gains.items()]
+    return tuple(np.concatenate(column) for column in zip(*parts))
+
+
+def supply_sweeps(gains, celsius=27.0):
+    """(vd, vout, celsius, vdd) of one 5-point sweep at each supply, gain as given."""
+    parts = [(VD, 0.9 + gain * VD, np.full(VD.size, celsius), np.full(VD.size, supply))
+             for supply, gain in gains.items()]
+    return tuple(np.concatenate(column) for column in zip(*parts))
+
+
+FLAT_TEMPERATURE = {0: 1.0, 27: 1.0, 70: 1.0}
+FLAT_SUPPLY = {1.62: 1.0, 1.80: 1.0, 1.98: 1.0}
+
+
+# GAIN DRIFT
+
+def test_known_gains_give_known_drifts():
+    values = gain_drift.figures(temperature_sweeps({0: 0.95, 27: 1.0, 70: 1.07}),
+                                supply_sweeps({1.62: 0.96, 1.80: 1.0, 1.98: 1.03}), 27.0)
+    assert values["gain_0c"] == pytest.approx(0.95)
+    assert values["gain_27c"] == pytest.approx(1.0)
+    assert values["gain_70c"] == pytest.approx(1.07)
+    assert values["temp_drift_pct"] == pytest.approx(7.0)
+    assert values["gain_1v62"] == pytest.approx(0.96)
+    assert values["gain_1v98"] == pytest.approx(1.03)
+    assert values["supply_drift_pct"] == pytest.approx(-4.0)
+
+
+def test_drift_is_relative_to_the_reference_point():
+    values = gain_drift.figures(temperature_sweeps({0: 1.0, 27: 0.8, 70: 0.9}),
+                                supply_sweeps({1.62: 1.1, 1.80: 1.0, 1.98: 1.0}), 27.0)
+    assert values["temp_drift_pct"] == pytest.approx(25.0)
+    assert values["supply_drift_pct"] == pytest.approx(10.0)
+
+
+def test_gain_is_the_best_fit_slope():
+    values = gain_drift.figures(temperature_sweeps({0: 1.0, 27: 1.0, 70: 1.0}, bow=0.3),
+                                supply_sweeps(FLAT_SUPPLY), 27.0)
+    assert values["gain_27c"] == pytest.approx(1.0)
+    assert values["temp_drift_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_signed_worst_gain_drift_in_both_orders():
+    assert gain_drift.drift_percent({0: 0.95, 27: 1.0, 70: 1.02}, 27) == pytest.approx(-5.0)
+    assert gain_drift.drift_percent({0: 1.02, 27: 1.0, 70: 0.95}, 27) == pytest.approx(-5.0)
+    assert gain_drift.drift_percent({0: 0.98, 27: 1.0, 70: 1.05}, 27) == pytest.approx(5.0)
+    assert gain_drift.drift_percent({0: 1.05, 27: 1.0, 70: 0.98}, 27) == pytest.approx(5.0)
+
+
+def test_missing_temperature_fails():
+    with pytest.raises(CurveError, match="no sweep at 70 C"):
+        gain_drift.figures(temperature_sweeps({0: 1.0, 27: 1.0}), supply_sweeps(FLAT_SUPPLY), 27.0)
+
+
+def test_missing_supply_fails():
+    with pytest.raises(CurveError, match="no sweep at 1.98 V"):
+        gain_drift.figures(temperature_sweeps(FLAT_TEMPERATURE), supply_sweeps({1.62: 1.0, 1.80: 1.0}), 27.0)
+
+
+def test_sweep_short_of_points_fails():
+    vd, vout, celsius = temperature_sweeps(FLAT_TEMPERATURE)
+    with pytest.raises(CurveError, match="at least 5"):
+        gain_drift.figures((vd[:-1], vout[:-1], celsius[:-1]), supply_sweeps(FLAT_SUPPLY), 27.0)
+
+
+def test_supply_sweep_away_from_the_corner_temperature_fails():
+    with pytest.raises(CurveError, match="not at 70 C"):
+        gain_drift.figures(temperature_sweeps(FLAT_TEMPERATURE), supply_sweeps(FLAT_SUPPLY, celsius=27.0), 70.0)
+
+
+def test_garbled_sweep_fails():
+    vd, vout, celsius = temperature_sweeps(FLAT_TEMPERATURE)
+    vout[3] = np.nan
+    with pytest.raises(CurveError):
+        gain_drift.figures((vd, vout, celsius), supply_sweeps(FLAT_SUPPLY), 27.0)
+
+
+# TRIM DRIFT
+
+def steps(up, down):
+    return {"up_mv": up, "down_mv": down}
+
+
+def test_known_step_drift():
+    known = {0: steps(52.0, 54.0), 27: steps(50.0, 50.0), 70: steps(51.0, 53.0)}
+    assert trim.step_drift_percent(known) == pytest.approx(8.0)
+
+
+def test_signed_worst_step_drift_in_both_orders():
+    falling = {0: steps(47.0, 51.0), 27: steps(50.0, 50.0), 70: steps(52.0, 49.0)}
+    assert trim.step_drift_percent(falling) == pytest.approx(-6.0)
+    swapped = {0: steps(52.0, 49.0), 27: steps(50.0, 50.0), 70: steps(47.0, 51.0)}
+    assert trim.step_drift_percent(swapped) == pytest.approx(-6.0)
+    directions = {0: steps(51.0, 47.0), 27: steps(50.0, 50.0), 70: steps(49.0, 52.0)}
+    assert trim.step_drift_percent(directions) == pytest.approx(-6.0)
+
+
+def test_step_drift_from_sweeps():
+    x = np.linspace(-0.02, 0.02, 5)
+    curves = {}
+    for degrees, shift in ((0, 0.047), (27, 0.050), (70, 0.055)):
+        curves[degrees] = trim.shifts((x, 0.9 + x, 0.9), (x, 0.9 + x + shift, 0.9), (x, 0.9 + x - shift, 0.9))
+    assert curves[70] == pytest.approx(steps(55.0, 55.0))
+    assert trim.step_drift_percent(curves) == pytest.approx(10.0)
+
+
+def test_missing_trim_temperature_fails():
+    with pytest.raises(CurveError, match="no short sweeps at 0 C"):
+        trim.step_drift_percent({27: steps(50.0, 50.0), 70: steps(51.0, 53.0)})
+
+
+def test_wrong_way_reference_step_fails():
+    with pytest.raises(CurveError, match="up step at 27 C"):
+        trim.step_drift_percent({0: steps(50.0, 50.0), 27: steps(-50.0, 50.0), 70: steps(50.0, 50.0)})
+
+
+def test_temperature_check():
+    post.check_temperature(np.full(5, 70.0), 70.0, "sweep")
+    with pytest.raises(CurveError, match="ran at 27 C, not at 70 C"):
+        post.check_temperature(np.array([70.0, 70.0, 27.0]), 70.0, "sweep")
+
+
+# POST SCRIPTS
+
+def write_raw(path, columns):
+    """An ASCII ngspice raw file of one DC plot."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = [
+        "Title: * drift test case",
+        "Plotname: DC transfer characteristic",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        values = [f"{columns[name][point]:.15e}" for name in names]
+        lines.append(f" {point}\t{values[0]}")
+        lines += [f"\t{value}" for value in values[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_gain_drift_run(folder, corner=27.0):
+    for degrees, gain in ((0, 0.95), (27, 1.0), (70, 1.07)):
+        write_raw(folder / f"gain_drift_{degrees}c.raw",
+                  {"vd": VD, "vout": 0.9 + gain * VD, "celsius": np.full(5, float(degrees)), "vdd": np.full(5, 1.8)})
+    vd, vout, celsius, vdd = supply_sweeps({1.62: 0.96, 1.80: 1.0, 1.98: 1.03}, celsius=corner)
+    write_raw(folder / "gain_drift_supply.raw", {"vd": vd, "vout": vout, "celsius": celsius, "vdd": vdd})
+
+
+def write_trim_run(folder, corner=27.0):
+    x = np.linspace(-0.1, 0.1, 21)
+    short = np.linspace(-0.02, 0.02, 5)
+    for code, shift in (("zero", 0.0), ("up", 0.050), ("down", -0.050)):
+        write_raw(folder / f"trim_{code}.raw",
+                  {"vd": x, "vout": 0.9 + x + shift, "vref": np.full(x.size, 0.9), "celsius": np.full(x.size, corner)})
+        for degrees, scale in ((0, 0.95), (27, 1.0), (70, 1.04)):
+            write_raw(folder / f"trim_{code}_{degrees}c.raw",
+                      {"vd": short, "vout": 0.9 + short + scale * shift, "vref": np.full(5, 0.9),
+                       "celsius": np.full(5, float(degrees))})
+
+
+def run_post(module, folder, celsius="27"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=celsius)
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def printed(result):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.strip().splitlines())}
+
+
+def test_gain_drift_post_script(tmp_path):
+    write_gain_drift_run(tmp_path)
+    result = run_post("meas.gain_drift", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = printed(result)
+    assert values["temp_drift_pct"] == pytest.approx(7.0, rel=1e-4)
+    assert values["supply_drift_pct"] == pytest.approx(-4.0, rel=1e-4)
+    assert values["gain_1v80"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_gain_drift_post_script_fails_without_a_temperature(tmp_path):
+    write_gain_drift_run(tmp_path)
+    (tmp_path / "gain_drift_70c.raw").unlink()
+    result = run_post("meas.gain_drift", tmp_path)
+    assert result.returncode != 0
+    assert "gain_drift_70c.raw: cannot be read" in result.stderr
+    assert "drift" not in result.stdout
+
+
+def test_gain_drift_post_script_fails_on_a_garbled_raw_file(tmp_path):
+    write_gain_drift_run(tmp_path)
+    text = (tmp_path / "gain_drift_supply.raw").read_text()
+    (tmp_path / "gain_drift_supply.raw").write_text(text.replace("No. Points: 15", "No. Points: 1S"))
+    result = run_post("meas.gain_drift", tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.startswith("post: ")
+    assert "not a whole number" in result.stderr
+    assert "supply_drift_pct" not in result.stdout
+
+
+def test_gain_drift_post_script_checks_the_corner_temperature(tmp_path):
+    write_gain_drift_run(tmp_path, corner=27.0)
+    result = run_post("meas.gain_drift", tmp_path, celsius="0")
+    assert result.returncode != 0
+    assert "supply sweep ran at 27 C, not at 0 C" in result.stderr
+
+
+def test_trim_post_script(tmp_path):
+    write_trim_run(tmp_path)
+    result = run_post("meas.trim", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = printed(result)
+    assert values["up_mv"] == pytest.approx(50.0, rel=1e-4)
+    assert values["down_mv"] == pytest.approx(50.0, rel=1e-4)
+    assert values["up_0c_mv"] == pytest.approx(47.5, rel=1e-4)
+    assert values["down_70c_mv"] == pytest.approx(52.0, rel=1e-4)
+    assert values["step_drift_pct"] == pytest.approx(-5.0, rel=1e-4)
+
+
+def test_trim_post_script_fails_without_a_temperature(tmp_path):
+    write_trim_run(tmp_path)
+    (tmp_path / "trim_down_0c.raw").unlink()
+    result = run_post("meas.trim", tmp_path)
+    assert result.returncode != 0
+    assert "trim_down_0c.raw: cannot be read" in result.stderr
+    assert "step_drift_pct" not in result.stdout
+
+
+def test_trim_post_script_fails_on_a_garbled_raw_file(tmp_path):
+    write_trim_run(tmp_path)
+    text = (tmp_path / "trim_up_70c.raw").read_text()
+    (tmp_path / "trim_up_70c.raw").write_text(text[: len(text) // 2])
+    result = run_post("meas.trim", tmp_path)
+    assert result.returncode != 0
+    assert "truncated" in result.stderr
+    assert "step_drift_pct" not in result.stdout
+
+
+def test_trim_post_script_checks_each_temperature(tmp_path):
+    write_trim_run(tmp_path)
+    result = run_post("meas.trim", tmp_path, celsius="70")
+    assert result.returncode != 0
+    assert "trim_zero.raw ran at 27 C, not at 70 C" in result.stderr
