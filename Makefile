@@ -50,7 +50,7 @@ datasheet: gds
 	$(PYTHON_EXE) -m tools.plot_layout
 
 # Mismatch population, 200 samples at tt and 50 at each extreme corner; outside CI.
-# Writes doc/population.md and the offset and temperature-error histograms.
+# Writes doc/population.md, the offset and temperature-error histograms and the die-temperature one.
 population:
 	$(PYTHON) -m tools.population tt:200 ss_cold:50 ff_hot:50
 

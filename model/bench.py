@@ -15,13 +15,17 @@ SPAN = 0.25
 NOISE_BAND = (0.1, 1e3)
 
 
-def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01):
-    """Run the block harness once and gather what the fits need."""
+def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01, celsius=None):
+    """Run the block harness once and gather what the fits need.
+
+    The harness runs at celsius, or at the header's temperature when it is None.
+    """
     for stale in setting.folder.glob("*.raw"):
         stale.unlink()
-    blocks.run(setting, blocks.harness_deck(setting, ota_step, parts), "harness", "harness_done")
+    blocks.run(setting, blocks.harness_deck(setting, ota_step, parts, celsius), "harness", "harness_done")
 
     ota = blocks.plot(setting, "ota.raw")
+    check_die(ota, setting.temp if celsius is None else celsius)
     held = blocks.plot(setting, "ota_output.raw")
     result = {
         "vd": blocks.vector(ota, "vd"),
@@ -55,17 +59,30 @@ def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01):
     return result
 
 
-def channel_sweep(setting, sweeps, code=0, with_noise=False, zero_sweeps=()):
-    """Curves (vd, vout) of each sweep at the code, then of each sweep at code zero."""
-    deck = blocks.channel_deck(setting, sweeps, code, with_noise, zero_sweeps)
+def channel_sweep(setting, sweeps, code=0, with_noise=False, zero_sweeps=(), celsius=None, die_sweeps=()):
+    """Curves (vd, vout) of each sweep at the code, of each die sweep, then of each sweep at code zero."""
+    deck = blocks.channel_deck(setting, sweeps, code, with_noise, zero_sweeps, celsius, die_sweeps)
     blocks.run(setting, deck, "channel", "channel_done")
-    names = [f"channel{index}.raw" for index in range(len(sweeps))]
-    names += [f"zero{index}.raw" for index in range(len(zero_sweeps))]
+    base = setting.temp if celsius is None else celsius
+    runs = [(f"channel{index}.raw", base) for index in range(len(sweeps))]
+    runs += [(f"die{index}.raw", sweep[0]) for index, sweep in enumerate(die_sweeps)]
+    runs += [(f"zero{index}.raw", base) for index in range(len(zero_sweeps))]
     curves = []
-    for name in names:
+    for name, die in runs:
         plot = blocks.plot(setting, name)
+        check_die(plot, die)
         curves.append((blocks.vector(plot, "vd"), blocks.vector(plot, "vout")))
     return curves
+
+
+def check_die(plot, celsius):
+    """The run's die temperature, read from the probe resistor, must be the one asked for."""
+    die = np.real(np.asarray(blocks.vector(plot, "die"))).ravel()
+    if die.size == 0:
+        raise SimulationError(f"plot {plot.name!r} has no die temperature")
+    wrong = die[~(np.abs(die - celsius) < 1e-6)]
+    if wrong.size:
+        raise SimulationError(f"plot {plot.name!r} ran at {wrong[0]:g} C, not at {celsius:g} C")
 
 
 def crossing(vd, vout, vref):
@@ -149,8 +166,12 @@ def run_ota(setting):
 
 
 # POPULATION
+# A part is trimmed once at TRIM_CELSIUS, whatever the corner's temperature, and then read at
+# every die temperature in DIE_CELSIUS.
 BATTERY_C = np.arange(0.0, 60.0 + 1e-9, 10.0)
 POPULATION_PARTS = ("ota", "opamp", "feedback", "trim")
+TRIM_CELSIUS = 27.0
+DIE_CELSIUS = (0.0, 27.0, 70.0)
 
 
 def temperature_error(vin, reading):
@@ -158,9 +179,27 @@ def temperature_error(vin, reading):
     return sensor.temperature_at(reading) - sensor.temperature_at(vin)
 
 
+def worst_error(vin, reading):
+    """Largest battery-temperature error of one sweep, C."""
+    error = temperature_error(vin, reading)
+    if error.size == 0:
+        raise ValueError("battery sweep has no points")
+    return float(np.max(np.abs(error)))
+
+
+def die_figures(sweeps):
+    """Worst error at each die temperature and over all of them, from {celsius: (vin, vout)}."""
+    figures = {f"die_{celsius:.0f}c_c": worst_error(*sweep) for celsius, sweep in sorted(sweeps.items())}
+    if not figures:
+        raise ValueError("no die temperature was run")
+    figures["die_worst_c"] = max(figures.values())
+    return figures
+
+
 def run_population(setting):
-    """One mismatch sample: fit, predict the reading error before and after trim, check on transistors."""
-    model = fit.channel(harness_results(setting, POPULATION_PARTS, ota_step=0.05), setting.vcm, setting.temp)
+    """One mismatch sample, trimmed at TRIM_CELSIUS and read on transistors at each die temperature."""
+    results = harness_results(setting, POPULATION_PARTS, ota_step=0.05, celsius=TRIM_CELSIUS)
+    model = fit.channel(results, setting.vcm, TRIM_CELSIUS)
     vin = sensor.divider(BATTERY_C)[0]
     vd = vin - setting.vcm
 
@@ -173,12 +212,17 @@ def run_population(setting):
     figure("trimmed_model_c", float(np.max(np.abs(trimmed))))
     figure("residual_model_mv", 1e3 * model.offset(code))
 
-    # transistors at the chosen code over the battery range and about vd = 0, then at code zero
+    # transistors at the chosen code over the battery range and about vd = 0, the battery range
+    # again at the other die temperatures, then code zero about vd = 0, all in one run
     low, high = float(vin[0]), float(vin[-1])
     step = (high - low) / (len(vin) - 1)
     centre = (setting.vcm - 0.01, setting.vcm + 0.01, 0.01)
-    (vd_battery, vout_battery), (vd_centre, vout_centre), (vd_zero, vout_zero) = channel_sweep(
-        setting, [(low, high, step), centre], code, zero_sweeps=[centre])
+    others = [celsius for celsius in DIE_CELSIUS if celsius != TRIM_CELSIUS]
+    die_sweeps = [(celsius, low, high, step) for celsius in others]
+    curves = channel_sweep(setting, [(low, high, step), centre], code, zero_sweeps=[centre],
+                           celsius=TRIM_CELSIUS, die_sweeps=die_sweeps)
+    (vd_battery, vout_battery), (vd_centre, vout_centre) = curves[:2]
+    vd_zero, vout_zero = curves[-1]
     measured = temperature_error(vd_battery + setting.vcm, vout_battery)
     predicted = temperature_error(vd_battery + setting.vcm, model.vout(vd_battery, code))
     residual = crossing(vd_centre, vout_centre, setting.vcm)
@@ -188,6 +232,13 @@ def run_population(setting):
     figure("residual_mv", 1e3 * residual)
     figure("residual_lsb", abs(residual) / input_lsb(model))
     figure("model_gap_c", float(np.max(np.abs(predicted - measured))))
+
+    # reading at each die temperature with the code trimmed at TRIM_CELSIUS
+    sweeps = {TRIM_CELSIUS: (vd_battery + setting.vcm, vout_battery)}
+    for celsius, (vd_die, vout_die) in zip(others, curves[2:-1]):
+        sweeps[celsius] = (vd_die + setting.vcm, vout_die)
+    for name, value in die_figures(sweeps).items():
+        figure(name, value)
 
 
 def input_lsb(model):

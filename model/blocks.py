@@ -87,6 +87,7 @@ vreference reference 0 {vcm}
 rreference reference vref 1k
 vdivider source 0 dc {vcm} ac 1
 xsource source vin jt_ntc_thevenin
+{die_probe}
 xblocks vdd 0 vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a
 + up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 jt_blocks
 vsense_ib ib_bias ib_ota dc 0
@@ -102,11 +103,23 @@ hota ota_noise 0 vota 1
 
 ALL_PARTS = ("ota", "opamp", "feedback", "trim", "noise")
 
+# DIE TEMPERATURE
+# A plain resistor takes the circuit temperature at each analysis, so its temp parameter,
+# written beside the results, shows the temperature that a run really had. It draws no
+# mismatch and carries no current.
+DIE_PROBE = "vdie die 0 dc 0\nrdie die 0 1meg"
 
-def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS):
+
+def die_lines(celsius):
+    """Control lines that set the die temperature for the analyses after them; None keeps the header's."""
+    return [] if celsius is None else [f"option temp={celsius:g}"]
+
+
+def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS, celsius=None):
+    """Block harness at the header's temperature, or at celsius when given."""
     sources = "\n".join(f"v{side}{bit} {side}{bit} 0 dc 0"
                         for side in ("up", "dn") for bit in range(TRIM_BITS))
-    body = HARNESS.format(vdd=setting.vdd, vcm=setting.vcm, code_sources=sources)
+    body = HARNESS.format(vdd=setting.vdd, vcm=setting.vcm, code_sources=sources, die_probe=DIE_PROBE)
     low, high = setting.vcm - 0.25, setting.vcm + 0.25
     analyses = {}
 
@@ -116,7 +129,8 @@ def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS):
         "let vd = v(vin) - v(vref)",
         "let iota = i(vota)",
         "let ibias = i(vsense_ib)",
-        "write ota.raw vd iota ibias",
+        "let die = @rdie[temp] + 0 * vd",
+        "write ota.raw vd iota ibias die",
         f"dc vota {setting.vcm - 0.05:.4f} {setting.vcm + 0.05 + 1e-9:.4f} 0.05",
         "let vheld = v(ota_out)",
         "let iota = i(vota)",
@@ -161,7 +175,7 @@ def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS):
         "write opamp_noise.raw amp_density",
     ]
 
-    control = [".control", "set wr_singlescale", "save all"]
+    control = [".control", "set wr_singlescale", "save all"] + die_lines(celsius)
     for part in parts:
         control += analyses[part]
     control += ["echo harness_done", ".endc", ".end"]
@@ -177,34 +191,43 @@ vdivider source 0 dc {vcm} ac 1
 xsource source vin jt_ntc_thevenin
 xdut vdd 0 vin vref vout {pins} julep_therm
 cadc vout 0 2p
+{die_probe}
 """
 
 
-def channel_deck(setting, sweeps, code=0, with_noise=False, zero_sweeps=()):
+def _sweep_lines(low, high, step, raw):
+    return [f"dc vdivider {low:.4f} {high + 1e-9:.4f} {step}",
+            "let vd = v(vin) - v(vref)",
+            "let vout = v(vout)",
+            "let vref = v(vref)",
+            "let die = @rdie[temp] + 0 * vd",
+            f"write {raw} vd vout vref die"]
+
+
+def channel_deck(setting, sweeps, code=0, with_noise=False, zero_sweeps=(), celsius=None, die_sweeps=()):
     """The whole channel at one trim code, then at code zero.
 
-    Sweeps are (low, high, step) of the divider source.
+    Sweeps are (low, high, step) of the divider source, and die sweeps (celsius, low, high, step)
+    run at the code after the others. Every other analysis runs at celsius, or at the header's
+    temperature when it is None.
     """
     up, down = code_levels(code, setting.vdd)
     levels = list(reversed(up)) + list(reversed(down))
     pins = " ".join(f"trim{index}" for index in range(2 * TRIM_BITS))
     sources = "\n".join(f"vtrim{index} trim{index} 0 dc {level:g}" for index, level in enumerate(levels))
-    body = CHANNEL.format(vdd=setting.vdd, vcm=setting.vcm, pins=pins) + sources + "\n"
+    body = CHANNEL.format(vdd=setting.vdd, vcm=setting.vcm, pins=pins, die_probe=DIE_PROBE) + sources + "\n"
 
-    control = [".control", "save all"]
+    control = [".control", "save all"] + die_lines(celsius)
     for index, (low, high, step) in enumerate(sweeps):
-        control += [f"dc vdivider {low:.4f} {high + 1e-9:.4f} {step}",
-                    "let vd = v(vin) - v(vref)",
-                    "let vout = v(vout)",
-                    "let vref = v(vref)",
-                    f"write channel{index}.raw vd vout vref"]
+        control += _sweep_lines(low, high, step, f"channel{index}.raw")
+    for index, (die, low, high, step) in enumerate(die_sweeps):
+        control += [f"option temp={die:g}"] + _sweep_lines(low, high, step, f"die{index}.raw")
+    if die_sweeps:
+        control += die_lines(setting.temp if celsius is None else celsius)
     if zero_sweeps:
         control += [f"alter vtrim{index} dc = 0" for index in range(2 * TRIM_BITS)]
     for index, (low, high, step) in enumerate(zero_sweeps):
-        control += [f"dc vdivider {low:.4f} {high + 1e-9:.4f} {step}",
-                    "let vd = v(vin) - v(vref)",
-                    "let vout = v(vout)",
-                    f"write zero{index}.raw vd vout"]
+        control += _sweep_lines(low, high, step, f"zero{index}.raw")
     if with_noise:
         control += [f"alter vdivider dc = {setting.vcm}",
                     "noise v(vout) vdivider dec 20 0.1 1k 1",

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import blocks, fit
-from model.bench import crossing, harness_results, temperature_error
+from meas import sensor
+from meas.rawfile import Plot
+from model.bench import check_die, crossing, die_figures, harness_results, temperature_error, worst_error
 from model.channel import Channel, Feedback, Noise, Opamp, Ota, Trim
 
 VD = np.linspace(-0.25, 0.25, 51)
@@ -189,6 +193,65 @@ def test_crossing_of_a_known_line():
     assert crossing(vd[::-1], (0.9 + 0.98 * (vd + 2e-3))[::-1], 0.9) == pytest.approx(-2e-3)
     with pytest.raises(ValueError):
         crossing(vd, 0.9 - vd, 0.9)
+
+
+def test_worst_error_of_a_known_shift():
+    vin = sensor.divider(np.array([0.0, 30.0, 60.0]))[0]
+    reading = sensor.divider(np.array([0.5, 30.0, 58.0]))[0]
+    assert worst_error(vin, reading) == pytest.approx(2.0, abs=1e-9)
+    assert worst_error(vin[::-1], reading[::-1]) == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        worst_error(vin, np.array([0.7, np.nan, 1.0]))
+    with pytest.raises(ValueError):
+        worst_error(np.array([]), np.array([]))
+
+
+def test_die_worst_is_the_largest_in_either_order():
+    vin = sensor.divider(np.array([0.0, 60.0]))[0]
+
+    def shifted(celsius):
+        return vin, sensor.divider(np.array([celsius, 60.0]))[0]
+
+    figures = die_figures({0.0: shifted(3.0), 27.0: shifted(0.2), 70.0: shifted(1.5)})
+    assert figures["die_0c_c"] == pytest.approx(3.0) and figures["die_70c_c"] == pytest.approx(1.5)
+    assert figures["die_worst_c"] == pytest.approx(3.0)
+    figures = die_figures({70.0: shifted(3.0), 27.0: shifted(0.2), 0.0: shifted(1.5)})
+    assert figures["die_worst_c"] == pytest.approx(3.0)
+    assert list(figures) == ["die_0c_c", "die_27c_c", "die_70c_c", "die_worst_c"]
+    with pytest.raises(ValueError):
+        die_figures({})
+
+
+def test_die_probe_must_show_the_asked_temperature():
+    check_die(Plot("dc", "real", ["vd", "die"], [np.zeros(3), np.full(3, 27.0)]), 27.0)
+    with pytest.raises(blocks.SimulationError):
+        check_die(Plot("dc", "real", ["vd", "die"], [np.zeros(3), np.full(3, 0.0)]), 27.0)
+    with pytest.raises(blocks.SimulationError):
+        check_die(Plot("dc", "real", ["vd", "die"], [np.zeros(2), np.array([27.0, np.nan])]), 27.0)
+    with pytest.raises(blocks.SimulationError):
+        check_die(Plot("dc", "real", ["vd"], [np.zeros(3)]), 27.0)
+
+
+def test_harness_deck_sets_the_die_temperature_first():
+    setting = blocks.Setting(Path("/run"), Path("/run/header"), Path("/run/netlist"), 1.62, 0.9, 0.0)
+    deck = blocks.harness_deck(setting, 0.05, ("ota", "trim"), celsius=27.0)
+    assert deck.index("option temp=27") < deck.index("dc vdivider")
+    assert "write ota.raw vd iota ibias die" in deck
+    assert "option temp" not in blocks.harness_deck(setting, 0.05, ("ota",))
+
+
+def test_channel_deck_reads_each_die_temperature_then_goes_back(tmp_path):
+    setting = blocks.Setting(tmp_path, tmp_path / "header", tmp_path / "netlist", 1.98, 0.9, 70.0)
+    sweep = (0.66, 1.14, 0.08)
+    deck = blocks.channel_deck(setting, [sweep], code=2, zero_sweeps=[(0.89, 0.91, 0.01)], celsius=27.0,
+                               die_sweeps=[(0.0, *sweep), (70.0, *sweep)])
+    order = [deck.index(mark) for mark in ("option temp=27", "write channel0.raw", "option temp=0",
+                                            "write die0.raw", "option temp=70", "write die1.raw")]
+    assert order == sorted(order)
+    back = deck.index("option temp=27", order[-1])
+    assert order[-1] < back < deck.index("alter vtrim0 dc = 0") < deck.index("write zero0.raw")
+    plain = blocks.channel_deck(setting, [sweep], die_sweeps=[(0.0, *sweep)])
+    assert plain.index("write die0.raw") < plain.index("option temp=70")
 
 
 def test_channel_deck_returns_to_code_zero(tmp_path):

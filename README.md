@@ -165,8 +165,9 @@ model/fit.py fits the parameters, and model/bench.py is the command of three ben
 |---|---|---|
 | model | harness with noise, channel sweep of 51 points and .noise, at each corner | fitted parameters, error_mv against the channel, model and channel noise |
 | model_ota | OTA part of the harness at each corner | VL, w, vos and the even-order term (even_pct), for the ota_even row and the bump-ratio fault |
-| population | harness of one mismatch sample, then the channel at the code that the model picks | code, untrimmed and trimmed battery-temperature errors, offsets before and after trim, residual in trim steps, model gap |
+| population | harness of one mismatch sample at 27 C, then the channel at the code that the model picks, at 27 C and over the battery range at die 0 and 70 C | code, untrimmed and trimmed battery-temperature errors, offsets before and after trim, residual in trim steps, model gap, worst error at each die temperature and over all three |
 
+The population trims each sample once at 27 C, as a charger's test does, with the corner's process and supply. Its decks set `option temp` in their control blocks over the header's `.temp`, and a plain resistor's temp parameter, written beside every result, shows that each analysis ran at the temperature asked for.
 The benches exit non-zero when a simulation, a raw file or a fit fails.
 
 ## Use
