@@ -34,14 +34,15 @@ crossings:
 records:
 	$(PYTHON) -m tools.block_figures
 
-# Datasheet plots: transfer, ac, start-up and model at the locked corners, psrr at tt; outside CI.
+# Datasheet plots: transfer, ac, start-up, model and gain against temperature at the locked corners,
+# psrr at tt; outside CI.
 # Each run has its own folder, because signoff sim empties its folder first.
 DATASHEET := build/datasheet
 
 datasheet: gds
 	rm -rf $(DATASHEET)
 	for corner in tt ss_cold ff_hot; do \
-	  for bench in transfer ac startup model; do \
+	  for bench in transfer ac startup model gain_temperature; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(DATASHEET)/$$bench-$$corner || exit 1; \
 	  done; \
 	done

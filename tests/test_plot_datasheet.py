@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from tools import plot_datasheet
-from meas.rawfile import read_plot
+from meas.rawfile import Plot, RawFileError, read_plot
 
 CASES = Path(__file__).parent / "cases"
 GRID = np.linspace(-0.25, 0.25, 101)
@@ -89,3 +89,34 @@ def test_garbled_raw_fails(tmp_path, capsys):
     (tmp_path / "transfer" / "tt" / "transfer.raw").write_text("Title: cut\nPlotname: DC\n")
     assert plot_datasheet.main([str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "transfer.raw" in capsys.readouterr().err
+
+
+# GAIN OVER TEMPERATURE
+
+def gain_plot(celsius, gain, name="DC transfer characteristic"):
+    vd = np.linspace(-0.25, 0.25, 5)
+    return Plot(name, "real", ["vd", "vout", "celsius"], [vd, 0.9 + gain * vd, np.full(5, celsius)])
+
+
+def test_gain_against_temperature_in_both_orders():
+    plots = [gain_plot(70, 1.02), gain_plot(0, 0.98), gain_plot(27, 1.0)]
+    celsius, gain = plot_datasheet.gain_against(plots, "celsius")
+    assert list(celsius) == [0, 27, 70]
+    assert gain == pytest.approx([0.98, 1.0, 1.02])
+    _, again = plot_datasheet.gain_against(plots[::-1], "celsius")
+    assert again == pytest.approx(gain)
+
+
+def test_gain_against_needs_one_temperature_a_plot():
+    mixed = gain_plot(27, 1.0)
+    mixed.data[2] = np.array([0.0, 0.0, 27.0, 27.0, 70.0])
+    with pytest.raises(RawFileError, match="one celsius"):
+        plot_datasheet.gain_against([gain_plot(0, 1.0), mixed], "celsius")
+
+
+def test_gain_against_fails_on_a_repeated_or_missing_temperature():
+    with pytest.raises(RawFileError, match="distinct"):
+        plot_datasheet.gain_against([gain_plot(27, 1.0), gain_plot(27, 1.01)], "celsius")
+    bare = Plot("DC", "real", ["vd", "vout"], [np.linspace(-0.25, 0.25, 5), np.zeros(5)])
+    with pytest.raises(RawFileError, match="lacks"):
+        plot_datasheet.gain_against([gain_plot(0, 1.0), bare], "celsius")

@@ -1,4 +1,4 @@
-"""Datasheet plots of the channel from the transfer, ac, startup, model and psrr runs."""
+"""Datasheet plots of the channel from the transfer, ac, startup, model, psrr and gain_temperature runs."""
 
 import argparse
 import sys
@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from meas import linearity, startup
-from meas.rawfile import RawFileError, read_plot
+from meas.rawfile import RawFileError, read_plot, read_raw
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -153,6 +153,41 @@ def plot_psrr(roots, path, corner="tt"):
     save(figure, path)
 
 
+# GAIN OVER TEMPERATURE
+
+def gain_against(plots, key):
+    """Best-fit gain of each plot against the value of key that the plot ran at, sorted by that value."""
+    points = []
+    for plot in plots:
+        if key not in plot or "vd" not in plot or "vout" not in plot:
+            raise RawFileError(f"plot {plot.name!r} lacks vd, vout or {key}")
+        values = np.asarray(plot[key], dtype=float)
+        if values.size == 0 or np.ptp(values) > 1e-6 * max(1.0, abs(float(values[0]))):
+            raise RawFileError(f"plot {plot.name!r} does not hold one {key} throughout")
+        points.append((float(values[0]), linearity.best_fit(plot["vd"], plot["vout"])[0]))
+    points.sort()
+    if len(points) < 2 or any(b[0] - a[0] <= 0 for a, b in zip(points, points[1:])):
+        raise RawFileError(f"gain needs two or more plots at distinct values of {key}")
+    return np.array([p[0] for p in points]), np.array([p[1] for p in points])
+
+
+def plot_gain_temperature(roots, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        plots = read_raw(find_raw(roots, "gain_temperature", corner, "gain_temperature.raw"))
+        celsius, gain = gain_against(plots, "celsius")
+        reference = float(np.interp(27.0, celsius, gain))
+        spread = 100 * (gain / reference - 1)
+        label = f"{corner[:2]} process: {reference:.4f} V/V at 27 C, {spread.min():+.2f} to {spread.max():+.2f} %"
+        axes.plot(celsius, gain, marker="o", color=COLOURS[corner], label=label)
+    axes.set_xlabel("die temperature (C)")
+    axes.set_ylabel("gain, best-fit slope over the span (V/V)")
+    axes.set_title(f"julep-therm gain at 1.8 V, untrimmed ({SOURCE})", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(True, alpha=0.3)
+    save(figure, path)
+
+
 # NOISE
 
 def plot_noise(roots, path):
@@ -194,6 +229,7 @@ def main(argv=None):
         plot_startup(roots, out / "datasheet_startup.png")
         plot_psrr(psrr_roots, out / "datasheet_psrr.png")
         plot_noise(roots, out / "datasheet_noise.png")
+        plot_gain_temperature(roots, out / "datasheet_gain_temperature.png")
     except (MissingRun, RawFileError, linearity.CurveError, OSError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
