@@ -3,7 +3,7 @@ SIM := build/signoff/julep_therm.sim
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run check test signoff optable gds crossings records datasheet population clean
+.PHONY: run check test signoff optable gds crossings records drift datasheet population clean
 
 # Whole channel at typical: power-up and divider steps, then the transfer sweep and its plot
 run:
@@ -33,6 +33,10 @@ crossings:
 # Noise by source, parasitic PNP and op-amp figures; writes doc/block_figures.md
 records:
 	$(PYTHON) -m tools.block_figures
+
+# Gain drift by block over temperature and supply, outside CI; writes doc/gain_drift.md
+drift: gds
+	$(PYTHON) -m tools.drift_record
 
 # Datasheet plots: transfer, ac, start-up and model at the locked corners, psrr at tt; outside CI.
 # Each run has its own folder, because signoff sim empties its folder first.

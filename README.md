@@ -75,7 +75,7 @@ Offset, the function row with mismatch and the population use fixed-seed samples
 "Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics, "model" the fitted Python model, and "model and extracted core" a comparison of the two on one mismatch sample.
 The function error at ss_cold and ff_hot is mostly the gain spread (0.90 to 1.11), with an OTA systematic offset of -12 to +9 mV (see doc/failures/ota-systematic-offset.md).
 The datasheet (doc/datasheet.md) has the curves, the model's parameters at each corner, the supply rejection and the application notes.
-The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset in doc/block_figures.md (`make records`), and the larger mismatch population in doc/population.md (`make population`).
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset in doc/block_figures.md (`make records`), the gain's drift over temperature and supply split into the bias, the tail mirror and g in doc/gain_drift.md (`make drift`), and the larger mismatch population in doc/population.md (`make population`).
 These run outside CI.
 
 ![Transfer at tt](doc/transfer_tt.png)
@@ -182,7 +182,7 @@ make check
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
 On 8 cores .ci/run took 8.5 and 9.6 minutes and 53 and 62 CPU-minutes (user and system) in two runs on a clean clone. Most of it is the mismatch samples of the offset, function and population rows, and the function bench's power-up at ff_hot (doc/failures/ci-time-dc-points-and-power-up.md).
 `make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
-Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings` and `make records` write doc/crossings.md and doc/block_figures.md, and `make optable` writes the operating-point table of the OTA arms.
+Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, and `make optable` writes the operating-point table of the OTA arms.
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
 
 | Folder | Contents |
@@ -192,9 +192,10 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 | benches/ | ngspice decks, one a bench, with the sensor model |
 | meas/ | Measurement code that the benches' post scripts run, and the sensor network in Python |
 | model/ | The Python model, its block and channel decks, its fits and its command benches |
-| tools/ | Plots, datasheet tables, the population, the operating-point table, and the crossings and block-figure records |
+| tools/ | Plots, datasheet tables, the population, the operating-point table, the crossings and block-figure records, and the gain-drift bench and record |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing corners, outside CI |
+| drift/ | The configuration of the gain-drift bench, outside CI |
 | tests/ | Tests of the measurement code, the model and the tools, their cases and the planted faults |
 | doc/ | Datasheet, design review, records, operating points and notes on design failures |
 
