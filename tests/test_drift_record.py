@@ -50,7 +50,9 @@ def test_diode_loads_follow_each_block():
             assert words[1:5] == [f"load_{pin}", f"load_{pin}", "vdd", "vdd"]
     assert counts == {"jt_ota": 1, "jt_opamp": 4, "jt_trim": 13, "jt_range": 1}
     ota = drift_blocks.diode_loads(cell_text("jt_ota"), "jt_ota", "ib", "load_ib_ota")[0]
-    assert "sky130_fd_pr__pfet_01v8 " in ota and "w=10" in ota and "l=20" in ota
+    diode = next(line for line in cell_text("jt_ota").splitlines() if line.startswith("xbias_diode "))
+    assert ota.split()[5:] == diode.split()[5:]
+    assert ota.split()[5] == "sky130_fd_pr__pfet_01v8"
 
 
 def test_diode_loads_fail_on_a_wrong_cell():
