@@ -258,7 +258,7 @@ def report(commit, commands, blocks, channel, missing):
         "The drift_blocks bench (tools/drift_blocks.py) runs two block decks at each corner:",
         "",
         "- jt_bias alone, with each output into the diode-connected devices of the block that it feeds",
-        "  (the W 10 L 20 pFET diode of jt_ota on ib_ota). L is the ib_ota leg over UT ln 8 / Rb, with Rb",
+        "  (the pFET diode of jt_ota, as drawn in its cell, on ib_ota). L is the ib_ota leg over UT ln 8 / Rb, with Rb",
         "  taken as 39 times one segment sensed at the same temperature. The core ratio is the core's own",
         "  current, v(source_r) / Rb, over the same law, so L splits into the core and the leg's copy of it.",
         "- jt_ota alone, from its schematic, with an ideal 13.78 nA into ib, both inputs at 0.9 V and vd",
