@@ -392,10 +392,10 @@ xrc260 rc259 ctat_base vss sky130_fd_pr__res_high_po_0p35 l=100
 * OUTPUTS
 * Each leg is a stack under a cascode from drain_unit, so its current no longer follows
 * the pin voltage, which the next block's pFET diode ties to vdd. The OTA leg is
-* 35.5/40 of a unit plus one CTAT unit (8 % at tt), the trim leg 24/40 of a unit plus
+* 35/40 of a unit plus one CTAT unit (8 % at tt), the trim leg 24/40 of a unit plus
 * 14/4 CTAT units, which makes it flat over temperature like the gain it is divided by.
-xout_ota_top ota_low gate_n out_ota_mid vss sky130_fd_pr__nfet_01v8_lvt w=35.5 l=4 ad=10.3 as=10.3 pd=71.58 ps=71.58
-xout_ota_bottom out_ota_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=35.5 l=4 ad=10.3 as=10.3 pd=71.58 ps=71.58
+xout_ota_top ota_low gate_n out_ota_mid vss sky130_fd_pr__nfet_01v8_lvt w=35 l=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xout_ota_bottom out_ota_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=35 l=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xctat_ota ota_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one CTAT unit
 xout_ota_cascode ib_ota drain_unit ota_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout_amp_top amp_low gate_n out_amp_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; same stack as the unit
