@@ -2,11 +2,11 @@
 
 | Corner | vin (V) | Arm | Tail VSD | Source-degeneration VSG | Input VSG = VSD | Gate-degeneration VGS | Well forward bias | Headroom over 4 UT |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.650 | a | 651 mV | 288 mV | 659 mV | 203 mV | -39 mV | 547 mV |
-| tt | 0.650 | b | 651 mV | 316 mV | 612 mV | 221 mV | 183 mV | 547 mV |
-| tt | 1.150 | a | 584 mV | 320 mV | 673 mV | 224 mV | -3 mV | 480 mV |
-| tt | 1.150 | b | 584 mV | 295 mV | 714 mV | 207 mV | -229 mV | 480 mV |
-| ss_cold | 0.650 | a | 261 mV | 416 mV | 697 mV | 246 mV | 43 mV | 167 mV |
-| ss_cold | 0.650 | b | 261 mV | 445 mV | 649 mV | 265 mV | 264 mV | 167 mV |
-| ss_cold | 1.150 | a | 193 mV | 448 mV | 712 mV | 267 mV | 79 mV | 98 mV |
-| ss_cold | 1.150 | b | 193 mV | 423 mV | 755 mV | 250 mV | -145 mV | 98 mV |
+| tt | 0.650 | a | 652 mV | 288 mV | 657 mV | 202 mV | -41 mV | 549 mV |
+| tt | 0.650 | b | 652 mV | 316 mV | 611 mV | 221 mV | 182 mV | 549 mV |
+| tt | 1.150 | a | 585 mV | 320 mV | 671 mV | 224 mV | -5 mV | 482 mV |
+| tt | 1.150 | b | 585 mV | 295 mV | 713 mV | 207 mV | -230 mV | 482 mV |
+| ss_cold | 0.650 | a | 253 mV | 421 mV | 698 mV | 249 mV | 46 mV | 159 mV |
+| ss_cold | 0.650 | b | 253 mV | 450 mV | 649 mV | 268 mV | 267 mV | 159 mV |
+| ss_cold | 1.150 | a | 184 mV | 453 mV | 713 mV | 270 mV | 83 mV | 90 mV |
+| ss_cold | 1.150 | b | 184 mV | 428 mV | 755 mV | 254 mV | -141 mV | 90 mV |
