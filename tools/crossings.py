@@ -9,7 +9,7 @@ from collections import defaultdict
 from pathlib import Path
 
 CONFIG = "crossings/julep_therm.toml"
-BENCHES = ["transfer", "startup", "startup_held", "loop", "function", "wide_input", "guard_cross", "sensor_fault",
+BENCHES = ["transfer", "gain_drift", "trim", "startup", "startup_held", "loop", "function", "wide_input", "guard_cross", "sensor_fault",
            "model_ota"]
 OUT = Path("build/crossings")
 SPEC_FILES = ["signoff/julep_therm.limits.toml", "signoff/julep_therm.toml"]
