@@ -8,6 +8,7 @@ import pytest
 
 from meas import gain_drift, post, trim
 from meas.linearity import CurveError
+import raw_writer
 
 ROOT = Path(__file__).parent.parent
 VD = np.linspace(-0.25, 0.25, 5)
@@ -142,25 +143,7 @@ def test_temperature_check():
 # POST SCRIPTS
 
 def write_raw(path, columns):
-    """An ASCII ngspice raw file of one DC plot."""
-    names = list(columns)
-    points = len(columns[names[0]])
-    lines = [
-        "Title: * drift test case",
-        "Plotname: DC transfer characteristic",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {points}",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        values = [f"{columns[name][point]:.15e}" for name in names]
-        lines.append(f" {point}\t{values[0]}")
-        lines += [f"\t{value}" for value in values[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
+    raw_writer.write_raw(path, columns, title="drift test case")
 
 
 def write_gain_drift_run(folder, corner=27.0):

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from meas import linearity, startup
+import raw_writer
 
 ROOT = Path(__file__).parent.parent
 FINAL = 13.8e-9
@@ -21,25 +22,7 @@ def recovery(time, since, tau=TAU):
 
 
 def write_raw(path, columns):
-    """An ASCII ngspice raw file of one transient plot, time first."""
-    names = list(columns)
-    points = len(columns[names[0]])
-    lines = [
-        "Title: * start-up test case",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {points}",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        values = [f"{columns[name][point]:.15e}" for name in names]
-        lines.append(f" {point}\t{values[0]}")
-        lines += [f"\t{value}" for value in values[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
+    raw_writer.write_raw(path, columns, plot="Transient Analysis", title="start-up test case")
 
 
 def run_post(folder, *arguments):

@@ -1,0 +1,23 @@
+"""ASCII ngspice raw files for the tests' own cases."""
+
+
+def write_raw(path, columns, plot="DC transfer characteristic", title="test case"):
+    """One real plot, its first column the sweep."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = [
+        f"Title: * {title}",
+        f"Plotname: {plot}",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        values = [f"{columns[name][point]:.15e}" for name in names]
+        lines.append(f" {point}\t{values[0]}")
+        lines += [f"\t{value}" for value in values[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
