@@ -357,3 +357,103 @@ Results of the earlier cases in this release, from the same run:
      - gm Rf 0.996 / 0.937 / 1.063 on jt_ota alone.
    * - H12
      - Not rerun in this release. doc/block_figures.md holds the hard-core release's records.
+
+Gain over temperature and supply release
+----------------------------------------
+
+The second plan's first step was reviewed from the specification and the plan alone before any design
+work, which gave E1 to E3. The cases G1 to G5 were found while the bias, the OTA's mirrors and the new
+benches were built and checked. The fixes change jt_bias's architecture (cascoded legs, a VEB / Rc
+branch and a start-up that watches another node), which E1 and E2 had reviewed in outline, and no
+separate review of the built cells was held. Results come from ``signoff run signoff/julep_therm.toml``
+with the extracted jt_ota (C only) and the other blocks as schematics, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - E1
+     - A CTAT share subtracted from the PTAT reference makes the gain's drift over temperature worse
+       (+12 % becomes about +22 %).
+     - high
+     - The CTAT share is added: the OTA's leg is 92 % of UT ln 8 / Rb and 8 % of VEB / Rc at tt. Its
+       process spread was checked at ss and ff, which ruled out a VGS in place of VEB (G1).
+     - gain_drift bench and its own rows at every corner, gain_tight, the gain_temperature record, and
+       the crossings.
+     - Gain at 0 and 70 C against 27 C: +0.26 / +0.17 / +0.69 % worst. Gain 0.992 / 0.996 / 0.994 V/V,
+       and 0.990 / 0.998 / 0.982 at 27 C and 1.8 V for tt, ss and ff process.
+   * - E2
+     - A cascode on the OTA tail does not fit at ss_cold, so the supply term of VL must be found in the
+       arm.
+     - high
+     - The bias mirror and its legs are cascoded. The supply term was not in the arm: the block runs of
+       ``make drift`` put it in the OTA's pFET mirrors, whose L = 20 um devices have about 9 %/V of
+       drain conductance in weak inversion in the kit's cards (G2). The tail stays one device a unit.
+     - gain_drift bench, the operating-point table at ss_cold at both ends of the span
+       (``make optable``), the gain row at ss_cold.
+     - Gain at 1.62 and 1.98 V against 1.8 V: -0.45 / -0.75 / -0.34 % worst. The tail keeps 184 mV at
+       ss_cold and 1.62 V with vin at 1.15 V, 90 mV over 4 UT.
+   * - E3
+     - The 1 C battery-temperature aim does not close on its own budget, and a trim whose step follows
+       UT / g leaves 14 % of the offset at 70 C.
+     - high
+     - The trim leg is 60 % PTAT and 40 % VEB / Rc, so the step referred to the input is flat over
+       temperature. The population trims each sample once at 27 C and reads it at 0, 27 and 70 C die.
+     - trim bench at 0, 27 and 70 C (trim_drift), population bench (population_die and
+       population_die_corners).
+     - Trim step within +1.07 / +1.23 / +0.61 % of its 27 C value. The population rows are missed:
+       0.16 to 1.86 C at tt and 0.36 to 2.07 C at the extreme corners, set by each sample's gain
+       (G5). They stand in signoff/pending after three recorded attempts.
+   * - G1
+     - A VSG over Rc share, from a pfet_01v8_lvt, held the gain's shape over temperature but moved it
+       from 0.941 (ss) to 0.890 (ff) at 27 C, because the lvt threshold's process spread is 20 % of
+       the VSG.
+     - high
+     - VEB of the kit's vertical PNP over Rc, with the PNP's base on the diode that takes the Rc
+       current and a small pair and follower that force the top of Rc to the emitter
+       (doc/failures/gain-ctat-vgs-process-spread.md).
+     - gain_temperature record at tt, ss and ff, gain_tight at every corner.
+     - Process moves the gain -0.8 to +0.8 % at 27 C and 1.8 V.
+   * - G2
+     - With the bias legs cascoded, the gain still rose 4.4 % over the supply range at tt: the OTA's
+       tail and output mirrors followed vdd through their drain conductance.
+     - high
+     - The tail mirror and the output mirror are drawn as L = 4 um fingers with the same gate area
+       (doc/failures/ota-tail-mirror-drain-conductance.md). DRC and LVS stay clean, and the cell shrank
+       to 56,502 um2.
+     - gain_drift bench, ``signoff run signoff/jt_ota.toml`` (DRC, LVS, gm_rf row).
+     - Supply drift as in E2. The OTA's output conductance fell from 3.9 to 0.52 nS and its systematic
+       offset from -11 to +9 mV to -0.6 to +2.5 mV (model bench).
+   * - G3
+     - The first cascoded bias started in 2.3 ms at tt, and after a brown-out at ss_cold it stalled: the
+       cascodes took their gate from drain_unit, which a unit held on by gate_n's leftover charge kept
+       low, and the detector on gate_n saw a live core.
+     - high
+     - Small cascodes (W = 8 um, L = 1 um), and a detector and sense device on drain_unit
+       (doc/failures/bias-cascode-start-up.md). The start-up fault patch was redrawn for the new cell.
+     - startup, startup_held and brownout rows at every corner, the start-up fault, eight mismatch
+       seeds of a start-up and brown-out deck of the bias (scratch, not kept).
+     - t90 0.25 / 0.19 / 0.09 ms, held-off 0.22 / 0.29 / 0.25 ms, brown-out 0.40 / 0.44 / 0.36 ms.
+       The fault fails startup_held at every corner.
+   * - G4
+     - Four times the gate area in jt_bias's nFETs, which cut the gain's sigma over mismatch from 2.5 to
+       1.8 %, made the unit's loop through the follower oscillate in the channel, and the 2 pF that
+       damped it slowed the held-off start and brown-out past 1 ms.
+     - medium
+     - Not kept. Recorded as the second and third attempts at the population rows
+       (doc/failures/population-gain-mismatch.md).
+     - startup, startup_held and brownout benches on the trial cell.
+     - Trial figures only: 2 of 20 samples over 1 C at tt, start-up rows missed.
+   * - G5
+     - One offset trim cannot remove a part's gain error, and the bias's weak-inversion mirrors give a
+       gain sigma of 2.4 % over mismatch.
+     - high
+     - None within the offset trim. The datasheet asks the firmware for a gain calibration.
+     - population bench at every locked corner, 12 mismatch samples of the transfer bench at tt.
+     - population_die and population_die_corners missed as in E3.

@@ -1,11 +1,11 @@
 # julep-therm
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.67 uW at 1.8 V.
+It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.73 uW at 1.8 V. The gain holds within 0.8 % over 0 to 70 C and 1.62 to 1.98 V at every process corner.
 
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
 Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
-A subthreshold beta multiplier with a static start-up biases every block, a static trim DAC adds a current at the summing node, and a range guard parks the output at its low end when vin falls far below the span.
+A subthreshold beta multiplier with a static start-up biases every block through cascoded legs, and a share of VEB over a resistor in the OTA's leg holds the gain over die temperature. A static trim DAC adds a current at the summing node, and a range guard parks the output at its low end when vin falls far below the span.
 There is no logic in the IP: the trim code is a set of static pins and the range guard is an analog comparator.
 A Python model fitted from block runs (model/) predicts the transfer, the noise and the trimmed temperature error, and doc/datasheet.md is the datasheet.
 
@@ -25,55 +25,63 @@ A Python model fitted from block runs (model/) predicts the transfer, the noise 
               └────────────────────────────────────────┘
 ```
 With I the OTA current into the summing node, vout = vref - Rf I and G = gm Rf.
-The OTA's gm is 2 IB / (3 VL) with IB = 9 UT ln(8) / Rb, so G = 3 g ln(8) Rf/Rb and UT cancels.
-Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 108 of them in Rf and 39 in Rb, so their ratio holds over process and temperature.
+The OTA's gm is 2 IB / (3 VL) = IB g / (3 UT), with IB nine times the bias current that jt_bias gives the OTA.
+That current is mostly UT ln(8) / Rb, which cancels UT, and about 8 % VEB / Rc, which falls with temperature as fast as g rises, so G holds over the die's range.
+Rf, Rb and Rc are built from one unit segment of res_high_po (0.35 um by 100 um), 108 of them in Rf, 39 in Rb and 260 in Rc, so their ratios hold over process and temperature.
 
 ## Results
 
 The channel's figures come from `signoff run signoff/julep_therm.toml`, which simulates the OTA core (jt_ota) from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, with drawn junction areas and estimated wire loads.
 The model rows come from the Python model (model/), which the model, model_ota and population benches fit to block runs of the same corner and sample in that same run.
 The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault.
-Both configurations end in SIGNOFF PASS, and `signoff run --release` passes on both (see Release).
-Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt for the population).
+signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ends in SIGNOFF OPEN: every locked row and every own row is met except the two population rows, which stay in signoff/pending after three recorded attempts (see Open items).
+Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt and 10 at ss_cold and ff_hot for the population).
+The figures below are from `signoff run` of both configurations on this release's cells, before the docs were written, and the CI run of the same cells printed the same rows.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Gain (V/V) | 0.8 to 1.2 | extracted core | 0.995 | 0.895 | 1.115 |
-| INL (% of span) | 1.5 | extracted core | 0.39 | 0.51 | 0.28 |
-| INL at typical, stretch (%) | 0.5 | extracted core | 0.39 | | |
-| Well forward bias (mV) | 300 | extracted core | 182 | 263 | 65 |
-| Offset sigma before trim (mV) | 12 | extracted core | 5.54 | 5.68 (own row) | 5.92 (own row) |
-| Trim up, full scale (mV) | 36 or more | extracted core | 55.4 | 53.3 | 59.6 |
-| Trim down, full scale (mV) | 36 or more | extracted core | 56.5 | 52.9 | 62.3 |
-| -3 dB bandwidth (kHz) | 0.5 to 2 | extracted core | 0.99 | 0.82 | 1.24 |
-| Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | extracted core | 66.5 | 66.3 | 67.2 |
-| Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 122 | 126 | 119 |
-| Power, divider excluded (uW) | 1.0 | extracted core | 0.673 | | |
-| Power, stretch (uW) | 0.6 | extracted core | 0.673, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.30 | 0.26 | 0.22 |
-| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 2.2 | 34.8 | 38.2 |
-| Model against transistors over the input sweep (mV) | 3 | model | 0.026 | 0.024 | 0.020 |
-| Model against transistors, stretch, own row (mV) | 1 | model | 0.026 | 0.024 | 0.020 |
-| Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | -0.75 | -0.96 | -0.52 |
-| Offset after trim at the model's code, 20 samples, own row (LSB) | 1 | model and extracted core | 0.005 to 0.48 | | |
-| Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0023 to 0.0037 | | |
-| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 20.0 | 51.0 | 54.5 |
-| Even part of the INL, own row (%) | 1.5 | extracted core | 0.26 | 0.35 | 0.16 |
-| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.12 | 0.27 | 0.08 |
-| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.13 | 0.18 | 0.04 |
-| Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | extracted core | 1.00 | 0.96 | 1.06 |
-| Below the span, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.8 | 45.0 | 55.4 |
-| Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 42.4 | 54.0 |
+| Gain (V/V) | 0.8 to 1.2 | extracted core | 0.992 | 0.996 | 0.994 |
+| Gain, tight, own row (V/V) | 0.95 to 1.05 | extracted core | 0.992 | 0.996 | 0.994 |
+| Gain at 0 and 70 C against 27 C, worst, own row (%) | -1.5 to +1.5 | extracted core | +0.26 | +0.17 | +0.69 |
+| Gain at 1.62 and 1.98 V against 1.8 V, worst, own row (%) | -1 to +1 | extracted core | -0.45 | -0.75 | -0.34 |
+| INL (% of span) | 1.5 | extracted core | 0.33 | 0.47 | 0.22 |
+| INL at typical, stretch (%) | 0.5 | extracted core | 0.33 | | |
+| Well forward bias (mV) | 300 | extracted core | 182 | 267 | 59 |
+| Offset sigma before trim (mV) | 12 | extracted core | 5.61 | 5.24 (own row) | 5.69 (own row) |
+| Trim up, full scale (mV) | 36 or more | extracted core | 57.2 | 57.2 | 57.5 |
+| Trim down, full scale (mV) | 36 or more | extracted core | 58.3 | 56.7 | 60.1 |
+| Trim step at 0 and 70 C against 27 C, worst, own row (%) | -3 to +3 | extracted core | +1.07 | +1.23 | +0.61 |
+| -3 dB bandwidth (kHz) | 0.5 to 2 | extracted core | 1.00 | 0.82 | 1.25 |
+| Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | extracted core | 65.4 | 64.3 | 66.7 |
+| Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 125 | 121 | 129 |
+| Power, divider excluded (uW) | 1.0 | extracted core | 0.730 | | |
+| Power, stretch (uW) | 0.6 | extracted core | 0.730, missed | | |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.25 | 0.19 | 0.09 |
+| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 3.9 | 2.7 | 4.2 |
+| Model against transistors over the input sweep (mV) | 3 | model | 0.025 | 0.027 | 0.009 |
+| Model against transistors, stretch, own row (mV) | 1 | model | 0.025 | 0.027 | 0.009 |
+| Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | -0.56 | -0.92 | -0.27 |
+| Offset after trim at the model's code, 20 samples, own row (LSB) | 1 | model and extracted core | 0.005 to 0.41 | | |
+| Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0021 to 0.0030 | | |
+| Battery-temperature error after one trim at 27 C, die 0 to 70 C, own row (C) | 1 | model's code, extracted core | 0.16 to 1.86 (20 samples), missed | 0.36 to 2.07 (10), missed | 0.49 to 1.94 (10), missed |
+| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 19.4 | 18.2 | 19.8 |
+| Even part of the INL, own row (%) | 1.5 | extracted core | 0.19 | 0.31 | 0.09 |
+| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.22 | 0.29 | 0.25 |
+| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.40 | 0.44 | 0.36 |
+| Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | extracted core | 0.97 | 0.99 | 0.95 |
+| Below the span, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.3 | 49.9 | 49.1 |
+| Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 47.3 | 48.3 |
 | Guard flag edges on a ramp through the trip and back, own row | exactly 2 | extracted core | 2 | 2 | 2 |
-| Guard ramp, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.8 | 44.9 | 55.6 |
-| vout with the NTC shorted, own row (V) | 1.3 or more | extracted core | 1.41 | 1.36 | 1.46 |
-| vout with the NTC open, own row (V) | 0.58 or less | extracted core | 0.472 | 0.521 | 0.022 |
-| Open NTC, margin under the reading at 0 C, own row (mV) | 100 or more | extracted core | 186 | 169 | 596 |
-| Shorted NTC, margin over the reading at 60 C, own row (mV) | 100 or more | extracted core | 264 | 232 | 302 |
-| OTA gm times Rf, jt_ota's own row (V/V) | 0.8 to 1.2 | extracted OTA alone | 0.996 | 0.937 | 1.063 |
+| Guard ramp, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.4 | 49.8 | 49.3 |
+| vout with the NTC shorted, own row (V) | 1.3 or more | extracted core | 1.41 | 1.40 | 1.41 |
+| vout with the NTC open, own row (V) | 0.58 or less | extracted core | 0.473 | 0.469 | 0.019 |
+| Open NTC, margin under the reading at 0 C, own row (mV) | 100 or more | extracted core | 184 | 187 | 637 |
+| Shorted NTC, margin over the reading at 60 C, own row (mV) | 100 or more | extracted core | 264 | 259 | 270 |
+| OTA gm times Rf, jt_ota's own row (V/V) | 0.8 to 1.2 | extracted OTA alone | 1.027 | 1.011 | 1.050 |
 
 "Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics, "model" the fitted Python model, and "model and extracted core" a comparison of the two on one mismatch sample.
-The function error at ss_cold and ff_hot is mostly the gain spread (0.90 to 1.11), with an OTA systematic offset of -12 to +9 mV (see doc/failures/ota-systematic-offset.md).
+The function error is now under 5 mV at every corner, because the gain sits at 0.992 to 0.996 and the OTA's systematic offset at -0.6 to +2.5 mV (model bench's vos). The previous release, with the gain at 0.895 to 1.115 and the offset at -11 to +9 mV, gave 34.8 and 38.2 mV at ss_cold and ff_hot.
+The population rows read each mismatch sample's battery temperature over 0 to 60 C at die 0, 27 and 70 C with the one code that the model picks at 27 C. Die temperature now moves a sample's error by at most 0.2 C, but each sample's own gain (sigma 2.4 % at tt, mostly the weak-inversion mirrors of jt_bias) leaves up to 1.9 to 2.1 C at the ends of the battery range (doc/failures/population-gain-mismatch.md).
 The datasheet (doc/datasheet.md) has the curves, the model's parameters at each corner, the supply rejection and the application notes.
 The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset in doc/block_figures.md (`make records`), the gain's drift over temperature and supply split into the bias, the tail mirror and g in doc/gain_drift.md (`make drift`), and the larger mismatch population in doc/population.md (`make population`).
 These run outside CI.
@@ -91,17 +99,18 @@ The four input halves are placed ABBA, each in its own n-well with its own n-tap
 The ten lvt units of the gate-degeneration, bump, sink and copy devices form one array of two rows, the second the first reversed, so that every device has its centroid at the array centre, with dummies at both ends.
 The tail and output mirrors are interdigitated with dummies, the source-degeneration pair shares one n-well tied to tail, and p-tap guard rings to vss surround each group and the core.
 Every finger is 7 um wide or more, because the kit's pfet_01v8 models change bin at 7 um and a narrower finger carries up to twice the subthreshold current per um (doc/failures/ota-layout-finger-model-bin.md).
-The cell is 60,080 um2 with 3,121 fF of extracted wiring capacitance (`signoff run signoff/jt_ota.toml`), about 1.03 pF of it between vdd and vss.
+The tail mirror and the output mirror are drawn as fingers of L = 4 um, five to a device, because the kit's pfet_01v8 cards from L = 8 um up give these weak-inversion mirrors nine times the drain conductance, which moved the gain with supply and temperature (doc/failures/ota-tail-mirror-drain-conductance.md).
+The cell is 56,502 um2 with 3,079 fF of extracted wiring capacitance (`signoff run signoff/jt_ota.toml`, summed from its extracted netlist), about 0.84 pF of it between vdd and vss.
 The floorplan is loose, with about 17,000 um2 of gate area.
 The picture is made by tools/plot_layout.py from build/gds/jt_ota.gds.
 
 ### Noise
 
 The noise bench drives the channel from the divider's Thevenin equivalent at vd = 0 and refers the vout noise to that source.
-At tt its .noise run gives 3.8 uV/rtHz at 100 Hz and 122 uV rms from 0.1 Hz to 1 kHz (channel with the extracted core).
+At tt its .noise run gives 3.9 uV/rtHz at 100 Hz and 125 uV rms from 0.1 Hz to 1 kHz (channel with the extracted core).
 For a hand estimate of the shot-noise floor we count 2 q I from about five devices of 62 nA on the way to the output, which is 3.2e-13 A/rtHz, or 3.4 uV/rtHz at the input with gm = 92 nS.
 That is about 100 uV rms over 1 kHz, and the rest of the .noise result is flicker noise and the op-amp.
-The model bench fits a white and a 1/f term to the OTA's and the op-amp's own .noise runs and adds Rf's thermal noise. Its sum gives 118 / 122 / 116 uV rms against the channel's 122 / 126 / 119 uV at tt / ss_cold / ff_hot.
+The model bench fits a white and a 1/f term to the OTA's and the op-amp's own .noise runs and adds Rf's thermal noise. Its sum gives 121 / 117 / 126 uV rms against the channel's 125 / 121 / 129 uV at tt / ss_cold / ff_hot.
 
 ## Sensor
 
@@ -126,11 +135,31 @@ The transfer, offset, trim, ac, loop, noise and psrr benches drive vin from the 
 
 ## Design for 1.8 V
 
-- Each OTA arm stacks the tail source, a source-degeneration diode (pfet_01v8_lvt), the well-input device and a gate-degeneration diode (nfet_01v8_lvt). The pfet_01v8 input has a threshold near -1.06 V, so the other three are low-threshold parts in weak inversion. At ss_cold and 1.62 V the tail keeps 193 mV, 98 mV over 4 UT (doc/optable.md).
-- The source of the vin device sits above its well when vin is low, so the source-well junction is forward biased. The input devices are W/L 500 to keep this under 300 mV. The worst is 263 mV at ss_cold with vin at 0.65 V.
+- Each OTA arm stacks the tail source, a source-degeneration diode (pfet_01v8_lvt), the well-input device and a gate-degeneration diode (nfet_01v8_lvt). The pfet_01v8 input has a threshold near -1.06 V, so the other three are low-threshold parts in weak inversion. At ss_cold and 1.62 V the tail keeps 184 mV, 90 mV over 4 UT (doc/optable.md).
+- The source of the vin device sits above its well when vin is low, so the source-well junction is forward biased. The input devices are W/L 500 to keep this under 300 mV. The worst is 267 mV at ss_cold with vin at 0.65 V.
 - The op-amp has an nFET input pair because vref at 0.9 V leaves only 0.72 V above it at 1.62 V.
 - The bump pair is skewed (five units on the vref arm, one on the vin arm) to cancel the even-order bow that one-sided well drive gives.
 - The OTA's output copies are cascoded from the reference, so that both copy drains sit at the same voltage whatever the supply and corner.
+- The OTA's tail has no room for a cascode at ss_cold, so its mirror is held to the drain conductance of L = 4 um fingers instead. The bias legs do have room: each is a stack under a small cascode whose gate comes from the unit's own cascode diode, so every stack's drain sits near 0.35 V whatever its pin does.
+
+## Gain over temperature and supply
+
+G = IB g Rf / (3 UT), and g, the share of the tail current that the OTA turns into transconductance, rises about 5 % from 0 to 70 C through the kappa terms of its input and degeneration devices.
+A bias of UT ln(8) / Rb alone cancels UT but leaves that rise, so the OTA's leg of jt_bias is 92 % of that current plus 8 % of VEB / Rc, from the kit's vertical PNP and 260 segments of the same res_high_po.
+VEB falls about 0.45 %/K and has almost no process spread in the kit's models, which a VGS does not (doc/failures/gain-ctat-vgs-process-spread.md).
+The legs are cascoded so that the current does not follow the pins, which the next blocks' pFET diodes tie to vdd, and the OTA's tail and output mirrors use L = 4 um so that their copies do not follow vdd either.
+The trim leg is 60 % PTAT and 40 % VEB / Rc, so that its current, like the gain it is divided by, is flat over temperature, and a trim made at 27 C holds at 0 and 70 C.
+
+| Figure (extracted core) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain at 27 C, at the corner's supply | 0.990 | 0.993 | 0.986 |
+| Gain at 0 / 70 C against 27 C, at the corner's supply | +0.12 / +0.26 % | +0.07 / +0.17 % | -0.03 / +0.69 % |
+| Gain at 1.62 / 1.98 V against 1.8 V, at the corner's temperature | -0.45 / +0.38 % | -0.75 / +0.49 % | -0.34 / +0.31 % |
+| Full-scale trim step at 0 / 70 C against 27 C, worst of up and down | -0.3 / +1.1 % | -0.5 / +1.2 % | +0.3 / +0.6 % |
+| Gain at 27 C and 1.8 V (process alone) | 0.990 | 0.998 | 0.982 |
+
+The first three rows come from the gain_drift and trim benches in `signoff run signoff/julep_therm.toml`, the last from the gain_temperature record (`make datasheet`).
+The release before this one moved +12 % over temperature and +10 % over supply at tt (doc/gain_drift_before.md), and doc/gain_drift.md splits the present figures into the bias leg, the tail mirror and g (`make drift`).
 
 ## Inputs outside the span
 
@@ -147,9 +176,10 @@ During power-up at ff_hot with vin near the bottom of the span, the guard can pa
 ## Start-up
 
 The beta multiplier has a static start-up.
-A long hvt pFET from gate_p, with its gate on gate_n, conducts only while the core is dead (gate_p near vdd and gate_n near vss), and it turns on an injector that passes current from gate_p into gate_n.
-A copy of the running core current then turns the injector off, and the group draws at most 9 pA at any corner (ff_hot at 1.98 V is the worst), read with zero-volt sources in a scratch copy of the cell run through signoff sim at 1.62, 1.8 and 1.98 V.
-The core starts within 0.3 ms of release with the supply already up, within 0.3 ms of a 100 us supply ramp, and within 0.2 ms of the supply's return after 100 us at 0 V.
+A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it turns on an injector that passes current from gate_p into gate_n.
+A normal-threshold sense device on drain_unit turns the injector off once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA (operating points of a scratch copy of the cell with a zero-volt source on the detector, at ss 0 C, tt 27 C and ff 70 C, at 1.62 and 1.98 V).
+The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
+The core starts within 0.3 ms of release with the supply already up, within 0.25 ms of a 100 us supply ramp, and within 0.44 ms of the supply's return after 100 us at 0 V.
 The start-up, held-off and brown-out benches use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md).
 
 ## Model
@@ -202,20 +232,14 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 
 ## Release
 
-`signoff run --release` ran once on each configuration in signoff/, outside CI, on this release. Its last lines were:
-
-```
-SIGNOFF PASS jt_ota: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF PASS julep_therm: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-The normal `signoff run` in CI ends in the same two verdicts. Nothing stands open in signoff/pending. What the release leaves open by its own choice is under Open items.
+This release is not cut with `signoff run --release`, which allows nothing open, because the two population rows stand in signoff/pending.
+`signoff run` ends in SIGNOFF PASS for jt_ota and SIGNOFF OPEN for julep_therm, whose only failing items are those two rows.
 
 ## Open items
 
-signoff/pending is empty: every row of the specification and every own row is met on the extracted core or the model.
-The power stretch row (0.6 uW) is missed at 0.673 uW. It gates nothing.
-The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
-Only jt_ota is drawn. The bias, trim, op-amp, feedback and range guard are simulated from their schematics with estimated wire loads.
-The supply rejection is 27 dB at DC and near 0 dB at 40 to 71 kHz (psrr bench, doc/datasheet.md). No row covers it, and a cascode on the OTA's output mirror would be the fix.
-There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.
+- population_die and population_die_corners (at most 1 C of battery-temperature error over 0 to 60 C, at die 0, 27 and 70 C, after one trim at 27 C) are missed at 0.16 to 1.86 C over 20 samples at tt and 0.36 to 2.07 C over 10 samples at each extreme corner. Three attempts are recorded in doc/failures/population-gain-mismatch.md. The error is each sample's gain (sigma 2.4 %), which an offset trim cannot remove. Larger bias devices brought the sigma to 1.8 % but made the bias core ring, and the capacitor that stopped the ringing slowed its start past the 1 ms rows. With the OTA's own share of about 0.9 %, a gain trim or a second calibration point would be needed to close the rows.
+- The power stretch row (0.6 uW) is missed at 0.730 uW. It gates nothing. The bias's VEB / Rc branch and its cascodes added about 57 nW.
+- The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
+- Only jt_ota is drawn. The bias, trim, op-amp, feedback and range guard are simulated from their schematics with estimated wire loads. The new 26 MOhm Rc of jt_bias (260 segments) is not yet drawn either.
+- PSRR_PLACEHOLDER
+- There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.

@@ -1,12 +1,12 @@
 # julep-therm datasheet
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.67 uW at 1.8 V with the divider excluded.
+It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.73 uW at 1.8 V with the divider excluded. Its gain holds within 0.8 % over 0 to 70 C and over 1.62 to 1.98 V at every process corner.
 It contains no logic: the trim code is a set of static pins, and the range guard is an analog comparator.
 
 The input stage is a wide-linear-range subthreshold OTA whose inputs drive the n-wells of two pfet_01v8 devices, with source and gate degeneration and a bump pair.
 Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
-A subthreshold beta multiplier with a static start-up biases every block, a binary trim DAC adds a current at the summing node, and a range guard parks the output low when vin falls far below the span.
+A subthreshold beta multiplier with a static start-up biases every block through cascoded legs, with a share of VEB over a resistor that holds the gain over temperature, a binary trim DAC adds a current at the summing node, and a range guard parks the output low when vin falls far below the span.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ A subthreshold beta multiplier with a static start-up biases every block, a bina
 | Block | Cell | Netlist in the figures below |
 |---|---|---|
 | OTA core with its tail bias mirror | jt_ota | extracted layout (Magic, capacitance only) |
-| Beta-multiplier bias with static start-up | jt_bias | schematic, estimated wire loads |
+| Beta-multiplier bias with cascoded legs, VEB / Rc share and static start-up | jt_bias | schematic, estimated wire loads |
 | Trim DAC, 5 bits a side | jt_trim | schematic, estimated wire loads |
 | Two-stage Miller op-amp | jt_opamp | schematic, estimated wire loads |
 | Rf and Cf | jt_feedback | schematic, estimated wire loads |
@@ -37,7 +37,7 @@ A subthreshold beta multiplier with a static start-up biases every block, a bina
 
 ![jt_ota layout](jt_ota_layout.png)
 
-The OTA core (jt_ota, 60,080 um2) is drawn by layout/jt_ota.py with the input halves placed ABBA in their own n-wells, the lvt devices in one point-symmetric array and guard rings around each group. The picture is made by tools/plot_layout.py from the script's GDS.
+The OTA core (jt_ota, 56,502 um2) is drawn by layout/jt_ota.py with the input halves placed ABBA in their own n-wells, the lvt devices in one point-symmetric array and guard rings around each group. The picture is made by tools/plot_layout.py from the script's GDS.
 
 ## Pins
 
@@ -71,26 +71,31 @@ The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and 
 
 | Parameter | Unit | Least | Typical (tt) | Greatest | Source |
 |---|---|---|---|---|---|
-| Gain, untrimmed (tt, ss_cold, ff_hot) | V/V | 0.8953 | 0.9953 | 1.115 | extracted core |
-| INL over the input span (tt, ss_cold, ff_hot) | % of span | 0.2814 | 0.3898 | 0.5084 | extracted core |
-| Source-to-well forward bias of the input devices (tt, ss_cold, ff_hot) | mV | 65.45 | 182.2 | 262.6 | extracted core |
-| Input-referred offset sigma before trim, 50 samples (tt) | mV | 5.536 | 5.536 | 5.536 | extracted core |
-| Input-referred offset sigma before trim, 30 samples (ss_cold, ff_hot) | mV | 5.68 |  | 5.916 | extracted core |
-| Trim range, positive full scale (tt, ss_cold, ff_hot) | mV | 53.34 | 55.44 | 59.6 | extracted core |
-| Trim range, negative full scale (tt, ss_cold, ff_hot) | mV | 52.91 | 56.54 | 62.27 | extracted core |
-| -3 dB bandwidth, 2 pF load (tt, ss_cold, ff_hot) | kHz | 0.8157 | 0.9943 | 1.244 | extracted core |
-| Phase margin of the op-amp loop, worst of three inputs (tt, ss_cold, ff_hot) | deg | 66.31 | 66.55 | 67.15 | extracted core |
-| Input-referred noise, 0.1 Hz to 1 kHz (tt, ss_cold, ff_hot) | uV rms | 118.8 | 121.6 | 125.8 | extracted core |
-| Power, divider excluded (tt) | uW | 0.6731 | 0.6731 | 0.6731 | extracted core |
-| Start-up, t90 of the bias from a 100 us ramp (tt, ss_cold, ff_hot) | ms | 0.2174 | 0.297 | 0.297 | extracted core |
-| Settled error, five divider steps from power-up (tt, ss_cold, ff_hot) | mV | 2.186 | 2.186 | 38.23 | extracted core |
-| Settled error with mismatch, 20 samples a corner (tt, ss_cold, ff_hot) | mV | 2.77 | 10.19 (median) | 54.45 | extracted core |
-| Model against transistors over the input sweep (tt, ss_cold, ff_hot) | mV | 0.01986 | 0.02624 | 0.02624 | model |
-| Even-order term of the fitted OTA law at 250 mV (tt, ss_cold, ff_hot) | % | -0.9627 | -0.7506 | -0.5196 | model |
-| Offset after trim at the model's code, 20 samples (tt) | LSB | 0.004546 | 0.2561 (median) | 0.4835 | model and extracted core |
-| Model against transistors, battery-temperature error, 20 samples (tt) | C | 0.002329 | 0.002689 (median) | 0.00365 | model and extracted core |
-| vout with the NTC open (tt, ss_cold, ff_hot) | V | 0.02166 | 0.4723 | 0.5213 | extracted core |
-| vout with the NTC shorted (tt, ss_cold, ff_hot) | V | 1.359 | 1.407 | 1.463 | extracted core |
+| Gain, untrimmed (tt, ss_cold, ff_hot) | V/V | 0.9919 | 0.9919 | 0.9955 | extracted core |
+| INL over the input span (tt, ss_cold, ff_hot) | % of span | 0.2163 | 0.3285 | 0.4742 | extracted core |
+| Source-to-well forward bias of the input devices (tt, ss_cold, ff_hot) | mV | 58.53 | 181.7 | 267.2 | extracted core |
+| Input-referred offset sigma before trim, 50 samples (tt) | mV | 5.606 | 5.606 | 5.606 | extracted core |
+| Input-referred offset sigma before trim, 30 samples (ss_cold, ff_hot) | mV | 5.236 |  | 5.691 | extracted core |
+| Trim range, positive full scale (tt, ss_cold, ff_hot) | mV | 57.19 | 57.21 | 57.5 | extracted core |
+| Trim range, negative full scale (tt, ss_cold, ff_hot) | mV | 56.71 | 58.34 | 60.14 | extracted core |
+| -3 dB bandwidth, 2 pF load (tt, ss_cold, ff_hot) | kHz | 0.8184 | 0.9972 | 1.246 | extracted core |
+| Phase margin of the op-amp loop, worst of three inputs (tt, ss_cold, ff_hot) | deg | 64.33 | 65.39 | 66.67 | extracted core |
+| Input-referred noise, 0.1 Hz to 1 kHz (tt, ss_cold, ff_hot) | uV rms | 121 | 124.7 | 129.3 | extracted core |
+| Power, divider excluded (tt) | uW | 0.7304 | 0.7304 | 0.7304 | extracted core |
+| Start-up, t90 of the bias from a 100 us ramp (tt, ss_cold, ff_hot) | ms | 0.09355 | 0.2467 | 0.2467 | extracted core |
+| Settled error, five divider steps from power-up (tt, ss_cold, ff_hot) | mV | 2.663 | 3.91 | 4.192 | extracted core |
+| Settled error with mismatch, 20 samples a corner (tt, ss_cold, ff_hot) | mV | 1.915 | 8.097 (median) | 19.8 | extracted core |
+| Model against transistors over the input sweep (tt, ss_cold, ff_hot) | mV | 0.008871 | 0.02451 | 0.02716 | model |
+| Even-order term of the fitted OTA law at 250 mV (tt, ss_cold, ff_hot) | % | -0.916 | -0.558 | -0.2677 | model |
+| Offset after trim at the model's code, 20 samples (tt) | LSB | 0.004826 | 0.2337 (median) | 0.4107 | model and extracted core |
+| Model against transistors, battery-temperature error, 20 samples (tt) | C | 0.002142 | 0.002459 (median) | 0.002955 | model and extracted core |
+| Gain at 0 and 70 C against 27 C, at the corner's process and supply (tt, ss_cold, ff_hot) | % | 0.1695 | 0.2631 | 0.6944 | extracted core |
+| Gain at 1.62 and 1.98 V against 1.8 V, at the corner's process and temperature (tt, ss_cold, ff_hot) | % | -0.7468 | -0.4465 | -0.3382 | extracted core |
+| Full-scale trim step at 0 and 70 C against 27 C (tt, ss_cold, ff_hot) | % | 0.6104 | 1.072 | 1.235 | extracted core |
+| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 20 samples (tt) | C | 0.1641 | 0.9122 (median) | 1.858 | model's code, extracted core |
+| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 10 samples (ss_cold, ff_hot) | C | 0.3555 |  | 2.07 | model's code, extracted core |
+| vout with the NTC open (tt, ss_cold, ff_hot) | V | 0.01857 | 0.4733 | 0.4733 | extracted core |
+| vout with the NTC shorted (tt, ss_cold, ff_hot) | V | 1.401 | 1.405 | 1.411 | extracted core |
 
 The table is printed by `python3 -m tools.datasheet_table` from the values.csv of `signoff run signoff/julep_therm.toml`, which ran every row at tt, ss_cold and ff_hot.
 "Extracted core" is the whole channel in transistors with jt_ota from its layout, "model" is the Python model fitted from block runs at the same corner, and "model and extracted core" compares the two on one mismatch sample.
@@ -136,35 +141,35 @@ The blocks sit in one harness in the channel top's instance order, so that a mis
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| OTA tail current IB, nine times the bias into the OTA | nA | 124 | 99.08 | 165.1 |
-| Linear range VL | V | 1.05 | 1.052 | 1.159 |
-| Bump term w |  | 1.125 | 0.9349 | 0.9925 |
-| OTA input offset vos, output held at vref | mV | -1.448 | -11.12 | 9.406 |
-| Even-order coefficient e |  | -0.02404 | -0.03073 | -0.01979 |
-| Even-order term at vd = 250 mV | % of Iota | -0.7484 | -0.9595 | -0.5187 |
-| Largest fifth-order residual over the span | % of Iota at 250 mV | 0.03458 | 0.03311 | 0.01459 |
-| OTA output conductance go | nS | 3.938 | 3.245 | 4.875 |
+| OTA tail current IB, nine times the bias into the OTA | nA | 119.7 | 102.3 | 148.4 |
+| Linear range VL | V | 1.011 | 0.9454 | 1.185 |
+| Bump term w |  | 1.157 | 1.103 | 0.9141 |
+| OTA input offset vos, output held at vref | mV | 0.7757 | -0.6105 | 2.456 |
+| Even-order coefficient e |  | -0.01726 | -0.02652 | -0.01029 |
+| Even-order term at vd = 250 mV | % of Iota | -0.5558 | -0.9128 | -0.2666 |
+| Largest fifth-order residual over the span | % of Iota at 250 mV | 0.03489 | 0.03853 | 0.01465 |
+| OTA output conductance go | nS | 0.5216 | 0.5226 | 0.5529 |
 | Rf | MOhm | 10.85 | 11.8 | 9.8 |
 | Cf | pF | 14.68 | 16.48 | 12.98 |
-| Op-amp open-loop DC gain | dB | 68.52 | 66.93 | 69.81 |
-| Op-amp input offset | mV | 0.6826 | 0.6638 | 0.7599 |
+| Op-amp open-loop DC gain | dB | 68.39 | 67.11 | 69.42 |
+| Op-amp input offset | mV | 0.6815 | 0.6654 | 0.7561 |
 | Trim current at code zero | pA | 9.053 | 9.005 | 10.75 |
-| Trim step, mean of both halves | pA | 166.3 | 130.7 | 224.3 |
-| gm Rf of the fitted law | V/V | 0.9998 | 0.901 | 1.119 |
-| Largest model error over the channel's sweep | mV | 0.02624 | 0.02429 | 0.01986 |
-| Model noise, 0.1 Hz to 1 kHz | uV rms | 118.1 | 121.6 | 115.7 |
-| Channel .noise, 0.1 Hz to 1 kHz | uV rms | 121.6 | 125.8 | 118.8 |
-| g = 3 UT gm / IB | | 0.0577 | 0.0544 | 0.0613 |
-| 3 g ln(8) Rf/Rb, with Rf/Rb = 108/39 | V/V | 0.9963 | 0.9404 | 1.0595 |
+| Trim step, mean of both halves | pA | 171 | 155.8 | 193.2 |
+| gm Rf of the fitted law | V/V | 0.9964 | 1.001 | 0.9985 |
+| Largest model error over the channel's sweep | mV | 0.02451 | 0.02716 | 0.008871 |
+| Model noise, 0.1 Hz to 1 kHz | uV rms | 121.2 | 117.4 | 126 |
+| Channel .noise, 0.1 Hz to 1 kHz | uV rms | 124.7 | 121 | 129.3 |
+| g = 3 UT gm / IB | | 0.0596 | 0.0585 | 0.0609 |
+| 3 g ln(8) Rf/Rb, with Rf/Rb = 108/39 | V/V | 1.0288 | 1.0114 | 1.0525 |
 
 The table is printed by `python3 -m tools.datasheet_table` from the model bench's logs in the same run.
-The model meets the channel's transfer to 20 to 26 uV at every corner, against the locked 3 mV and the project's own stretch of 1 mV.
+The model meets the channel's transfer to 9 to 27 uV at every corner, against the locked 3 mV and the project's own stretch of 1 mV.
 The fifth-order residual is under 0.04 % of the OTA current at the span's edge, so the law and its even term carry almost all of the shape.
 The trim block's current at code zero (9 to 11 pA, 0.1 mV at the output) is mostly ngspice's gmin across the pass devices' junctions, so the model carries it as the simulator gives it rather than as silicon would.
-Its noise integrates to 2.6 to 3.3 % under the channel's .noise figure. Below 1 Hz it reads about 7 % low in density, and where the difference comes from has not been traced.
+Its noise integrates to 2.6 to 3.0 % under the channel's .noise figure. Below 1 Hz it reads about 7 % low in density, and where the difference comes from has not been traced.
 
 The even-order term is the project's handle on the bump ratio.
-The design skews the bump pair five units to one, and the fitted term sits at -0.52 to -0.96 % at the corners.
+The design skews the bump pair five units to one, and the fitted term sits at -0.27 to -0.92 % at the corners.
 The planted bump-ratio fault (tests/faults/bump_swapped.patch) wires the pair to the wrong sides in the schematic and the layout alike and moves it to -12.8 % at tt, outside the own row's band of -2 to +0.5 %.
 
 ## Mismatch and trim
@@ -199,11 +204,13 @@ For a battery reading within about 1 C over the die's range, the firmware must c
 
 ## Design for 1.8 V headroom
 
-- Each OTA arm stacks the tail source, a source-degeneration diode (pfet_01v8_lvt), the well-input device and a gate-degeneration diode (nfet_01v8_lvt). The pfet_01v8 input has a threshold near -1.06 V, so the other three are low-threshold parts in weak inversion. At ss_cold and 1.62 V the tail keeps 193 mV, 98 mV over 4 UT (doc/optable.md).
+- Each OTA arm stacks the tail source, a source-degeneration diode (pfet_01v8_lvt), the well-input device and a gate-degeneration diode (nfet_01v8_lvt). The pfet_01v8 input has a threshold near -1.06 V, so the other three are low-threshold parts in weak inversion. At ss_cold and 1.62 V the tail keeps 184 mV, 90 mV over 4 UT (doc/optable.md).
 - The inputs drive the wells, not the gates, of the input pair, so the gates sit at the gate-degeneration diodes' voltage near 0.25 V and the inputs can reach the middle of the supply.
 - The op-amp has an nFET input pair because vref at 0.9 V leaves only 0.72 V above it at 1.62 V.
 - The OTA's output copies are cascoded from vref, which holds both copy drains one VGS below 0.9 V whatever the supply.
 - The bump pair is skewed (five units on the vref arm, one on the vin arm) to cancel the even-order bow of one-sided well drive.
+- The OTA's tail has no room for a cascode at ss_cold, so its mirror, like the output mirror, is drawn as L = 4 um fingers, whose drain conductance in weak inversion is about a ninth of that of the L = 20 um devices that the previous release used.
+- The bias legs have room for cascodes, since their pins sit one pFET VSG below vdd. Each leg is a stack under a W = 8 um, L = 1 um cascode whose gate is the unit's own cascode diode, so every stack's drain sits near 0.35 V.
 
 ## Well-junction bias limits
 
@@ -214,27 +221,41 @@ The worst is at vin = 0.65 V.
 | Corner | Largest forward bias over the span | Parasitic PNP current, vin device, by perimeter |
 |---|---|---|
 | tt | 182 mV | 3.5 pA |
-| ss_cold | 263 mV | 2.7 pA |
-| ff_hot | 65 mV | 5.7 pA |
+| ss_cold | 267 mV | 2.7 pA |
+| ff_hot | 59 mV | 5.7 pA |
 
-The PNP (p+ source, n-well, substrate) current is estimated from the kit's pnp_05v5 card scaled by source perimeter, in doc/block_figures.md (`make records`). Against an arm current of about 62 nA it is below 1e-4 over the span.
+The forward bias comes from the transfer bench in `signoff run signoff/julep_therm.toml`. The PNP (p+ source, n-well, substrate) current is estimated from the kit's pnp_05v5 card scaled by source perimeter, in doc/block_figures.md (`make records`), which was not rerun for this release and holds the previous release's figures, where the forward bias was within 6 mV of these. Against an arm current of about 62 nA it is below 1e-4 over the span.
 Below about vin = 0.41 V the junction takes the whole tail current and the OTA folds back, which is why the range guard parks the output there.
 
 ## gm R tracking
 
-With the bump law, gm = 4 IB / ((4 + w) VL). The bias sets IB = 9 UT ln(8) / Rb, so with g = 3 UT gm / IB the gain is G = gm Rf = 3 g ln(8) Rf / Rb, and UT cancels.
-Rf and Rb are built from one unit segment of res_high_po (0.35 um by 100 um), 108 in Rf and 39 in Rb, so Rf / Rb = 2.77 at every corner.
-What is left to move G is g, the share of the tail current that the OTA turns into transconductance, and the bias's distance from its ideal current.
+With the bump law, gm = 4 IB / ((4 + w) VL) = IB g / (3 UT), where g is the share of the tail current that the OTA turns into transconductance.
+The tail current is nine times the bias current into the OTA, and jt_bias makes that current from two parts: 92 % of UT ln(8) / Rb at tt, which cancels UT, and 8 % of VEB / Rc from the kit's vertical PNP.
+Rf, Rb and Rc are built from one unit segment of res_high_po (0.35 um by 100 um), 108 in Rf, 39 in Rb and 260 in Rc, so every resistor ratio holds over process and temperature.
+g rises about 5 % from 0 to 70 C through the kappa terms of the input and degeneration devices (doc/gain_drift.md), and the VEB share, which falls about 0.45 %/K, takes that rise out of IB g.
+Every bias leg is cascoded, and the OTA's tail and output mirrors are L = 4 um fingers, so that no copy follows vdd.
 
-| Corner | IB (nA) | VL (V) | w | g | 3 g ln(8) Rf/Rb | Bias against UT ln 8 / Rb | gm Rf, fitted law | Channel gain |
-|---|---|---|---|---|---|---|---|---|
-| tt | 124.0 | 1.050 | 1.13 | 0.0577 | 0.996 | 1.00 | 1.000 | 0.995 |
-| ss_cold | 99.1 | 1.052 | 0.93 | 0.0544 | 0.940 | 0.96 | 0.901 | 0.895 |
-| ff_hot | 165.1 | 1.159 | 0.99 | 0.0613 | 1.060 | 1.06 | 1.119 | 1.115 |
+The gain then splits into three terms, each taken with the other two conditions fixed:
 
-IB, VL, w and gm Rf come from the model bench, the bias ratio from the startup_final row and the channel gain from the transfer row, all in `signoff run signoff/julep_therm.toml`.
-The product of the last two formula columns gives the fitted gm Rf to within 0.1 %, and the channel's gain sits 0.4 to 0.7 % below it, through the op-amp's finite gain and the OTA's output conductance.
-The gain spread of 0.895 to 1.115 V/V is therefore g's spread (-6 to +6 %) times the bias's (-4 to +6 %). UT and the resistor value cancel as intended, but g, which is set by the well and gate coupling of the input devices, and the beta multiplier's deviation from its ideal current do not.
+| Term | Conditions | Gain | Change |
+|---|---|---|---|
+| Process | 27 C, 1.8 V; tt, ss and ff process with their passives | 0.990 / 0.998 / 0.982 | -0.8 to +0.8 % about tt |
+| Die temperature | 0 to 70 C at 1.8 V, tt process | 0.988 to 0.993 | -0.22 to +0.26 % about 27 C |
+| Die temperature | 0 to 70 C at 1.8 V, ss process | 0.994 to 1.001 | -0.36 to +0.30 % |
+| Die temperature | 0 to 70 C at 1.8 V, ff process | 0.982 to 0.990 | -0.07 to +0.74 % |
+| Supply | 1.62 to 1.98 V at 27 C, tt process | 0.986 to 0.994 | -0.45 to +0.38 % about 1.8 V |
+| Supply | 1.62 to 1.98 V at each locked corner's temperature | | -0.75 to +0.49 % |
+
+The first five rows come from the gain_temperature record bench (`make datasheet`, nine temperatures at 1.8 V and three supplies at 27 C, five-point transfers on the extracted core), the last from the gain_drift bench in `signoff run signoff/julep_therm.toml`, whose own rows hold the drift within 1.5 % over temperature and 1 % over supply at every locked corner.
+The release before this one moved +12 % over 0 to 70 C and +10 % over the supply range at tt, and 0.895 to 1.115 V/V over the locked corners (doc/gain_drift_before.md).
+
+![Gain against die temperature](datasheet_gain_temperature.png)
+
+Gain against die temperature at 1.8 V for each process corner, from the gain_temperature bench. The curves turn up by about 0.5 % between 50 and 70 C, where the VEB share, which is straighter than the rise of g, falls behind it.
+
+A charger that trims the offset once at 27 C keeps that trim over the die's range, because the trim current is made 60 % PTAT and 40 % VEB / Rc, which holds the full-scale step within 1.3 % of its 27 C value from 0 to 70 C (trim bench).
+Die temperature then moves a part's battery reading by 0.2 C at most.
+What one offset trim cannot remove is each part's own gain error: over 20 mismatch samples at tt the gain's sigma is 2.4 %, and the worst battery-temperature error over 0 to 60 C after one trim at 27 C is 1.9 C at tt and 2.1 C at ss_cold (population bench, see Mismatch and trim).
 
 ## Supply rejection
 
@@ -295,10 +316,12 @@ An open NTC reads below the coldest valid reading, and at ff_hot the range guard
 
 1. Apply vin = vref (or hold the battery divider at a known temperature and compute its vin) with the trim pins at code zero.
 2. Read vout, and take the input-referred offset as vout - vin at unit gain.
-3. Set the code to the nearest integer of offset / step, where a step is about 1.8 mV at tt (1.5 mV at ss_cold and 2.2 mV at ff_hot, from the model's trim LSB times Rf). A positive offset needs the down group, a negative one the up group.
+3. Set the code to the nearest integer of offset / step, where a step is 1.85 to 1.90 mV at the three corners (the model's trim LSB times Rf over the gain). A positive offset needs the down group, a negative one the up group.
 4. Read vout again. The residual should be within one step, which the trim_residual row holds on the transistors for every sample of the population.
 
-The trim range is 53 to 62 mV each way, about ten times the untrimmed offset sigma.
+The trim range is 57 to 60 mV each way, about ten times the untrimmed offset sigma.
+Trim at 27 C. The step then moves under 1.3 % from 0 to 70 C (trim_drift row), and the code holds over the die's range.
+The trim removes the offset only. For a battery reading within 1 C at every part, the firmware must also correct the gain, whose sigma over mismatch is 2.4 %, for example from a second reading with the battery divider replaced by a known ratio of vntc.
 
 ## What this release does not cover
 
@@ -306,3 +329,5 @@ The trim range is 53 to 62 mV each way, about ten times the untrimmed offset sig
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.
 - ngspice has no periodic noise analysis, and the channel is not clocked, so every noise figure is a .noise result.
 - PSRR is printed and stated here and gates nothing.
+- The population rows, one trim at 27 C holding every sample to 1 C over the die's range, are not met (doc/failures/population-gain-mismatch.md). The gain's spread over mismatch needs a gain calibration.
+- jt_bias's Rc (260 segments, about 26 MOhm) adds to the resistor area of the plan. It is not drawn.
