@@ -241,5 +241,5 @@ This release is not cut with `signoff run --release`, which allows nothing open,
 - The power stretch row (0.6 uW) is missed at 0.730 uW. It gates nothing. The bias's VEB / Rc branch and its cascodes added about 57 nW.
 - The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
 - Only jt_ota is drawn. The bias, trim, op-amp, feedback and range guard are simulated from their schematics with estimated wire loads. The new 26 MOhm Rc of jt_bias (260 segments) is not yet drawn either.
-- PSRR_PLACEHOLDER
+- The supply rejection is 44 to 45 dB at DC, up from 27 dB with the L = 4 um output mirror, but still near 0 dB between about 20 and 150 kHz, where the op-amp's driver passes vdd to vout (psrr bench, doc/datasheet.md). No row covers it.
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.

@@ -261,16 +261,16 @@ What one offset trim cannot remove is each part's own gain error: over 20 mismat
 
 The psrr bench (`signoff sim signoff/julep_therm.toml psrr --corner X`) drives the supply with an AC source and refers the vout response to the signal gain of a second run from the divider.
 
-| Corner | 1 Hz | 1 kHz | 1 MHz |
-|---|---|---|---|
-| tt | 27.5 dB | 21.6 dB | -23.6 dB |
-| ss_cold | 28.0 dB | 19.0 dB | -23.3 dB |
-| ff_hot | 27.2 dB | 23.7 dB | -24.5 dB |
+| Corner | 1 Hz | 1 kHz | 1 MHz | Least rejection |
+|---|---|---|---|---|
+| tt | 44.7 dB | 26.9 dB | -27.6 dB | 0 dB at 50 kHz |
+| ss_cold | 43.5 dB | 23.6 dB | -27.5 dB | 0 dB at 40 kHz |
+| ff_hot | 45.2 dB | 30.7 dB | -28.1 dB | 0 dB at 67 kHz |
 
-The DC figure is set by the drain conductance of the OTA's output mirror pFET (xmirror_out) into Rf: 3.9 nS at tt gives 42 mV/V, which is -27.5 dB, the run's figure.
-Above the loop's crossover the op-amp's driver acts as a diode from vdd to vout, and the supply gain peaks near 0 dB at 40 to 71 kHz before the 2 pF load rolls it off.
-The full supply range therefore moves vout by about 15 mV, which is inside the function row's corner results, but switching ripple between 10 and 100 kHz reaches the ADC almost unattenuated.
-The charger should filter the always-on supply there, or sample the ADC away from the switching edges. Cascoding xmirror_out would raise the DC figure. It is not done in this release, and no row of the specification covers PSRR.
+The DC figure is set by the drain conductance of the OTA's output mirror pFET (xmirror_out) into Rf. At L = 4 um that pFET has 0.52 nS at tt against 3.9 nS at L = 20 um in the previous release, which lifted the DC rejection from 27.5 to 44.7 dB.
+Above the loop's crossover the op-amp's driver acts as a diode from vdd to vout, and the supply gain stays within 3 dB of 0 dB from about 20 to 110 kHz at tt before the 2 pF load rolls it off.
+The full supply range now moves vout by 2.0 to 2.4 mV at DC, but switching ripple between 10 and 150 kHz reaches the ADC with 11 dB or less of rejection.
+The charger should filter the always-on supply there, or sample the ADC away from the switching edges. No row of the specification covers PSRR.
 
 ## Application notes
 
@@ -328,6 +328,6 @@ The trim removes the offset only. For a battery reading within 1 C at every part
 - Only jt_ota is drawn. The other blocks are simulated from their schematics with estimated wire loads.
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.
 - ngspice has no periodic noise analysis, and the channel is not clocked, so every noise figure is a .noise result.
-- PSRR is printed and stated here and gates nothing.
+- PSRR is printed and stated here and gates nothing. The mid-frequency peak through the op-amp's driver is not mended in this release.
 - The population rows, one trim at 27 C holding every sample to 1 C over the die's range, are not met (doc/failures/population-gain-mismatch.md). The gain's spread over mismatch needs a gain calibration.
 - jt_bias's Rc (260 segments, about 26 MOhm) adds to the resistor area of the plan. It is not drawn.
