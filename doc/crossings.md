@@ -5,7 +5,7 @@
 The crossing corners add the ends of process, supply, temperature and passives that the locked
 corners do not combine. They run outside CI, from crossings/julep_therm.toml, which includes the
 project's configuration, so every block is simulated as the sign-off simulates it.
-This page comes from `signoff sim crossings/julep_therm.toml transfer startup startup_held loop function wide_input guard_cross sensor_fault model_ota -j 8 --samples 0 --out build/crossings/nominal` and, for the mismatch samples, `signoff sim crossings/julep_therm.toml function --corner ff_hot_high_rchigh -j 8 --samples 20 --out build/crossings/mismatch`.
+This page comes from `signoff sim crossings/julep_therm.toml transfer gain_drift trim startup startup_held loop function wide_input guard_cross sensor_fault model_ota -j 8 --samples 0 --out build/crossings/nominal` and, for the mismatch samples, `signoff sim crossings/julep_therm.toml function --corner fs_tt -j 8 --samples 20 --out build/crossings/mismatch`.
 
 ## Corners
 
@@ -25,50 +25,50 @@ This page comes from `signoff sim crossings/julep_therm.toml transfer startup st
 
 ## Rows at every corner
 
-| Corner | gain | inl | well_bias | phase_margin | startup | function | ota_even | inl_even | startup_held | startup_final | ntc_short | ntc_open | ntc_open_margin | ntc_short_margin | wide_low | wide_high | guard_edges | guard_cross_margin |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9953 | 0.3898 | 182.2 | 66.55 | 0.297 | 2.186 | -0.7506 | 0.2588 | 0.1203 | 1.004 | 1.407 | 0.4723 | 185.6 | 263.7 | 49.76 | 47.7 | 2 | 49.81 |
-| ss_cold | 0.8953 | 0.5084 | 262.6 | 66.31 | 0.2607 | 34.75 | -0.9627 | 0.3508 | 0.2706 | 0.9581 | 1.359 | 0.5213 | 169.2 | 232.1 | 45.04 | 42.42 | 2 | 44.87 |
-| ff_hot | 1.115 | 0.2814 | 65.45 | 67.15 | 0.2174 | 38.23 | -0.5196 | 0.1577 | 0.08298 | 1.056 | 1.463 | 0.02166 | 595.9 | 301.5 | 55.38 | 53.97 | 2 | 55.56 |
-| sf_tt | 1.002 | 0.3787 | 192.9 | 66.92 | 0.437 | 3.717 | -0.7107 | 0.248 | 0.1125 | 1.009 | 1.412 | 0.02217 | 635.7 | 265.5 | 50.03 | 48.04 | 2 | 50.09 |
-| fs_tt | 0.9913 | 0.4024 | 171.6 | 66.17 | 0.2449 | 3.842 | -0.7949 | 0.271 | 0.247 | 0.998 | 1.404 | 0.4716 | 185.8 | 262.5 | 49.6 | 47.47 | 2 | 49.66 |
-| ss_hot_low | 1.009 | 0.2703 | 101.5 | 69.61 | 0.395 | 8.552 | -0.3466 | 0.1312 | 0.1337 | 0.9915 | 1.426 | 0.4882 | 172.3 | 272.5 | 49.53 | 48.86 | 2 | 49.98 |
-| ff_hot_low_rchigh | 1.047 | 0.2498 | 44.71 | 73.41 | 0.4586 | 16.51 | -0.3227 | 0.1228 | 0.1295 | 1.01 | 1.445 | 0.02035 | 629.8 | 284.2 | 51.85 | 50.78 | 2 | 51.97 |
-| ff_hot_high_rchigh | 1.139 | 0.2637 | 49.16 | 73.23 | 0.2361 | 45.49 | -0.4678 | 0.1388 | 0.1054 | 1.061 | 1.475 | 0.02216 | 587.8 | 309 | 56.51 | 55.22 | 2 | 56.63 |
-| ss_cold_low_rclow | 0.8829 | 0.5661 | 276.3 | 59.99 | 0.185 | 37.66 | -1.154 | 0.4095 | 0.1901 | 0.9602 | 1.352 | 0.5259 | 167.6 | 227.9 | 44.59 | 41.69 | 2 | 44.51 |
-| ff_cold_high | 1.007 | 0.4866 | 225.6 | 64.02 | 0.257 | 7.487 | -1.055 | 0.3474 | 0.2231 | 1.034 | 1.403 | 0.4557 | 192.6 | 263.2 | 50.73 | 47.9 | 2 | 50.64 |
-| ss_cold_high | 0.9875 | 0.5252 | 273.2 | 62.9 | 0.2455 | 9.185 | -1.133 | 0.3762 | 0.2459 | 1.016 | 1.392 | 0.4667 | 187.4 | 256.3 | 49.83 | 46.79 | 2 | 49.71 |
+| Corner | gain | inl | well_bias | trim_up | trim_down | phase_margin | startup | function | ota_even | gain_drift_temp | gain_drift_supply | gain_tight | trim_drift | inl_even | startup_held | startup_final | ntc_short | ntc_open | ntc_open_margin | ntc_short_margin | wide_low | wide_high | guard_edges | guard_cross_margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9919 | 0.3285 | 181.7 | 57.21 | 58.34 | 65.39 | 0.2467 | 3.91 | -0.558 | 0.2631 | -0.4465 | 0.9919 | 1.072 | 0.1925 | 0.2241 | 0.9685 | 1.405 | 0.4733 | 183.8 | 264.1 | 49.33 | 47.72 | 2 | 49.43 |
+| ss_cold | 0.9955 | 0.4742 | 267.2 | 57.19 | 56.71 | 64.33 | 0.1892 | 2.663 | -0.916 | 0.1695 | -0.7468 | 0.9955 | 1.235 | 0.314 | 0.285 | 0.9897 | 1.401 | 0.4693 | 187.3 | 258.9 | 49.94 | 47.27 | 2 | 49.81 |
+| ff_hot | 0.9942 | 0.2163 | 58.53 | 57.5 | 60.14 | 66.67 | 0.09355 | 4.192 | -0.2677 | 0.6944 | -0.3382 | 0.9942 | 0.6104 | 0.08747 | 0.246 | 0.9487 | 1.411 | 0.01857 | 637 | 270.3 | 49.12 | 48.33 | 2 | 49.31 |
+| sf_tt | 1.006 | 0.3201 | 192.7 | 56.47 | 57.32 | 65.41 | 0.1958 | 1.916 | -0.5344 | 0.3768 | -0.5604 | 1.006 | 1.725 | 0.1848 | 0.1266 | 0.9674 | 1.413 | 0.4687 | 185.2 | 267.8 | 49.99 | 48.41 | 2 | 50.09 |
+| fs_tt | 0.9813 | 0.3395 | 170.7 | 58.06 | 59.48 | 65.36 | 0.176 | 6.79 | -0.5899 | 3.785 (missed) | -0.3999 | 0.9813 | -2.857 | 0.2028 | 0.6929 | 0.9708 | 1.399 | 0.4768 | 182.5 | 261.1 | 48.84 | 47.17 | 2 | 48.94 |
+| ss_hot_low | 0.9923 | 0.2194 | 99.97 | 57.3 | 57.75 | 68.72 | 0.2622 | 2.588 | -0.2265 | 0.1292 | -0.4057 | 0.9923 | 1.164 | 0.07662 | 0.1562 | 0.9421 | 1.412 | 0.49 | 168.4 | 269 | 48.49 | 48.18 | 2 | 48.95 |
+| ff_hot_low_rchigh | 0.9989 | 0.1946 | 41.38 | 57.13 | 57.73 | 72.49 | 0.1038 | 0.9216 | -0.18 | 1.091 | -0.3407 | 0.9989 | 1.013 | 0.06402 | 0.1476 | 0.9457 | 1.416 | 0.01868 | 637.8 | 272.3 | 49.24 | 48.62 | 2 | 49.4 |
+| ff_hot_high_rchigh | 1.005 | 0.1952 | 41.67 | 57.16 | 59.93 | 72.59 | 0.123 | 2.901 | -0.198 | 0.9898 | -0.3407 | 1.005 | 0.6103 | 0.06492 | 0.3513 | 0.9471 | 1.417 | 0.01883 | 633.8 | 274 | 49.57 | 48.93 | 2 | 49.72 |
+| ss_cold_low_rclow | 0.9857 | 0.5371 | 281.1 | 57.58 | 57.07 | 58.14 | 0.2381 | 5.414 | -1.121 | -0.1402 | -0.8575 | 0.9857 | 1.08 | 0.3786 | 0.112 | 0.9964 | 1.395 | 0.4725 | 186.3 | 255.1 | 49.66 | 46.64 | 2 | 49.61 |
+| ff_cold_high | 0.9921 | 0.4116 | 224.7 | 57.35 | 59.51 | 62.8 | 0.09993 | 5.111 | -0.7876 | 0.8405 | -0.4585 | 0.9921 | 0.615 | 0.2651 | 0.2375 | 0.9981 | 1.401 | 0.4678 | 188 | 260.8 | 49.64 | 47.39 | 2 | 49.61 |
+| ss_cold_high | 1.004 | 0.4555 | 273.9 | 57.21 | 59.2 | 61.53 | 0.1962 | 3.045 | -0.8864 | 0.314 | -0.7888 | 1.004 | 0.8352 | 0.2997 | 0.2443 | 0.9943 | 1.404 | 0.4639 | 188.9 | 261.9 | 50.34 | 47.76 | 2 | 50.27 |
 
-Limits: gain at least 0.8 and at most 1.2 V/V; inl at most 1.5 %; well_bias at most 300 mV; phase_margin at least 55 deg; startup at most 1 ms; function at most 70 mV; ota_even at least -2 and at most 0.5 %; inl_even at most 1.5 %; startup_held at most 1 ms; startup_final at least 0.7 and at most 1.3; ntc_short at least 1.3 V; ntc_open at most 0.58 V; ntc_open_margin at least 100 mV; ntc_short_margin at least 100 mV; wide_low at least 30 mV; wide_high at least 30 mV; guard_edges at least 2 and at most 2; guard_cross_margin at least 30 mV.
+Limits: gain at least 0.8 and at most 1.2 V/V; inl at most 1.5 %; well_bias at most 300 mV; trim_up at least 36 mV; trim_down at least 36 mV; phase_margin at least 55 deg; startup at most 1 ms; function at most 70 mV; ota_even at least -2 and at most 0.5 %; gain_drift_temp at least -1.5 and at most 1.5 %; gain_drift_supply at least -1 and at most 1 %; gain_tight at least 0.95 and at most 1.05 V/V; trim_drift at least -3 and at most 3 %; inl_even at most 1.5 %; startup_held at most 1 ms; startup_final at least 0.7 and at most 1.3; ntc_short at least 1.3 V; ntc_open at most 0.58 V; ntc_open_margin at least 100 mV; ntc_short_margin at least 100 mV; wide_low at least 30 mV; wide_high at least 30 mV; guard_edges at least 2 and at most 2; guard_cross_margin at least 30 mV.
 
 ## Function error with mismatch
 
-The worst crossing for the nominal function error is ff_hot_high_rchigh (45.49 mV).
-Its 20 fixed-seed mismatch samples give 26.63 to 62.02 mV (sample 17), against 70 mV.
+The worst crossing for the nominal function error is fs_tt (6.79 mV).
+Its 20 fixed-seed mismatch samples give 1.67 to 22.31 mV (sample 18), against 70 mV.
 
 | Sample | Error (mV) |
 |---|---|
-| 1 | 59.19 |
-| 2 | 45.49 |
-| 3 | 57.03 |
-| 4 | 38.01 |
-| 5 | 38.72 |
-| 6 | 45.97 |
-| 7 | 34.25 |
-| 8 | 54.66 |
-| 9 | 44.75 |
-| 10 | 55.72 |
-| 11 | 54.82 |
-| 12 | 49.02 |
-| 13 | 38.69 |
-| 14 | 35.01 |
-| 15 | 26.63 |
-| 16 | 37.25 |
-| 17 | 62.02 |
-| 18 | 43.65 |
-| 19 | 51.37 |
-| 20 | 50.29 |
+| 1 | 4.907 |
+| 2 | 16.21 |
+| 3 | 7.306 |
+| 4 | 7.767 |
+| 5 | 7.062 |
+| 6 | 10.75 |
+| 7 | 12.49 |
+| 8 | 2.823 |
+| 9 | 7.352 |
+| 10 | 12.29 |
+| 11 | 6.313 |
+| 12 | 8.608 |
+| 13 | 9.217 |
+| 14 | 1.67 |
+| 15 | 9.826 |
+| 16 | 17.3 |
+| 17 | 10.33 |
+| 18 | 22.31 |
+| 19 | 11.12 |
+| 20 | 7.943 |
 
 ## Misses
 
-None of the rows above is missed at any corner.
+- gain_drift_temp is 3.785 at fs_tt, against at least -1.5 and at most 1.5
