@@ -51,9 +51,12 @@ xwide7_cascode gate_p drain_unit wide_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=
 * DRAIN LEVEL SHIFT
 * The unit is closed as a diode through a follower, which puts drain_unit one lvt VGS
 * above gate_n. That leaves the cascodes about 0.3 V below it and the legs room down to
-* the 0.6 V that the OTA's diode gives its ib pin at 1.62 V.
-xfollower vdd drain_unit gate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, about 0.4 V shift
-xfollower_load gate_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks about Iref/12
+* the 0.6 V that the OTA's diode gives its ib pin at 1.62 V. The follower runs at Iref/3,
+* not Iref/12, because at the lower current the loop through it, the unit and its
+* cascode rang at about 11 kHz for a millisecond after start-up. A capacitor on
+* drain_unit damped it too, but stalled the restart after a brown-out at ss_cold.
+xfollower vdd drain_unit gate_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, about 0.4 V shift
+xfollower_load gate_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; sinks about Iref/3
 
 * RB
 xrb1 source_r rb1 vss sky130_fd_pr__res_high_po_0p35 l=100 ; 39 segments, about 3.92 MOhm
