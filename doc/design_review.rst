@@ -457,3 +457,25 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
      - None within the offset trim. The datasheet asks the firmware for a gain calibration.
      - population bench at every locked corner, 12 mismatch samples of the transfer bench at tt.
      - population_die and population_die_corners missed as in E3.
+   * - G6
+     - The cascoded bias rang at about 11 kHz after start-up for a millisecond, close to oscillating,
+       because the follower's small current left gate_n's pole near drain_unit's.
+     - medium
+     - The follower runs at Iref/3 instead of Iref/12 (doc/failures/bias-follower-ringing.md).
+     - startup bench and its plot, startup_held and brownout rows.
+     - RINGING_RESULT
+   * - G7
+     - At the fs crossing the gain rises 3.8 % from 27 to 70 C, because the source-degeneration diode
+       falls to 78 mV (2.6 UT) there and degenerates less.
+     - medium
+     - None in this release. A diode at W/L 6 only halves the rise and costs ss_cold headroom
+       (doc/failures/gain-drift-fs-crossing.md).
+     - ``make crossings`` (gain_drift bench at eight crossings).
+     - CROSSING_RESULT
+   * - G8
+     - The new benches and the population at the extreme corners lengthen CI.
+     - low
+     - Few-point sweeps (five points a temperature or supply in gain_drift, five about vd = 0 in
+       the trim bench's extra sweeps), 10 population samples at ss_cold and ff_hot.
+     - .ci/run on a clean clone.
+     - CI_RESULT

@@ -124,7 +124,7 @@ Bias current into the OTA from the start of a 100 us supply ramp from 0 V. Dashe
 
 Gain from vdd and from the divider to vout at tt.
 
-The transfer, frequency-response and start-up plots come from `signoff sim signoff/julep_therm.toml transfer|ac|startup --corner X`, the noise plot from the model bench at each corner, and the supply plot from the psrr bench at tt, all run by `make datasheet` (tools/plot_datasheet.py) with the extracted OTA core.
+The transfer, frequency-response and start-up plots come from `signoff sim signoff/julep_therm.toml transfer|ac|startup --corner X`, the noise plot from the model bench at each corner, the supply plot from the psrr bench at tt, and the gain-temperature plot (in gm R tracking) from the gain_temperature bench at each corner, all run by `make datasheet` (tools/plot_datasheet.py) with the extracted OTA core.
 
 ## Model
 
