@@ -174,33 +174,36 @@ The planted bump-ratio fault (tests/faults/bump_swapped.patch) wires the pair to
 
 ## Mismatch and trim
 
-`make population` ran 200 fixed-seed samples at tt and 50 at each of ss_cold and ff_hot (doc/population.md). No sample failed a run, and none broke the rows' bounds.
+`make population` ran 200 fixed-seed samples at tt and 50 at each of ss_cold and ff_hot (doc/population.md). No sample failed a run.
+Each part is trimmed once at 27 C with its corner's process and supply, as a charger's test would do it, and then read on transistors over the battery range at die 0, 27 and 70 C with that code.
 
 | Figure | tt (200) | ss_cold (50) | ff_hot (50) | Source |
 |---|---|---|---|---|
-| Offset before trim, mean and sigma | -2.5 mV, 5.35 mV | -12.1 mV, 5.37 mV | +8.5 mV, 5.59 mV | extracted core, code zero |
-| Model's offset before trim against the transistors', worst sample | 0.028 mV | 0.046 mV | 0.009 mV | model |
-| Trim code picked by the model | -9 to +6 | -14 to 0 | -2 to +11 | model |
-| Offset after trim, sigma (worst) | 0.54 mV (1.04 mV) | 0.47 mV (0.94 mV) | 0.54 mV (1.01 mV) | extracted core |
-| Offset after trim in trim steps, worst | 0.58 | 0.53 | 0.51 | extracted core |
-| Worst battery-temperature error, untrimmed, mean (worst) | 1.3 C (3.4 C) | 4.7 C (6.8 C) | 5.9 C (9.0 C) | model |
-| Worst battery-temperature error, trimmed, mean (worst) | 0.9 C (3.1 C) | 4.3 C (5.9 C) | 4.5 C (6.3 C) | extracted core |
-| Model against transistors, trimmed temperature error, worst | 0.009 C | 0.007 C | 0.009 C | model and extracted core |
+| Offset before trim at 27 C, mean and sigma | +0.7 mV, 6.1 mV | -1.2 mV, 5.5 mV | +0.9 mV, 5.6 mV | extracted core, code zero |
+| Model's offset before trim against the transistors', worst sample | 0.026 mV | 0.024 mV | 0.021 mV | model |
+| Trim code picked by the model | -6 to +12 | -7 to +6 | -5 to +7 | model |
+| Offset after trim, sigma (worst) | 0.54 mV (1.01 mV) | 0.48 mV (0.95 mV) | 0.55 mV (0.93 mV) | extracted core |
+| Offset after trim in trim steps, worst | 0.56 | 0.52 | 0.47 | extracted core |
+| Worst battery-temperature error, untrimmed, mean (worst) | 1.4 C (3.8 C) | 1.2 C (2.8 C) | 1.3 C (3.3 C) | model |
+| Worst battery-temperature error, trimmed, at 27 C die, mean (worst) | 0.86 C (2.6 C) | 0.77 C (1.9 C) | 0.88 C (1.8 C) | extracted core |
+| The same at 0 / 70 C die, mean | 0.93 / 0.76 C | 0.88 / 0.68 C | 0.96 / 0.73 C | extracted core |
+| Worst over 0, 27 and 70 C die, mean (worst) | 0.94 C (2.7 C) | 0.88 C (2.1 C) | 0.99 C (1.9 C) | extracted core |
+| Samples over 1 C at any die temperature | 79 of 200 | 17 of 50 | 21 of 50 | extracted core |
+| Model against transistors, trimmed temperature error, worst | 0.004 C | 0.004 C | 0.003 C | model and extracted core |
 
-In CI the same bench runs 20 samples at tt, with the own rows trim_residual (at most one trim step) and model_temperature (at most 0.05 C).
+In CI the same bench runs 20 samples at tt and 10 at each extreme corner, with the own rows trim_residual (at most one trim step), model_temperature (at most 0.05 C) and population_die and population_die_corners (at most 1 C at every die temperature). The last two are not met and stand in signoff/pending.
 
-The population bench runs one mismatch sample a run. It fits the model to the harness of that sample, predicts the battery-temperature reading error over 0 to 60 C before trim, picks the code that nulls the model's offset, and then runs the whole channel on transistors at that code.
+The population bench runs one mismatch sample a run. It fits the model to the harness of that sample at 27 C, predicts the battery-temperature reading error over 0 to 60 C before trim, picks the code that nulls the model's offset, and then runs the whole channel on transistors at that code.
 The firmware is assumed to read vout as vin at unit gain about vref and to turn it into a temperature through the divider's inverse.
 
 ![Offset before and after trim](datasheet_offset.png)
 
 ![Battery-temperature error](datasheet_temperature.png)
 
-A single trim code removes the offset but not the gain error, and the gain error sets what is left.
-At tt the trimmed error is about 1 C, and its worst samples reach 3 C at the ends of the battery range through their gain.
-At ss_cold and ff_hot the channel's gain is 0.895 and 1.115 V/V, which alone puts 4 to 6 C of error at the ends of the range.
-The population picks its code at the corner that it runs, so it shows what a trim at the operating condition can do. A trim at one test temperature also leaves the OTA's offset drift (-11 mV at ss_cold to +9 mV at ff_hot in the model's vos).
-For a battery reading within about 1 C over the die's range, the firmware must correct the gain as well, for example from a second reading with vin at a known voltage, or from vref and a known divider ratio.
+A single trim code removes the offset, and it now holds over the die's range: die temperature moves a sample's worst error by about 0.2 C at most, because the gain and the trim step no longer follow it.
+What is left is each sample's own gain error, which an offset trim cannot touch. Twelve mismatch samples of the transfer bench at tt put the gain's sigma at 2.4 %, most of it from the weak-inversion mirrors of jt_bias, and at 60 C a gain error of 1 % reads as 0.39 C.
+About 40 % of the parts therefore read more than 1 C wrong somewhere in 0 to 60 C, up to 2.7 C (doc/failures/population-gain-mismatch.md).
+For a battery reading within 1 C at every part, the firmware must correct the gain as well, for example from a second reading with the battery divider replaced by a known ratio of vntc.
 
 ## Design for 1.8 V headroom
 
