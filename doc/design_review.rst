@@ -366,7 +366,8 @@ work, which gave E1 to E3. The cases G1 to G5 were found while the bias, the OTA
 benches were built and checked. The fixes change jt_bias's architecture (cascoded legs, a VEB / Rc
 branch and a start-up that watches another node), which E1 and E2 had reviewed in outline, and no
 separate review of the built cells was held. Results come from ``signoff run signoff/julep_therm.toml``
-with the extracted jt_ota (C only) and the other blocks as schematics, unless a row names another run.
+in the CI run of this release, with the extracted jt_ota (C only) and the other blocks as schematics,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -407,8 +408,8 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
        temperature. The population trims each sample once at 27 C and reads it at 0, 27 and 70 C die.
      - trim bench at 0, 27 and 70 C (trim_drift), population bench (population_die and
        population_die_corners).
-     - Trim step within +1.07 / +1.23 / +0.61 % of its 27 C value. The population rows are missed:
-       0.16 to 1.86 C at tt and 0.36 to 2.07 C at the extreme corners, set by each sample's gain
+     - Trim step within +1.07 / +1.24 / +0.60 % of its 27 C value. The population rows are missed:
+       0.16 to 1.86 C at tt and 0.35 to 2.06 C at the extreme corners, set by each sample's gain
        (G5). They stand in signoff/pending after three recorded attempts.
    * - G1
      - A VSG over Rc share, from a pfet_01v8_lvt, held the gain's shape over temperature but moved it
@@ -439,8 +440,8 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
        (doc/failures/bias-cascode-start-up.md). The start-up fault patch was redrawn for the new cell.
      - startup, startup_held and brownout rows at every corner, the start-up fault, eight mismatch
        seeds of a start-up and brown-out deck of the bias (scratch, not kept).
-     - t90 0.25 / 0.19 / 0.09 ms, held-off 0.22 / 0.29 / 0.25 ms, brown-out 0.40 / 0.44 / 0.36 ms.
-       The fault fails startup_held at every corner.
+     - With G6's follower, t90 0.21 / 0.28 / 0.16 ms, held-off 0.17 / 0.18 / 0.10 ms, brown-out
+       0.14 / 0.27 / 0.11 ms. The fault fails startup_held at every corner.
    * - G4
      - Four times the gate area in jt_bias's nFETs, which cut the gain's sigma over mismatch from 2.5 to
        1.8 %, made the unit's loop through the follower oscillate in the channel, and the 2 pF that
@@ -463,7 +464,9 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
      - medium
      - The follower runs at Iref/3 instead of Iref/12 (doc/failures/bias-follower-ringing.md).
      - startup bench and its plot, startup_held and brownout rows.
-     - RINGING_RESULT
+     - At tt the bias current swings under 0.05 nA peak to peak 0.5 to 0.7 ms after the ramp (1 nA
+       before), t90 0.21 / 0.28 / 0.16 ms, held-off 0.17 / 0.18 / 0.10 ms, brown-out 0.14 / 0.27 /
+       0.11 ms. Power 0.739 uW.
    * - G7
      - At the fs crossing the gain rises 3.8 % from 27 to 70 C, because the source-degeneration diode
        falls to 78 mV (2.6 UT) there and degenerates less.
@@ -471,11 +474,77 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
      - None in this release. A diode at W/L 6 only halves the rise and costs ss_cold headroom
        (doc/failures/gain-drift-fs-crossing.md).
      - ``make crossings`` (gain_drift bench at eight crossings).
-     - CROSSING_RESULT
+     - +3.8 % at fs_tt, the only miss of ``make crossings``. The gain lies within 0.981 to 1.006 at
+       every crossing.
    * - G8
      - The new benches and the population at the extreme corners lengthen CI.
      - low
      - Few-point sweeps (five points a temperature or supply in gain_drift, five about vd = 0 in
        the trim bench's extra sweeps), 10 population samples at ss_cold and ff_hot.
      - .ci/run on a clean clone.
-     - CI_RESULT
+     - .ci/run took 15.5 minutes and 99 CPU-minutes on 8 cores on a clean clone, against 8.5 to 9.6
+       minutes before. Both configurations ran whole; julep_therm ends in SIGNOFF OPEN on the two
+       pending population rows.
+
+Results of the earlier cases in this release, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60
+
+   * - Case
+     - Result in this release
+   * - R1
+     - Gain 0.992 to 0.996, power 0.739 uW.
+   * - R2
+     - 267 mV worst, at ss_cold with vin at 0.65 V. The tail keeps 90 mV over 4 UT at ss_cold with
+       vin at 1.15 V (``make optable``).
+   * - R3, S1
+     - INL 0.22 to 0.47 %, even part 0.09 to 0.31 %. The model's even term is -0.27 to -0.92 % of the
+       OTA current at 250 mV.
+   * - R4
+     - The fitted law gives gm Rf 0.996 / 1.001 / 0.999 and g 0.060 / 0.059 / 0.061. The bias is now
+       0.97 / 0.99 / 0.95 of UT ln 8 / Rb by design, with its VEB / Rc share.
+   * - R5
+     - Worst phase margin 64.3 degrees (ss_cold).
+   * - R6
+     - Gain positive, trim up 57.2 to 57.5 mV and down 56.7 to 60.1 mV.
+   * - R7
+     - 56.7 mV least, at ss_cold. The step no longer shrinks at 0 C (E3).
+   * - R8
+     - 121 to 129 uV rms. The model gives 117 to 126 uV from its named sources.
+   * - S2
+     - See G3 and G6. Settled bias 0.95 to 0.99 of UT ln 8 / Rb.
+   * - H1, H2
+     - Margins 49.3 / 49.9 / 49.1 mV below the span and 47.7 / 47.3 / 48.3 mV above it, 2 guard
+       edges at every corner.
+   * - H3, H5, H6, H7, H12
+     - Not rerun in this release. doc/block_figures.md still holds the records of the release in which
+       ``make records`` last ran.
+   * - H4
+     - See G3 and G6.
+   * - H8
+     - tests/test_channel_copy.py passes.
+   * - H9
+     - Offset sigma 5.61 / 5.24 / 5.69 mV. Function error with mismatch 2.4 to 19.4 mV at tt, 2.0 to
+       18.2 mV at ss_cold and 1.9 to 19.8 mV at ff_hot, down from up to 54.5 mV, because the gain
+       and the OTA's systematic offset no longer move with the corner.
+   * - H10
+     - Rerun with the gain_drift and trim benches added (``make crossings``, doc/crossings.md). The
+       gain lies within 0.981 to 1.006 at every crossing. The only miss is G7. The worst function
+       error is 6.8 mV (fs_tt), whose 20 mismatch samples give 1.7 to 22.3 mV.
+   * - H11
+     - gm Rf 1.027 / 1.011 / 1.050 on jt_ota alone, DRC and LVS clean on the L = 4 um mirrors.
+   * - M1
+     - Open 0.473 / 0.469 / 0.019 V, short 1.41 / 1.40 / 1.41 V, margins 184 / 187 / 637 mV and
+       264 / 259 / 270 mV.
+   * - M2, M3
+     - VL 1.01 / 0.95 / 1.19 V, w 1.16 / 1.10 / 0.91. Model against transistors within 0.0021 to
+       0.0030 C over 20 samples at tt.
+   * - M4
+     - -0.56 / -0.92 / -0.27 %. The bump fault still fails ota_even (faults check).
+   * - M5
+     - 44.7 / 43.5 / 45.2 dB at 1 Hz with the L = 4 um output mirror (G2), still near 0 dB at 40 to
+       67 kHz (psrr bench, ``make datasheet``).
+   * - M6
+     - See G8.

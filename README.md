@@ -1,7 +1,7 @@
 # julep-therm
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.73 uW at 1.8 V. The gain holds within 0.8 % over 0 to 70 C and 1.62 to 1.98 V at every process corner.
+It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.74 uW at 1.8 V. The gain holds within 0.8 % over 0 to 70 C and 1.62 to 1.98 V at every process corner.
 
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
 Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
@@ -36,7 +36,7 @@ The model rows come from the Python model (model/), which the model, model_ota a
 The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault.
 signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ends in SIGNOFF OPEN: every locked row and every own row is met except the two population rows, which stay in signoff/pending after three recorded attempts (see Open items).
 Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt and 10 at ss_cold and ff_hot for the population).
-The figures below are from `signoff run` of both configurations on this release's cells, before the docs were written, and the CI run of the same cells printed the same rows.
+The figures below are from the CI run (.ci/run on a clean clone) of this release's cells.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -50,24 +50,24 @@ The figures below are from `signoff run` of both configurations on this release'
 | Offset sigma before trim (mV) | 12 | extracted core | 5.61 | 5.24 (own row) | 5.69 (own row) |
 | Trim up, full scale (mV) | 36 or more | extracted core | 57.2 | 57.2 | 57.5 |
 | Trim down, full scale (mV) | 36 or more | extracted core | 58.3 | 56.7 | 60.1 |
-| Trim step at 0 and 70 C against 27 C, worst, own row (%) | -3 to +3 | extracted core | +1.07 | +1.23 | +0.61 |
+| Trim step at 0 and 70 C against 27 C, worst, own row (%) | -3 to +3 | extracted core | +1.07 | +1.24 | +0.60 |
 | -3 dB bandwidth (kHz) | 0.5 to 2 | extracted core | 1.00 | 0.82 | 1.25 |
 | Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | extracted core | 65.4 | 64.3 | 66.7 |
 | Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 125 | 121 | 129 |
-| Power, divider excluded (uW) | 1.0 | extracted core | 0.730 | | |
-| Power, stretch (uW) | 0.6 | extracted core | 0.730, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.25 | 0.19 | 0.09 |
+| Power, divider excluded (uW) | 1.0 | extracted core | 0.739 | | |
+| Power, stretch (uW) | 0.6 | extracted core | 0.739, missed | | |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.21 | 0.28 | 0.16 |
 | Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 3.9 | 2.7 | 4.2 |
 | Model against transistors over the input sweep (mV) | 3 | model | 0.025 | 0.027 | 0.009 |
 | Model against transistors, stretch, own row (mV) | 1 | model | 0.025 | 0.027 | 0.009 |
 | Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | -0.56 | -0.92 | -0.27 |
 | Offset after trim at the model's code, 20 samples, own row (LSB) | 1 | model and extracted core | 0.005 to 0.41 | | |
 | Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0021 to 0.0030 | | |
-| Battery-temperature error after one trim at 27 C, die 0 to 70 C, own row (C) | 1 | model's code, extracted core | 0.16 to 1.86 (20 samples), missed | 0.36 to 2.07 (10), missed | 0.49 to 1.94 (10), missed |
+| Battery-temperature error after one trim at 27 C, die 0 to 70 C, own row (C) | 1 | model's code, extracted core | 0.16 to 1.86 (20 samples), missed | 0.35 to 2.06 (10), missed | 0.49 to 1.94 (10), missed |
 | Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 19.4 | 18.2 | 19.8 |
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.19 | 0.31 | 0.09 |
-| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.22 | 0.29 | 0.25 |
-| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.40 | 0.44 | 0.36 |
+| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.17 | 0.18 | 0.10 |
+| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.14 | 0.27 | 0.11 |
 | Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | extracted core | 0.97 | 0.99 | 0.95 |
 | Below the span, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.3 | 49.9 | 49.1 |
 | Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 47.3 | 48.3 |
@@ -81,7 +81,7 @@ The figures below are from `signoff run` of both configurations on this release'
 
 "Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics, "model" the fitted Python model, and "model and extracted core" a comparison of the two on one mismatch sample.
 The function error is now under 5 mV at every corner, because the gain sits at 0.992 to 0.996 and the OTA's systematic offset at -0.6 to +2.5 mV (model bench's vos). The previous release, with the gain at 0.895 to 1.115 and the offset at -11 to +9 mV, gave 34.8 and 38.2 mV at ss_cold and ff_hot.
-The population rows read each mismatch sample's battery temperature over 0 to 60 C at die 0, 27 and 70 C with the one code that the model picks at 27 C. Die temperature now moves a sample's error by at most 0.2 C, but each sample's own gain (sigma 2.4 % at tt, mostly the weak-inversion mirrors of jt_bias) leaves up to 1.9 to 2.1 C at the ends of the battery range (doc/failures/population-gain-mismatch.md).
+The population rows read each mismatch sample's battery temperature over 0 to 60 C at die 0, 27 and 70 C with the one code that the model picks at 27 C. Die temperature now moves a sample's worst error by 0.21 C on average and 0.65 C at most (300 samples of `make population`), but each sample's own gain (sigma 2.4 % at tt, mostly the weak-inversion mirrors of jt_bias) leaves up to 1.9 to 2.1 C at the ends of the battery range (doc/failures/population-gain-mismatch.md).
 The datasheet (doc/datasheet.md) has the curves, the model's parameters at each corner, the supply rejection and the application notes.
 The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset in doc/block_figures.md (`make records`), the gain's drift over temperature and supply split into the bias, the tail mirror and g in doc/gain_drift.md (`make drift`), and the larger mismatch population in doc/population.md (`make population`).
 These run outside CI.
@@ -158,7 +158,7 @@ The trim leg is 60 % PTAT and 40 % VEB / Rc, so that its current, like the gain 
 | Full-scale trim step at 0 / 70 C against 27 C, worst of up and down | -0.3 / +1.1 % | -0.5 / +1.2 % | +0.3 / +0.6 % |
 | Gain at 27 C and 1.8 V (process alone) | 0.990 | 0.998 | 0.982 |
 
-The first three rows come from the gain_drift and trim benches in `signoff run signoff/julep_therm.toml`, the last from the gain_temperature record (`make datasheet`).
+The first four rows come from the gain_drift and trim benches in the CI run, the last from the gain_temperature record (`make datasheet`).
 The release before this one moved +12 % over temperature and +10 % over supply at tt (doc/gain_drift_before.md), and doc/gain_drift.md splits the present figures into the bias leg, the tail mirror and g (`make drift`).
 
 ## Inputs outside the span
@@ -179,7 +179,7 @@ The beta multiplier has a static start-up.
 A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it turns on an injector that passes current from gate_p into gate_n.
 A normal-threshold sense device on drain_unit turns the injector off once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA (operating points of a scratch copy of the cell with a zero-volt source on the detector, at ss 0 C, tt 27 C and ff 70 C, at 1.62 and 1.98 V).
 The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
-The core starts within 0.3 ms of release with the supply already up, within 0.25 ms of a 100 us supply ramp, and within 0.44 ms of the supply's return after 100 us at 0 V.
+The core starts within 0.2 ms of release with the supply already up, within 0.3 ms of a 100 us supply ramp, and within 0.3 ms of the supply's return after 100 us at 0 V. The follower that closes the unit's loop runs at a third of the core current, which damps the loop's ringing after start-up (doc/failures/bias-follower-ringing.md).
 The start-up, held-off and brown-out benches use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md).
 
 ## Model
@@ -211,7 +211,7 @@ make check
 ```
 
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 8.5 and 9.6 minutes and 53 and 62 CPU-minutes (user and system) in two runs on a clean clone. Most of it is the mismatch samples of the offset, function and population rows, and the function bench's power-up at ff_hot (doc/failures/ci-time-dc-points-and-power-up.md).
+On 8 cores .ci/run took 15.5 minutes and 99 CPU-minutes (user and system) on a clean clone with an empty HOME and nothing else running, against 8.5 to 9.6 minutes in the previous release. Most of it is the mismatch samples of the offset, function and population rows (the population now runs 10 samples at each extreme corner as well, and reads each sample at three die temperatures), the new gain_drift and trim sweeps, and the function bench's power-up at ff_hot (doc/failures/ci-time-dc-points-and-power-up.md).
 `make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
 Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, and `make optable` writes the operating-point table of the OTA arms.
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
@@ -237,8 +237,8 @@ This release is not cut with `signoff run --release`, which allows nothing open,
 
 ## Open items
 
-- population_die and population_die_corners (at most 1 C of battery-temperature error over 0 to 60 C, at die 0, 27 and 70 C, after one trim at 27 C) are missed at 0.16 to 1.86 C over 20 samples at tt and 0.36 to 2.07 C over 10 samples at each extreme corner. Three attempts are recorded in doc/failures/population-gain-mismatch.md. The error is each sample's gain (sigma 2.4 %), which an offset trim cannot remove. Larger bias devices brought the sigma to 1.8 % but made the bias core ring, and the capacitor that stopped the ringing slowed its start past the 1 ms rows. With the OTA's own share of about 0.9 %, a gain trim or a second calibration point would be needed to close the rows.
-- The power stretch row (0.6 uW) is missed at 0.730 uW. It gates nothing. The bias's VEB / Rc branch and its cascodes added about 57 nW.
+- population_die and population_die_corners (at most 1 C of battery-temperature error over 0 to 60 C, at die 0, 27 and 70 C, after one trim at 27 C) are missed at 0.16 to 1.86 C over 20 samples at tt and 0.35 to 2.06 C over 10 samples at each extreme corner. Three attempts are recorded in doc/failures/population-gain-mismatch.md. The error is each sample's gain (sigma 2.4 %), which an offset trim cannot remove. Larger bias devices brought the sigma to 1.8 % but made the bias core ring, and the capacitor that stopped the ringing slowed its start past the 1 ms rows. With the OTA's own share of about 0.9 %, a gain trim or a second calibration point would be needed to close the rows.
+- The power stretch row (0.6 uW) is missed at 0.739 uW. It gates nothing. The bias's VEB / Rc branch, its cascodes and the faster follower added about 66 nW.
 - The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
 - Only jt_ota is drawn. The bias, trim, op-amp, feedback and range guard are simulated from their schematics with estimated wire loads. The new 26 MOhm Rc of jt_bias (260 segments) is not yet drawn either.
 - The supply rejection is 44 to 45 dB at DC, up from 27 dB with the L = 4 um output mirror, but still near 0 dB between about 20 and 150 kHz, where the op-amp's driver passes vdd to vout (psrr bench, doc/datasheet.md). No row covers it.

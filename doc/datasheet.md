@@ -1,7 +1,7 @@
 # julep-therm datasheet
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.73 uW at 1.8 V with the divider excluded. Its gain holds within 0.8 % over 0 to 70 C and over 1.62 to 1.98 V at every process corner.
+It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.74 uW at 1.8 V with the divider excluded. Its gain holds within 0.8 % over 0 to 70 C and over 1.62 to 1.98 V at every process corner.
 It contains no logic: the trim code is a set of static pins, and the range guard is an analog comparator.
 
 The input stage is a wide-linear-range subthreshold OTA whose inputs drive the n-wells of two pfet_01v8 devices, with source and gate degeneration and a bump pair.
@@ -71,33 +71,33 @@ The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and 
 
 | Parameter | Unit | Least | Typical (tt) | Greatest | Source |
 |---|---|---|---|---|---|
-| Gain, untrimmed (tt, ss_cold, ff_hot) | V/V | 0.9919 | 0.9919 | 0.9955 | extracted core |
+| Gain, untrimmed (tt, ss_cold, ff_hot) | V/V | 0.9919 | 0.9919 | 0.9953 | extracted core |
 | INL over the input span (tt, ss_cold, ff_hot) | % of span | 0.2163 | 0.3285 | 0.4742 | extracted core |
 | Source-to-well forward bias of the input devices (tt, ss_cold, ff_hot) | mV | 58.53 | 181.7 | 267.2 | extracted core |
 | Input-referred offset sigma before trim, 50 samples (tt) | mV | 5.606 | 5.606 | 5.606 | extracted core |
-| Input-referred offset sigma before trim, 30 samples (ss_cold, ff_hot) | mV | 5.236 |  | 5.691 | extracted core |
-| Trim range, positive full scale (tt, ss_cold, ff_hot) | mV | 57.19 | 57.21 | 57.5 | extracted core |
-| Trim range, negative full scale (tt, ss_cold, ff_hot) | mV | 56.71 | 58.34 | 60.14 | extracted core |
+| Input-referred offset sigma before trim, 30 samples (ss_cold, ff_hot) | mV | 5.236 |  | 5.69 | extracted core |
+| Trim range, positive full scale (tt, ss_cold, ff_hot) | mV | 57.17 | 57.2 | 57.51 | extracted core |
+| Trim range, negative full scale (tt, ss_cold, ff_hot) | mV | 56.69 | 58.34 | 60.15 | extracted core |
 | -3 dB bandwidth, 2 pF load (tt, ss_cold, ff_hot) | kHz | 0.8184 | 0.9972 | 1.246 | extracted core |
 | Phase margin of the op-amp loop, worst of three inputs (tt, ss_cold, ff_hot) | deg | 64.33 | 65.39 | 66.67 | extracted core |
 | Input-referred noise, 0.1 Hz to 1 kHz (tt, ss_cold, ff_hot) | uV rms | 121 | 124.7 | 129.3 | extracted core |
-| Power, divider excluded (tt) | uW | 0.7304 | 0.7304 | 0.7304 | extracted core |
-| Start-up, t90 of the bias from a 100 us ramp (tt, ss_cold, ff_hot) | ms | 0.09355 | 0.2467 | 0.2467 | extracted core |
-| Settled error, five divider steps from power-up (tt, ss_cold, ff_hot) | mV | 2.663 | 3.91 | 4.192 | extracted core |
-| Settled error with mismatch, 20 samples a corner (tt, ss_cold, ff_hot) | mV | 1.915 | 8.097 (median) | 19.8 | extracted core |
-| Model against transistors over the input sweep (tt, ss_cold, ff_hot) | mV | 0.008871 | 0.02451 | 0.02716 | model |
+| Power, divider excluded (tt) | uW | 0.7392 | 0.7392 | 0.7392 | extracted core |
+| Start-up, t90 of the bias from a 100 us ramp (tt, ss_cold, ff_hot) | ms | 0.1644 | 0.21 | 0.2772 | extracted core |
+| Settled error, five divider steps from power-up (tt, ss_cold, ff_hot) | mV | 2.698 | 3.914 | 4.18 | extracted core |
+| Settled error with mismatch, 20 samples a corner (tt, ss_cold, ff_hot) | mV | 1.926 | 8.097 (median) | 19.79 | extracted core |
+| Model against transistors over the input sweep (tt, ss_cold, ff_hot) | mV | 0.008886 | 0.0245 | 0.02716 | model |
 | Even-order term of the fitted OTA law at 250 mV (tt, ss_cold, ff_hot) | % | -0.916 | -0.558 | -0.2677 | model |
-| Offset after trim at the model's code, 20 samples (tt) | LSB | 0.004826 | 0.2337 (median) | 0.4107 | model and extracted core |
-| Model against transistors, battery-temperature error, 20 samples (tt) | C | 0.002142 | 0.002459 (median) | 0.002955 | model and extracted core |
-| Gain at 0 and 70 C against 27 C, at the corner's process and supply (tt, ss_cold, ff_hot) | % | 0.1695 | 0.2631 | 0.6944 | extracted core |
-| Gain at 1.62 and 1.98 V against 1.8 V, at the corner's process and temperature (tt, ss_cold, ff_hot) | % | -0.7468 | -0.4465 | -0.3382 | extracted core |
-| Full-scale trim step at 0 and 70 C against 27 C (tt, ss_cold, ff_hot) | % | 0.6104 | 1.072 | 1.235 | extracted core |
-| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 20 samples (tt) | C | 0.1641 | 0.9122 (median) | 1.858 | model's code, extracted core |
-| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 10 samples (ss_cold, ff_hot) | C | 0.3555 |  | 2.07 | model's code, extracted core |
+| Offset after trim at the model's code, 20 samples (tt) | LSB | 0.004792 | 0.2337 (median) | 0.4106 | model and extracted core |
+| Model against transistors, battery-temperature error, 20 samples (tt) | C | 0.002138 | 0.002459 (median) | 0.002955 | model and extracted core |
+| Gain at 0 and 70 C against 27 C, at the corner's process and supply (tt, ss_cold, ff_hot) | % | 0.1729 | 0.2629 | 0.6905 | extracted core |
+| Gain at 1.62 and 1.98 V against 1.8 V, at the corner's process and temperature (tt, ss_cold, ff_hot) | % | -0.7466 | -0.4467 | -0.3382 | extracted core |
+| Full-scale trim step at 0 and 70 C against 27 C (tt, ss_cold, ff_hot) | % | 0.6043 | 1.07 | 1.239 | extracted core |
+| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 20 samples (tt) | C | 0.1645 | 0.9115 (median) | 1.859 | model's code, extracted core |
+| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 10 samples (ss_cold, ff_hot) | C | 0.3511 |  | 2.064 | model's code, extracted core |
 | vout with the NTC open (tt, ss_cold, ff_hot) | V | 0.01857 | 0.4733 | 0.4733 | extracted core |
 | vout with the NTC shorted (tt, ss_cold, ff_hot) | V | 1.401 | 1.405 | 1.411 | extracted core |
 
-The table is printed by `python3 -m tools.datasheet_table` from the values.csv of `signoff run signoff/julep_therm.toml`, which ran every row at tt, ss_cold and ff_hot.
+The table is printed by `python3 -m tools.datasheet_table` from the values.csv of `signoff run signoff/julep_therm.toml` in the CI run of this release (.ci/run on a clean clone), which ran every row at tt, ss_cold and ff_hot.
 "Extracted core" is the whole channel in transistors with jt_ota from its layout, "model" is the Python model fitted from block runs at the same corner, and "model and extracted core" compares the two on one mismatch sample.
 Least and greatest are over the corners and, for sampled rows, over the samples. The offset sigma rows give one sigma a corner.
 The crossings of process, supply, temperature and passives are in doc/crossings.md.
@@ -144,23 +144,23 @@ The blocks sit in one harness in the channel top's instance order, so that a mis
 | OTA tail current IB, nine times the bias into the OTA | nA | 119.7 | 102.3 | 148.4 |
 | Linear range VL | V | 1.011 | 0.9454 | 1.185 |
 | Bump term w |  | 1.157 | 1.103 | 0.9141 |
-| OTA input offset vos, output held at vref | mV | 0.7757 | -0.6105 | 2.456 |
-| Even-order coefficient e |  | -0.01726 | -0.02652 | -0.01029 |
-| Even-order term at vd = 250 mV | % of Iota | -0.5558 | -0.9128 | -0.2666 |
-| Largest fifth-order residual over the span | % of Iota at 250 mV | 0.03489 | 0.03853 | 0.01465 |
-| OTA output conductance go | nS | 0.5216 | 0.5226 | 0.5529 |
+| OTA input offset vos, output held at vref | mV | 0.7758 | -0.6105 | 2.456 |
+| Even-order coefficient e |  | -0.01726 | -0.02652 | -0.0103 |
+| Even-order term at vd = 250 mV | % of Iota | -0.5558 | -0.9127 | -0.2666 |
+| Largest fifth-order residual over the span | % of Iota at 250 mV | 0.0349 | 0.03855 | 0.01465 |
+| OTA output conductance go | nS | 0.5216 | 0.5225 | 0.5529 |
 | Rf | MOhm | 10.85 | 11.8 | 9.8 |
 | Cf | pF | 14.68 | 16.48 | 12.98 |
 | Op-amp open-loop DC gain | dB | 68.39 | 67.11 | 69.42 |
-| Op-amp input offset | mV | 0.6815 | 0.6654 | 0.7561 |
+| Op-amp input offset | mV | 0.6815 | 0.6654 | 0.756 |
 | Trim current at code zero | pA | 9.053 | 9.005 | 10.75 |
-| Trim step, mean of both halves | pA | 171 | 155.8 | 193.2 |
-| gm Rf of the fitted law | V/V | 0.9964 | 1.001 | 0.9985 |
-| Largest model error over the channel's sweep | mV | 0.02451 | 0.02716 | 0.008871 |
+| Trim step, mean of both halves | pA | 171 | 155.7 | 193.2 |
+| gm Rf of the fitted law | V/V | 0.9964 | 1.001 | 0.9986 |
+| Largest model error over the channel's sweep | mV | 0.0245 | 0.02716 | 0.008886 |
 | Model noise, 0.1 Hz to 1 kHz | uV rms | 121.2 | 117.4 | 126 |
 | Channel .noise, 0.1 Hz to 1 kHz | uV rms | 124.7 | 121 | 129.3 |
 | g = 3 UT gm / IB | | 0.0596 | 0.0585 | 0.0609 |
-| 3 g ln(8) Rf/Rb, with Rf/Rb = 108/39 | V/V | 1.0288 | 1.0114 | 1.0525 |
+| 3 g ln(8) Rf/Rb, with Rf/Rb = 108/39 | V/V | 1.0288 | 1.0115 | 1.0525 |
 
 The table is printed by `python3 -m tools.datasheet_table` from the model bench's logs in the same run.
 The model meets the channel's transfer to 9 to 27 uV at every corner, against the locked 3 mV and the project's own stretch of 1 mV.
@@ -200,7 +200,7 @@ The firmware is assumed to read vout as vin at unit gain about vref and to turn 
 
 ![Battery-temperature error](datasheet_temperature.png)
 
-A single trim code removes the offset, and it now holds over the die's range: die temperature moves a sample's worst error by about 0.2 C at most, because the gain and the trim step no longer follow it.
+A single trim code removes the offset, and it now holds over the die's range: die temperature moves a sample's worst error by 0.21 C on average and 0.65 C at most over the 300 samples, because the gain and the trim step hardly follow it.
 What is left is each sample's own gain error, which an offset trim cannot touch. Twelve mismatch samples of the transfer bench at tt put the gain's sigma at 2.4 %, most of it from the weak-inversion mirrors of jt_bias, and at 60 C a gain error of 1 % reads as 0.39 C.
 About 40 % of the parts therefore read more than 1 C wrong somewhere in 0 to 60 C, up to 2.7 C (doc/failures/population-gain-mismatch.md).
 For a battery reading within 1 C at every part, the firmware must correct the gain as well, for example from a second reading with the battery divider replaced by a known ratio of vntc.
@@ -257,7 +257,7 @@ The release before this one moved +12 % over 0 to 70 C and +10 % over the supply
 Gain against die temperature at 1.8 V for each process corner, from the gain_temperature bench. The curves turn up by about 0.5 % between 50 and 70 C, where the VEB share, which is straighter than the rise of g, falls behind it.
 
 A charger that trims the offset once at 27 C keeps that trim over the die's range, because the trim current is made 60 % PTAT and 40 % VEB / Rc, which holds the full-scale step within 1.3 % of its 27 C value from 0 to 70 C (trim bench).
-Die temperature then moves a part's battery reading by 0.2 C at most.
+Die temperature then moves a part's worst battery reading by 0.21 C on average and 0.65 C at most (`make population`, 300 samples).
 What one offset trim cannot remove is each part's own gain error: over 20 mismatch samples at tt the gain's sigma is 2.4 %, and the worst battery-temperature error over 0 to 60 C after one trim at 27 C is 1.9 C at tt and 2.1 C at ss_cold (population bench, see Mismatch and trim).
 
 ## Supply rejection

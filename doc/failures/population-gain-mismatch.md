@@ -5,7 +5,7 @@ They are not met. Three attempts were made, and the row stays in signoff/pending
 
 ## What sets the error
 
-With the gain held over temperature and supply, the die temperature moves a sample's error by 0.2 C at most (die_0c_c, die_27c_c and die_70c_c of each sample agree that closely).
+With the gain held over temperature and supply, the die temperature moves a sample's worst error by 0.21 C on average and 0.65 C at most (die_0c_c, die_27c_c and die_70c_c over the 300 samples of `make population`).
 What is left is each sample's own gain, which the offset trim cannot touch.
 A gain error d shows at 60 C as d times 245 mV, so 1 % is 0.39 C.
 Twelve mismatch samples of the transfer bench at tt (`signoff sim signoff/julep_therm.toml transfer --corner tt --samples 12 -j 3`) give a gain sigma of 2.4 %.
