@@ -29,7 +29,8 @@ def check_temperature(celsius, expected, label, tolerance=0.01):
     celsius = np.atleast_1d(np.asarray(celsius, dtype=float))
     if celsius.size == 0:
         raise CurveError(f"{label} holds no points")
-    away = np.abs(celsius - expected) > tolerance
+    # written as not-within so that a NaN counts as away
+    away = ~(np.abs(celsius - expected) <= tolerance)
     if np.any(away):
         raise CurveError(f"{label} ran at {celsius[away][0]:.4g} C, not at {expected:.4g} C")
 

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from meas import sensor
+from meas import post, sensor
+from meas.linearity import CurveError
 from meas.post import figure
 from model import blocks, fit
 from model.blocks import SimulationError
@@ -77,12 +78,11 @@ def channel_sweep(setting, sweeps, code=0, with_noise=False, zero_sweeps=(), cel
 
 def check_die(plot, celsius):
     """The run's die temperature, read from the probe resistor, must be the one asked for."""
-    die = np.real(np.asarray(blocks.vector(plot, "die"))).ravel()
-    if die.size == 0:
-        raise SimulationError(f"plot {plot.name!r} has no die temperature")
-    wrong = die[~(np.abs(die - celsius) < 1e-6)]
-    if wrong.size:
-        raise SimulationError(f"plot {plot.name!r} ran at {wrong[0]:g} C, not at {celsius:g} C")
+    try:
+        post.check_temperature(np.real(np.asarray(blocks.vector(plot, "die"))).ravel(), celsius,
+                               f"plot {plot.name!r}", tolerance=1e-6)
+    except CurveError as error:
+        raise SimulationError(str(error)) from None
 
 
 def crossing(vd, vout, vref):

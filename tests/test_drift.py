@@ -250,3 +250,8 @@ def test_trim_post_script_checks_each_temperature(tmp_path):
     result = run_post("meas.trim", tmp_path, celsius="70")
     assert result.returncode != 0
     assert "trim_zero.raw ran at 27 C, not at 70 C" in result.stderr
+
+
+def test_temperature_check_fails_on_nan():
+    with pytest.raises(CurveError, match="not at 27 C"):
+        post.check_temperature([27.0, float("nan")], 27.0, "sweep")
