@@ -13,7 +13,7 @@ rreference reference vref 1k
 vntc ntc 0 {vntc}
 vbattery tbat 0 28.9
 xsensor ntc vin 0 tbat jt_ntc_divider
-xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 jt_channel_probed
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 jt_channel_probed
 cadc vout 0 2p
 
 * one unit segment of Rb at this corner, for the expected current

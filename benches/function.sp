@@ -15,7 +15,7 @@ vntc ntc 0 {vntc}
 * 0, 15, 30, 45 and 60 C, 10 us edges
 vbattery tbat 0 pwl(0 0 3m 0 3.01m 15 5m 15 5.01m 30 7m 30 7.01m 45 9m 45 9.01m 60 11m 60)
 xsensor ntc vin 0 tbat jt_ntc_divider
-xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 julep_therm
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
 .control

@@ -7,7 +7,7 @@ vreference reference 0 {vcm}
 rreference reference vref 1k
 vdivider source 0 {vcm}
 xsource source vin jt_ntc_thevenin
-xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 julep_therm
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 bcelsius celsius 0 v = temper
 

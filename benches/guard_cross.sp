@@ -11,7 +11,7 @@ rreference reference vref 1k
 * 0.9 V for 1 ms, down to 0.30 V at 0.2 V/ms, 1 ms there, back to 0.9 V, 2 ms there
 vdivider source 0 pwl(0 0.9 1m 0.9 4m 0.3 5m 0.3 8m 0.9 10m 0.9)
 xsource source vin jt_ntc_thevenin
-xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 julep_therm
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
 .control

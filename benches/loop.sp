@@ -9,7 +9,7 @@ vreference reference 0 {vcm}
 rreference reference vref 1k
 vdivider source 0 {level}
 xsource source vin jt_ntc_thevenin
-xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 jt_channel_probed
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 jt_channel_probed
 cadc vout 0 2p
 
 .control

@@ -7,7 +7,7 @@ vreference reference 0 {vcm}
 rreference reference vref 1k
 vdivider source 0 {vcm}
 xsource source vin jt_ntc_thevenin
-xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 julep_therm
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
 * OP-AMP ALONE
@@ -24,10 +24,10 @@ vdrive drive 0 dc 0 ac 1
 cload out_alone 0 2p
 
 .control
-save v(vref) v(vout) v(xdut.sum) v(inn_alone) v(out_alone)
+save v(vref) v(vout) v(xdut.tap) v(inn_alone) v(out_alone)
 dc vdivider 0.65 1.15 0.01
 let vout = v(vout)
-let error = v(vref) - v(xdut.sum)
+let error = v(vref) - v(xdut.tap)
 write opamp_channel.raw vout error
 
 op

@@ -12,7 +12,7 @@ vntc ntc 0 {vntc}
 vlink link 0 pwl(0 0 2.4m 0 2.41m 1 5.4m 1 5.41m 1e4)
 vbattery tbat 0 pwl(0 0 3.9m 0 3.91m 60)
 xsensor ntc vin 0 tbat link jt_ntc_network
-xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 julep_therm
+xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
 .control

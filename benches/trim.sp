@@ -10,7 +10,7 @@ vdivider source 0 {vcm}
 xsource source vin jt_ntc_thevenin
 vup up 0 {up * vdd}
 vdown down 0 {down * vdd}
-xdut vdd 0 vin vref vout up up up up up down down down down down julep_therm
+xdut vdd 0 vin vref vout up up up up up down down down down down 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 * die temperature as a voltage, so that every plot records where it ran
 bcelsius celsius 0 v = temper

@@ -217,7 +217,7 @@ def write_report(command):
               "current of the order of the whole tail current, which then flows to the substrate. This is the",
               "fold-back region, where the range guard holds vout at its low end, so it changes no reading."]
     lines += ["", "## Op-amp gain and offset", "",
-              "In the channel, the opamp_dc bench sweeps vin over the span and reads vref - v(sum), the op-amp's",
+              "In the channel, the opamp_dc bench sweeps vin over the span and reads vref - v(tap), the op-amp's",
               "input error, against vout. Its slope is the loaded DC gain, and the error where vout = 0.9 V is the",
               "input offset in the channel. Alone, a second op-amp with its own bias core and 2 pF load is held",
               "as a follower through 1 TOhm, which gives its systematic offset (vref - out), and driven through",
