@@ -3,13 +3,15 @@ SIM := build/signoff/julep_therm.sim
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run check test signoff optable gds crossings records drift datasheet population clean
+.PHONY: run check test signoff optable gds crossings records drift datasheet population nodeset clean
 
-# Whole channel at typical: power-up and divider steps, then the transfer sweep and its plot
-run:
+# Whole channel at typical, with the OTA core drawn and extracted: power-up and divider steps, then
+# the transfer sweep and its plot
+run: gds
 	signoff sim $(CONFIG) function --corner tt
 	signoff sim $(CONFIG) transfer --corner tt
-	$(PYTHON) -m tools.plot_transfer $(SIM).transfer/spec/transfer/tt/transfer.raw doc/transfer_tt.png "schematic, tt"
+	$(PYTHON) -m tools.plot_transfer $(SIM).transfer/spec/transfer/tt/transfer.raw doc/transfer_tt.png \
+	  "tt, jt_ota extracted, other blocks schematic"
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +60,10 @@ datasheet: gds
 # Writes doc/population.md, the offset and temperature-error histograms and the die-temperature one.
 population:
 	$(PYTHON) -m tools.population tt:200 ss_cold:50 ff_hot:50
+
+# Operating-point guesses of the DC benches, fitted over the locked corners; writes benches/nodeset.sp
+nodeset: gds
+	$(PYTHON) -m tools.nodeset
 
 # OTA core layout, from the klayout.db script
 gds:

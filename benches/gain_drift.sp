@@ -1,6 +1,7 @@
-* julep-therm gain drift: short transfer sweeps at 0, 27 and 70 C, then at 1.62, 1.8 and 1.98 V
+* julep-therm gain drift: short transfer sweeps at 0, 27 and 70 C by 1.62, 1.8 and 1.98 V
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}
@@ -14,26 +15,21 @@ bcelsius celsius 0 v = temper
 
 .control
 save v(vin) v(vref) v(vout) v(vdd) v(celsius)
-set corner_temperature = $temp
+set appendwrite
 
-* die temperature at the corner's supply
-foreach degrees 0 27 70
-  option temp=$degrees
-  dc vdivider 0.65 1.15 0.125
-  let vd = v(vin) - v(vref)
-  let vout = v(vout)
-  let celsius = v(celsius)
-  let vdd = v(vdd)
-  write gain_drift_{$degrees}c.raw vd vout celsius vdd
+* The supply is a parameter rather than a swept source, so that the operating-point guesses follow it.
+foreach supply 1.62 1.8 1.98
+  alterparam vdd = $supply
+  reset
+  foreach degrees 0 27 70
+    option temp=$degrees
+    dc vdivider 0.65 1.15 0.125
+    let vd = v(vin) - v(vref)
+    let vout = v(vout)
+    let celsius = v(celsius)
+    let vdd = v(vdd)
+    write gain_drift.raw vd vout celsius vdd
+  end
 end
-
-* supply at the corner's temperature
-option temp=$corner_temperature
-dc vdivider 0.65 1.15 0.125 vsupply 1.62 1.98 0.18
-let vd = v(vin) - v(vref)
-let vout = v(vout)
-let celsius = v(celsius)
-let vdd = v(vdd)
-write gain_drift_supply.raw vd vout celsius vdd
 .endc
 .end

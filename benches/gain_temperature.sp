@@ -1,6 +1,7 @@
 * julep-therm gain against die temperature at 1.8 V, and against supply at 27 C, for the datasheet
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 1.8
 vreference reference 0 {vcm}

@@ -1,6 +1,7 @@
 * julep-therm noise: vout noise referred to the divider's Thevenin source at vd = 0
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 * KLU gives wrong .noise results here, so the sparse solver is used.
 .option sparse

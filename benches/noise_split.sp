@@ -1,6 +1,7 @@
 * julep-therm noise_split: the noise bench with each device's integrated contribution
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 * KLU gives wrong .noise results here, so the sparse solver is used.
 .option sparse

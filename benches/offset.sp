@@ -1,6 +1,7 @@
 * julep-therm offset: DC sweep of vd over +-30 mV, one mismatch sample a run
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}

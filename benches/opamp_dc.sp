@@ -1,6 +1,7 @@
 * julep-therm opamp_dc: op-amp input error in the channel, and alone with its output at 2 pF
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}

@@ -1,6 +1,7 @@
 * julep-therm optable: operating point of the OTA arms with vin at both ends of the span
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}

@@ -1,6 +1,7 @@
 * julep-therm pnp: vertical PNP of each input device, from the kit's card at the device's emitter-base bias
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 * The default gmin would put about 1 pA across each junction, as much as the figure itself.
 .option gmin=1e-15

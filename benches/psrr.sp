@@ -1,6 +1,7 @@
 * julep-therm psrr: supply rejection from vdd to vout against the signal gain from the divider
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 dc {vdd} ac 1
 vreference reference 0 {vcm}

@@ -2,6 +2,7 @@
 .include ../cells/julep_therm.spice
 .include channel_probed.sp
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}

@@ -1,6 +1,7 @@
-* julep-therm trim: vd sweep at code zero and at each full-scale code, then short sweeps at 0, 27 and 70 C
+* julep-therm trim: short vd sweeps at code zero and at each full-scale code, at 0, 27 and 70 C
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 .param up=0 down=0
 vsupply vdd 0 {vdd}
@@ -17,15 +18,8 @@ bcelsius celsius 0 v = temper
 
 .control
 save v(vin) v(vref) v(vout) v(celsius)
-set corner_temperature = $temp
 
 * code zero
-dc vdivider 0.80 1.00 0.01
-let vd = v(vin) - v(vref)
-let vout = v(vout)
-let vref = v(vref)
-let celsius = v(celsius)
-write trim_zero.raw vd vout vref celsius
 foreach degrees 0 27 70
   option temp=$degrees
   dc vdivider 0.88 0.92 0.01
@@ -35,17 +29,10 @@ foreach degrees 0 27 70
   let celsius = v(celsius)
   write trim_zero_{$degrees}c.raw vd vout vref celsius
 end
-option temp=$corner_temperature
 
 * trim_up at full scale
 alterparam up = 1
 reset
-dc vdivider 0.80 1.00 0.01
-let vd = v(vin) - v(vref)
-let vout = v(vout)
-let vref = v(vref)
-let celsius = v(celsius)
-write trim_up.raw vd vout vref celsius
 foreach degrees 0 27 70
   option temp=$degrees
   dc vdivider 0.88 0.92 0.01
@@ -55,18 +42,11 @@ foreach degrees 0 27 70
   let celsius = v(celsius)
   write trim_up_{$degrees}c.raw vd vout vref celsius
 end
-option temp=$corner_temperature
 
 * trim_dn at full scale
 alterparam up = 0
 alterparam down = 1
 reset
-dc vdivider 0.80 1.00 0.01
-let vd = v(vin) - v(vref)
-let vout = v(vout)
-let vref = v(vref)
-let celsius = v(celsius)
-write trim_down.raw vd vout vref celsius
 foreach degrees 0 27 70
   option temp=$degrees
   dc vdivider 0.88 0.92 0.01

@@ -1,6 +1,7 @@
 * julep-therm wide_input: DC sweep of the divider from vss to vdd through its Thevenin resistance
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}

@@ -80,7 +80,10 @@ xrz19 zero_18 zero_19 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrz20 zero_19 zero_20 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrz21 zero_20 zero_21 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrz22 zero_21 zero vss sky130_fd_pr__res_high_po_0p35 l=100
-xcc zero out sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.77 pF, bottom plate on out
+* Cc is 1.2 pF rather than 0.77 pF. Up to 63 tap segments of Rf (2.1 MOhm) lie between Cf's node
+* and the inverting input, and with the OTA's output capacitance they add a pole near 80 kHz, which
+* took the phase margin to 48 degrees at tt with gain code -32.
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, bottom plate on out
 
 * WIRING
 cwire_first first vss 3f $ estimated wire load

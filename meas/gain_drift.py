@@ -1,9 +1,9 @@
-"""Gain drift bench post script: untrimmed gain over die temperature and over supply."""
+"""Gain drift bench post script: untrimmed gain over the box of die temperature and supply."""
 
 import numpy as np
 
 from meas import linearity, post
-from meas.rawfile import read_plot
+from meas.rawfile import read_raw
 
 TEMPERATURES = (0, 27, 70)  # C
 SUPPLIES = (1.62, 1.80, 1.98)  # V
@@ -34,41 +34,50 @@ def drift_percent(gains, reference):
     return changes[index]
 
 
-def figures(by_temperature, by_supply, corner_celsius):
-    """by_temperature is (vd, vout, celsius) of the sweeps at 0, 27 and 70 C,
-    by_supply is (vd, vout, celsius, vdd) of the sweeps at 1.62, 1.8 and 1.98 V."""
-    result = {}
+def figures(sweeps, corner_celsius, corner_supply):
+    """sweeps is (vd, vout, celsius, vdd) of the short sweeps at every pair of TEMPERATURES and
+    SUPPLIES. The temperature drift is taken at the corner's supply, the supply drift at the
+    corner's temperature, and the box drift over all nine pairs against 27 C and 1.8 V."""
+    vd, vout, celsius, vdd = (np.asarray(array, dtype=float) for array in sweeps)
+    if not (vd.shape == vout.shape == celsius.shape == vdd.shape):
+        raise linearity.CurveError("vectors differ in length")
+    corner_degrees = nearest(corner_celsius, TEMPERATURES, TEMPERATURE_TOLERANCE, "C")
+    corner_volts = nearest(corner_supply, SUPPLIES, SUPPLY_TOLERANCE, "V")
 
-    # die temperature
-    vd, vout, celsius = by_temperature
     gains = {}
     for degrees in TEMPERATURES:
-        gains[degrees] = gain_where(vd, vout, celsius, degrees, TEMPERATURE_TOLERANCE, f"{degrees} C")
-        result[f"gain_{degrees}c"] = gains[degrees]
-    result["temp_drift_pct"] = drift_percent(gains, REFERENCE_TEMPERATURE)
+        for supply in SUPPLIES:
+            at = np.abs(vdd - supply) <= SUPPLY_TOLERANCE
+            label = f"{degrees} C and {supply:.2f} V"
+            gains[degrees, supply] = gain_where(vd[at], vout[at], celsius[at], degrees,
+                                                TEMPERATURE_TOLERANCE, label)
+    result = {f"gain_{degrees}c_{supply:.2f}".replace(".", "v"): gain for (degrees, supply), gain in gains.items()}
 
-    # supply
-    vd, vout, celsius, vdd = by_supply
-    post.check_temperature(celsius, corner_celsius, "supply sweep", TEMPERATURE_TOLERANCE)
-    gains = {}
-    for supply in SUPPLIES:
-        gains[supply] = gain_where(vd, vout, vdd, supply, SUPPLY_TOLERANCE, f"{supply:.2f} V")
-        result[f"gain_{supply:.2f}".replace(".", "v")] = gains[supply]
-    result["supply_drift_pct"] = drift_percent(gains, REFERENCE_SUPPLY)
+    by_temperature = {degrees: gains[degrees, corner_volts] for degrees in TEMPERATURES}
+    result["temp_drift_pct"] = drift_percent(by_temperature, REFERENCE_TEMPERATURE)
+    by_supply = {supply: gains[corner_degrees, supply] for supply in SUPPLIES}
+    result["supply_drift_pct"] = drift_percent(by_supply, REFERENCE_SUPPLY)
+    result["box_drift_pct"] = drift_percent(gains, (REFERENCE_TEMPERATURE, REFERENCE_SUPPLY))
     return result
+
+
+def nearest(value, grid, tolerance, unit):
+    """The grid value that value sits on; the corner must be one of the box's points."""
+    for point in grid:
+        if abs(value - point) <= tolerance:
+            return point
+    raise linearity.CurveError(f"corner at {value:g} {unit} is not one of {', '.join(f'{point:g}' for point in grid)} {unit}")
 
 
 def main():
     folder = post.run_folder()
-    plots = []
-    for degrees in TEMPERATURES:
-        plot = read_plot(folder / f"gain_drift_{degrees}c.raw")
-        post.check_temperature(plot["celsius"], degrees, f"gain_drift_{degrees}c.raw", TEMPERATURE_TOLERANCE)
-        plots.append(plot)
-    by_temperature = tuple(np.concatenate([plot[name] for plot in plots]) for name in ("vd", "vout", "celsius"))
-    plot = read_plot(folder / "gain_drift_supply.raw")
-    by_supply = (plot["vd"], plot["vout"], plot["celsius"], plot["vdd"])
-    for name, value in figures(by_temperature, by_supply, post.corner_temperature()).items():
+    plots = read_raw(folder / "gain_drift.raw")
+    if len(plots) != len(TEMPERATURES) * len(SUPPLIES):
+        raise linearity.CurveError(f"gain_drift.raw holds {len(plots)} plots, "
+                                   f"{len(TEMPERATURES) * len(SUPPLIES)} expected")
+    sweeps = tuple(np.concatenate([np.real(np.asarray(plot[name])) for plot in plots])
+                   for name in ("vd", "vout", "celsius", "vdd"))
+    for name, value in figures(sweeps, post.corner_temperature(), post.corner_supply()).items():
         post.figure(name, value)
 
 

@@ -6,6 +6,7 @@ from meas import linearity, post
 from meas.rawfile import read_raw
 
 CASES = ("m250", "zero", "p250")
+CODES = ("code0", "up31", "down32")  # gain codes 0, +31 and -32, in the bench's order
 
 
 def loop_gain(voltage_run, current_run):
@@ -42,16 +43,18 @@ def phase_margin(frequency, gain):
 
 def main():
     plots = read_raw(post.run_folder() / "loop.raw")
-    if len(plots) != 2 * len(CASES):
-        raise linearity.CurveError(f"loop.raw holds {len(plots)} plots, {2 * len(CASES)} expected")
+    runs = [(code, case) for code in CODES for case in CASES]
+    if len(plots) != 2 * len(runs):
+        raise linearity.CurveError(f"loop.raw holds {len(plots)} plots, {2 * len(runs)} expected")
     margins, crossovers = [], []
-    for number, case in enumerate(CASES):
+    for number, (code, case) in enumerate(runs):
         voltage_run, current_run = plots[2 * number], plots[2 * number + 1]
         gain = loop_gain(voltage_run, current_run)
         margin, crossover = phase_margin(voltage_run["frequency"], gain)
         margins.append(margin)
         crossovers.append(crossover)
-        post.figure(f"pm_{case}_deg", margin)
+        name = f"pm_{case}_deg" if code == CODES[0] else f"pm_{code}_{case}_deg"
+        post.figure(name, margin)
     worst, index = linearity.least(margins)
     post.figure("pm_deg", worst)
     post.figure("ugf_khz", 1e-3 * crossovers[index])

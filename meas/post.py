@@ -24,6 +24,13 @@ def corner_temperature():
     return float(text)
 
 
+def corner_supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise SystemExit("post: SIGNOFF_VDD is not set")
+    return float(text)
+
+
 def check_temperature(celsius, expected, label, tolerance=0.01):
     """Stop unless every point of a sweep ran at the expected die temperature (C)."""
     celsius = np.atleast_1d(np.asarray(celsius, dtype=float))

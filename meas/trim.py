@@ -1,4 +1,4 @@
-"""Trim bench post script: input-referred shift of each full-scale code, and its drift with die temperature."""
+"""Trim bench post script: input-referred shift of each full-scale code at 0, 27 and 70 C, and its drift."""
 
 import numpy as np
 
@@ -46,13 +46,16 @@ def curve(folder, name, celsius):
 def main():
     folder = post.run_folder()
     corner = post.corner_temperature()
-    values = shifts(*(curve(folder, f"trim_{code}", corner) for code in CODES))
-
-    steps = {}
+    values, steps = {}, {}
     for degrees in TEMPERATURES:
         steps[degrees] = shifts(*(curve(folder, f"trim_{code}_{degrees}c", degrees) for code in CODES))
         for name, value in steps[degrees].items():
             values[name.replace("_mv", f"_{degrees}c_mv")] = value
+    at_corner = [degrees for degrees in TEMPERATURES if abs(degrees - corner) <= 0.01]
+    if not at_corner:
+        raise linearity.CurveError(f"the corner's {corner:g} C is not one of the trim sweeps' temperatures")
+    values["up_mv"] = steps[at_corner[0]]["up_mv"]
+    values["down_mv"] = steps[at_corner[0]]["down_mv"]
     values["step_drift_pct"] = step_drift_percent(steps)
 
     for name, value in values.items():

@@ -21,7 +21,7 @@ def main(raw, picture, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     top.plot(1e3 * vd, vout, color="tab:blue")
     top.set_ylabel("vout (V)")
-    top.set_title(f"julep-therm transfer, {label}: gain {slope:.3f} V/V, "
+    top.set_title(f"julep-therm transfer, {label}\ngain {slope:.3f} V/V, "
                   f"INL {linearity.inl_percent(vd, vout):.2f} %", fontsize=10)
     top.grid(True, alpha=0.3)
     bottom.plot(1e3 * vd, 1e3 * residual, color="tab:red")
