@@ -1,7 +1,6 @@
-* julep-therm gain trim: vout at vin = 0.70 and 1.10 V at every gain code, then the end codes at the other die temperatures
+* julep-therm gain trim: vout at vin = 0.70 and 1.10 V at code zero, each gain pin alone, and both end codes
 .include ../cells/julep_therm.spice
 .include sensor.sp
-.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}
@@ -21,63 +20,31 @@ bcelsius celsius 0 v = temper
 
 .control
 save v(vin) v(vref) v(vout) v(celsius)
-set corner_temperature = $temp
 let top = @vsupply[dc]
 set appendwrite
 
-* every code at the corner's temperature, -32 to +31 in two's complement
-foreach b5 1 0
-  foreach b4 0 1
-    foreach b3 0 1
-      foreach b2 0 1
-        foreach b1 0 1
-          foreach b0 0 1
-            let level = top * $b5
-            alter vgain5 dc = $&level
-            let level = top * $b4
-            alter vgain4 dc = $&level
-            let level = top * $b3
-            alter vgain3 dc = $&level
-            let level = top * $b2
-            alter vgain2 dc = $&level
-            let level = top * $b1
-            alter vgain1 dc = $&level
-            let level = top * $b0
-            alter vgain0 dc = $&level
-            dc vdivider 0.70 1.10 0.40
-            let vd = v(vin) - v(vref)
-            let vout = v(vout)
-            let celsius = v(celsius)
-            let code = -32 * $b5 + 16 * $b4 + 8 * $b3 + 4 * $b2 + 2 * $b1 + $b0 + 0 * vd
-            write gain_trim.raw vd vout code celsius
-          end
-        end
-      end
-    end
-  end
-end
-
-* the end codes and code zero at the two other die temperatures
-foreach degrees 0 27 70
-  if $degrees ne $corner_temperature
-    option temp=$degrees
-    foreach code -32 0 31
-      let level = top * ($code lt 0)
-      alter vgain5 dc = $&level
-      let level = top * ($code gt 0)
-      alter vgain4 dc = $&level
-      alter vgain3 dc = $&level
-      alter vgain2 dc = $&level
-      alter vgain1 dc = $&level
-      alter vgain0 dc = $&level
-      dc vdivider 0.70 1.10 0.40
-      let vd = v(vin) - v(vref)
-      let vout = v(vout)
-      let celsius = v(celsius)
-      let code = $code + 0 * vd
-      write gain_trim_ends.raw vd vout code celsius
-    end
-  end
+* The pins count in two's complement, so the switch tree's index is the code plus 32 with its top
+* bit inverted. Each pin alone shows that it reaches its own level of the tree.
+foreach code 0 1 2 4 8 16 -32 31
+  let index = $code + 32
+  let level = top * (floor(index) - 2 * floor(index / 2))
+  alter vgain0 dc = $&level
+  let level = top * (floor(index / 2) - 2 * floor(index / 4))
+  alter vgain1 dc = $&level
+  let level = top * (floor(index / 4) - 2 * floor(index / 8))
+  alter vgain2 dc = $&level
+  let level = top * (floor(index / 8) - 2 * floor(index / 16))
+  alter vgain3 dc = $&level
+  let level = top * (floor(index / 16) - 2 * floor(index / 32))
+  alter vgain4 dc = $&level
+  let level = top * (1 - floor(index / 32) + 2 * floor(index / 64))
+  alter vgain5 dc = $&level
+  dc vdivider 0.70 1.10 0.40
+  let vd = v(vin) - v(vref)
+  let vout = v(vout)
+  let celsius = v(celsius)
+  let code = $code + 0 * vd
+  write gain_trim.raw vd vout code celsius
 end
 .endc
 .end

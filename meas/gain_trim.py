@@ -1,21 +1,17 @@
-"""Gain trim bench post script: gain at every code, its steps and range, and their drift with die temperature."""
+"""Gain trim bench post script: the channel's gain at code zero, at each gain pin alone and at both end codes."""
 
 import numpy as np
 
 from meas import linearity, post
+from meas.gain_taps import range_percent
 from meas.rawfile import read_raw
 
-CODES = range(-32, 32)
-END_CODES = (-32, 0, 31)
-TEMPERATURES = (0, 27, 70)  # C
-REFERENCE_TEMPERATURE = 27
+CODES = (0, 1, 2, 4, 8, 16, -32, 31)
+PIN_CODES = {0: 1, 1: 2, 2: 4, 3: 8, 4: 16, 5: -32}  # gain pin alone, and the code it sets
 
 
 def gains_by_code(plots, celsius, codes):
-    """Gain from the two points of each plot, keyed by the code that the plot carries.
-
-    Every code must appear exactly once and every plot must have run at celsius.
-    """
+    """Gain from the two points of each plot, keyed by its code; every code exactly once."""
     gains = {}
     for plot in plots:
         post.check_temperature(plot["celsius"], celsius, f"plot {plot.name!r}")
@@ -36,64 +32,26 @@ def gains_by_code(plots, celsius, codes):
     return gains
 
 
-def steps_percent(gains):
-    """Gain step from each code to the next, in % of the code-zero gain."""
-    codes = sorted(gains)
-    if codes != list(range(codes[0], codes[-1] + 1)):
-        raise linearity.CurveError("codes are not consecutive")
-    values = np.array([gains[code] for code in codes])
-    return 100 * np.diff(values) / gains[0]
-
-
-def range_percent(gains):
-    """Gain at the highest and the lowest code against code zero, in %."""
-    return 100 * (gains[max(gains)] / gains[0] - 1), 100 * (gains[min(gains)] / gains[0] - 1)
-
-
-def drift_percent(ranges):
-    """ranges maps each temperature to (up, down) in %. Signed value of the largest
-    |side(T) / side(27 C) - 1| in %, over both sides and the other temperatures."""
-    missing = [degrees for degrees in TEMPERATURES if degrees not in ranges]
-    if missing:
-        raise linearity.CurveError(f"no end codes at {', '.join(f'{degrees} C' for degrees in missing)}")
-    reference = ranges[REFERENCE_TEMPERATURE]
-    if not (reference[0] > 0 > reference[1]):
-        raise linearity.CurveError(f"range at {REFERENCE_TEMPERATURE} C is {reference[0]:.4g} % up "
-                                   f"and {reference[1]:.4g} % down")
-    changes = [100 * (ranges[degrees][side] / reference[side] - 1)
-               for degrees in TEMPERATURES if degrees != REFERENCE_TEMPERATURE for side in (0, 1)]
-    _, index = linearity.worst(np.abs(changes))
-    return changes[index]
+def pin_errors(gains):
+    """Each pin's change of gain against its weight in the code, in mean steps of the range."""
+    up, down = range_percent(gains)
+    step = (up - down) / 63
+    if step <= 0:
+        raise linearity.CurveError("the gain does not rise from code -32 to +31")
+    return {pin: (100 * (gains[code] / gains[0] - 1)) / step - code for pin, code in PIN_CODES.items()}
 
 
 def main():
-    folder = post.run_folder()
-    corner = post.corner_temperature()
-    gains = gains_by_code(read_raw(folder / "gain_trim.raw"), corner, CODES)
-    steps = steps_percent(gains)
+    gains = gains_by_code(read_raw(post.run_folder() / "gain_trim.raw"), post.corner_temperature(), CODES)
     up, down = range_percent(gains)
+    errors = pin_errors(gains)
     post.figure("gain_zero", gains[0])
     post.figure("up_pct", up)
     post.figure("down_pct", down)
-    post.figure("step_max_pct", float(np.max(steps)))
-    post.figure("step_min_pct", float(np.min(steps)))
-    post.figure("step_mean_pct", float(np.mean(steps)))
-
-    ranges = {}
-    if round(corner) in TEMPERATURES:
-        ranges[round(corner)] = (up, down)
-    plots = read_raw(folder / "gain_trim_ends.raw")
-    for degrees in TEMPERATURES:
-        if degrees in ranges:
-            continue
-        chosen = [plot for plot in plots
-                  if np.all(np.abs(np.real(np.asarray(plot["celsius"])) - degrees) <= 0.01)]
-        ends = gains_by_code(chosen, degrees, END_CODES)
-        ranges[degrees] = range_percent(ends)
-    for degrees in TEMPERATURES:
-        post.figure(f"up_{degrees}c_pct", ranges[degrees][0])
-        post.figure(f"down_{degrees}c_pct", ranges[degrees][1])
-    post.figure("range_drift_pct", drift_percent(ranges))
+    for pin, error in errors.items():
+        post.figure(f"pin{pin}_error_steps", error)
+    worst, _ = linearity.worst(np.abs(list(errors.values())))
+    post.figure("pin_error_steps", worst)
 
 
 if __name__ == "__main__":

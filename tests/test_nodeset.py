@@ -56,9 +56,10 @@ def test_guard_flag_and_ports_are_left_to_the_solver():
     assert "xdut.xbias.gate_n" in names and "xdut.xota.tail" in names
 
 
-def test_nets_inside_a_resistor_string_are_skipped():
+def test_nets_inside_a_resistor_string_or_a_stack_are_skipped():
     names = nodeset.node_names()
     assert not any(re.search(r"\.(rb|rc)\d+$", name) for name in names)
+    assert not any(name.endswith(("unit_mid", "wide0_mid", "out_ota_mid", "ref_mid1")) for name in names)
     assert "xdut.xbias.source_r" in names
 
 

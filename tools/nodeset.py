@@ -1,5 +1,6 @@
 """Write benches/nodeset.sp, the operating-point guesses of the DC benches: python3 -m tools.nodeset."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,10 @@ CELLS = {"xbias": "jt_bias", "xota": "jt_ota"}
 
 # The range guard's flag is left to the solver, so that a guess never picks its state.
 LEFT_FREE = {"amp_enable"}
+
+# Nets between the two devices of a stack follow their neighbours. Every guess costs time in each
+# iteration that ngspice holds it, so these are left out.
+STACK_MIDDLE = re.compile(r"_mid\d*$")
 
 HEADER = """\
 * Operating-point guesses for the DC, AC and noise benches, fitted as a + b vdd over the locked corners.
@@ -56,7 +61,7 @@ def inner_nets(cell):
             nets.update(device[1:4])
         elif line[0].lower() == "x" and "pnp" in line:
             nets.update(line.split()[1:4])
-    return sorted(nets - set(ports) - {"vdd", "vss"})
+    return sorted(net for net in nets - set(ports) - {"vdd", "vss"} if not STACK_MIDDLE.search(net))
 
 
 def node_names():
