@@ -237,6 +237,16 @@ def test_margin_of_a_known_loop():
     assert margin == pytest.approx(180 + np.degrees(np.angle(two_pole(np.array([crossover]))[0])), abs=0.2)
 
 
+def test_margin_past_180_is_wrapped():
+    frequency = np.logspace(0, 7, 281)
+    step = np.arange(frequency.size) / (frequency.size - 1)
+
+    # gain falls through 1 halfway, where the phase has risen to +100 degrees
+    gain = 10 ** (3 - 6 * step) * np.exp(1j * np.radians(200 * step))
+    margin, _, _, _ = bias_loop.margin(*injections(frequency, gain))
+    assert margin == pytest.approx(-80, abs=0.5)
+
+
 def test_missing_vector_fails():
     frequency = np.logspace(0, 7, 141)
     voltage, current = injections(frequency, two_pole(frequency))

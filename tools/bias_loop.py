@@ -187,6 +187,10 @@ def margin(voltage_plot, current_plot):
     if not np.all(np.isfinite(gain)):
         raise SimulationError("the loop gain holds values that are not finite")
     phase_margin, crossover = loop.phase_margin(frequency, gain)
+
+    # The unwrapped phase can climb past +180 degrees (positive feedback through gate_p), which
+    # reads as a margin over 180; the margin is taken modulo 360 so that such a loop fails.
+    phase_margin = (phase_margin + 180) % 360 - 180
     return phase_margin, crossover, abs(gain[0]), frequency[0]
 
 
