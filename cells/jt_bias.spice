@@ -11,15 +11,16 @@ xmirror_copy0 copy_mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 
 xmirror_copy1 copy_mid2 gate_p copy_mid1 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmirror_copy2 copy_low gate_p copy_mid2 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * The copy side ends one VSG above gate_p, so both sides see the same source-drain
-* voltage whatever vdd does. Without it the core current rose 2 % over 1.62 to 1.98 V.
+* voltage whatever vdd does. Without it the core current rose 1.1 % over 1.62 to 1.98 V.
 xcopy_cascode drain_unit gate_p copy_low vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS PAIR
-* Every core, output and sense nFET is the same lvt W=40 L=4 device, and the
-* core and output legs use two in series under one cascode. The unit's cascode is
-* its own diode, and every other cascode shares its gate, so each stack's drain sits
-* at unit_low, near 0.35 V at every corner and supply. W/L 5 keeps the unit in weak
-* inversion so that the current stays close to UT ln(K)/Rb.
+* Every core nFET is an lvt W=40 L=4 device, and the output legs use the same length
+* at their own widths. Each core and output leg is two in series under one cascode.
+* The unit's cascode is its own diode, and every other cascode shares its gate, so each
+* stack's drain sits within 70 mV of unit_low, which is 0.29 to 0.37 V over the corners
+* and supplies. W/L 5 keeps the unit in weak inversion so that the current stays close
+* to UT ln(K)/Rb.
 xunit_top unit_low gate_n unit_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; W/L 5 per stack
 xunit_bottom unit_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xunit_cascode drain_unit drain_unit unit_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -50,13 +51,22 @@ xwide7_cascode gate_p drain_unit wide_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=
 
 * DRAIN LEVEL SHIFT
 * The unit is closed as a diode through a follower, which puts drain_unit one lvt VGS
-* above gate_n. That leaves the cascodes about 0.3 V below it and the legs room down to
-* the 0.6 V that the OTA's diode gives its ib pin at 1.62 V. The follower runs at Iref/3,
-* not Iref/12, because at the lower current the loop through it, the unit and its
-* cascode rang at about 11 kHz for a millisecond after start-up. A capacitor on
-* drain_unit damped it too, but stalled the restart after a brown-out at ss_cold.
+* (0.36 to 0.46 V) above gate_n. That leaves the cascodes 0.27 to 0.40 V below it and
+* the legs room down to the lowest pin, 0.64 V (ib_range at ss_cold and 1.62 V). The
+* follower runs at 0.43 to 0.46 Iref.
 xfollower vdd drain_unit gate_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, about 0.4 V shift
-xfollower_load gate_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; sinks about Iref/3
+xfollower_load gate_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; sinks about 0.45 Iref
+
+* COMPENSATION
+* The loop through the unit, its cascode and the follower has two close poles, at
+* drain_unit and at the stack gates on gate_n, and rang near 20 kHz with 12 to 14
+* degrees of margin. The capacitor from unit_low to gate_n works as one across the
+* follower, because the cascode diode carries drain_unit's swing to unit_low, but it
+* puts no charge on drain_unit. Placed on drain_unit itself, it lifted that node with
+* gate_n during the start-up kick, the sense device ended the kick early, and the
+* held-off start took 1.6 ms at ss_cold.
+xcompensation0 unit_low gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 2 units, 2.95 pF, bottom plate on gate_n
+xcompensation1 unit_low gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * RB
 xrb1 source_r rb1 vss sky130_fd_pr__res_high_po_0p35 l=100 ; 39 segments, about 3.92 MOhm
@@ -105,7 +115,7 @@ xrb39 rb38 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 * sits on the diode that takes the current, so Rc sees VEB alone, and the pair forces the
 * top of Rc to the emitter. VEB has almost no process spread in the kit, unlike a VGS,
 * which moved the gain 5 % between ss and ff when it was tried in its place.
-xpnp_bias0 pnp_mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 5 nA into the emitter
+xpnp_bias0 pnp_mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 7.7 nA into the emitter
 xpnp_bias1 pnp_mid2 gate_p pnp_mid1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpnp_bias2 ctat_emitter gate_p pnp_mid2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpnp vss ctat_base ctat_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -115,7 +125,7 @@ xpair_top pair_out ctat_top pair_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 a
 xpair_load_ref pair_ref pair_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpair_load pair_out pair_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrive vdd pair_out ctat_top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; follower into Rc
-xctat_diode0 ctat_base ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 units, 1.3 nA each at tt
+xctat_diode0 ctat_base ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 units, 1.4 nA each at tt
 xctat_diode1 ctat_base ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xctat_diode2 ctat_base ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xctat_diode3 ctat_base ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -395,8 +405,10 @@ xrc260 rc259 ctat_base vss sky130_fd_pr__res_high_po_0p35 l=100
 * OUTPUTS
 * Each leg is a stack under a cascode from drain_unit, so its current no longer follows
 * the pin voltage, which the next block's pFET diode ties to vdd. The OTA leg is
-* 35/40 of a unit plus one CTAT unit (8 % at tt), the trim leg 24/40 of a unit plus
-* 14/4 CTAT units, which makes it flat over temperature like the gain it is divided by.
+* 35/40 of a unit plus one CTAT unit (10 % of the leg at tt), the trim leg 24/40 of a
+* unit plus five CTAT units (46 % of the leg at tt), which makes it flat over temperature
+* like the gain it is divided by. The CTAT units are repeated, not widened, because a
+* narrow lvt nFET does not scale with W (one W = 14 device carried 4.5 units, not 3.5).
 xout_ota_top ota_low gate_n out_ota_mid vss sky130_fd_pr__nfet_01v8_lvt w=35 l=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xout_ota_bottom out_ota_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=35 l=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xctat_ota ota_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one CTAT unit
@@ -406,7 +418,11 @@ xout_amp_bottom out_amp_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 
 xout_amp_cascode ib_amp drain_unit amp_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout_trim_top trim_low gate_n out_trim_mid vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xout_trim_bottom out_trim_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xctat_trim trim_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 3.5 CTAT units
+xctat_trim0 trim_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 units, 5.1 diode units (7.0 nA) at tt
+xctat_trim1 trim_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctat_trim2 trim_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctat_trim3 trim_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctat_trim4 trim_low ctat_base vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_trim_cascode ib_trim drain_unit trim_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout_range_top range_low gate_n out_range_mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; half-width stack, half a leg
 xout_range_bottom out_range_mid gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
