@@ -148,7 +148,7 @@ G = IB g Rf / (3 UT), and g, the share of the tail current that the OTA turns in
 A bias of UT ln(8) / Rb alone cancels UT but leaves that rise, so the OTA's leg of jt_bias is 92 % of that current plus 8 % of VEB / Rc, from the kit's vertical PNP and 260 segments of the same res_high_po.
 VEB falls about 0.45 %/K and has almost no process spread in the kit's models, which a VGS does not (doc/failures/gain-ctat-vgs-process-spread.md).
 The legs are cascoded so that the current does not follow the pins, which the next blocks' pFET diodes tie to vdd, and the OTA's tail and output mirrors use L = 4 um so that their copies do not follow vdd either.
-The trim leg is 60 % PTAT and 40 % VEB / Rc, so that its current, like the gain it is divided by, is flat over temperature, and a trim made at 27 C holds at 0 and 70 C.
+The trim leg is about 54 % PTAT and 46 % VEB / Rc at tt, so that its current, like the gain it is divided by, is flat over temperature, and a trim made at 27 C holds at 0 and 70 C.
 
 | Figure (extracted core) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -179,7 +179,7 @@ The beta multiplier has a static start-up.
 A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it turns on an injector that passes current from gate_p into gate_n.
 A normal-threshold sense device on drain_unit turns the injector off once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA (operating points of a scratch copy of the cell with a zero-volt source on the detector, at ss 0 C, tt 27 C and ff 70 C, at 1.62 and 1.98 V).
 The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
-The core starts within 0.2 ms of release with the supply already up, within 0.3 ms of a 100 us supply ramp, and within 0.3 ms of the supply's return after 100 us at 0 V. The follower that closes the unit's loop runs at a third of the core current, which damps the loop's ringing after start-up (doc/failures/bias-follower-ringing.md).
+The core starts within 0.21 ms of release with the supply already up, within 0.22 ms of a 100 us supply ramp, and within 0.7 ms of the supply's return after 100 us at 0 V. The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop (72 to 78 degrees of phase margin from the bias_loop bench) without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
 The start-up, held-off and brown-out benches use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md).
 
 ## Model
