@@ -38,7 +38,8 @@ def phase_margin(frequency, gain):
     fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     crossover = np.exp(np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1]))
     at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    return 180 + at, crossover
+    # an unwrapped phase that has climbed past +180 degrees is a loop with too little margin, not more
+    return (180 + at + 180) % 360 - 180, crossover
 
 
 def main():

@@ -225,6 +225,16 @@ def test_double_injection_of_a_resistive_loop():
     assert loop.loop_gain(voltage_run, current_run)[0] == pytest.approx(200.0, rel=1e-3)
 
 
+def test_phase_margin_past_180_is_folded():
+    frequency = np.logspace(0, 6, 601)
+    # the phase climbs from +170 to +200 degrees, so the unwrapped margin would read 380 degrees;
+    # folded, the loop is 20 degrees from -180
+    phase = 170 + 30 * frequency / (frequency + 10)
+    gain = 1e3 / (1 + frequency / 10) * np.exp(1j * np.radians(phase))
+    margin, _ = loop.phase_margin(frequency, gain)
+    assert margin == pytest.approx(20.0, abs=0.5)
+
+
 def test_loop_gain_below_one_is_an_error():
     frequency = np.logspace(0, 3, 31)
     with pytest.raises(linearity.CurveError, match="lowest frequency"):
