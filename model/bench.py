@@ -10,6 +10,7 @@ from meas.linearity import CurveError
 from meas.post import figure
 from model import blocks, fit
 from model.blocks import SimulationError
+from model.channel import GAIN_CODES
 from model.fit import FitError
 
 SPAN = 0.25
@@ -17,14 +18,15 @@ NOISE_BAND = (0.1, 1e3)
 
 
 def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01, celsius=None):
-    """Run the block harness once and gather what the fits need.
-
-    The harness runs at celsius, or at the header's temperature when it is None.
-    """
+    """Run the block harness once, at celsius or at the header's temperature when it is None."""
     for stale in setting.folder.glob("*.raw"):
         stale.unlink()
     blocks.run(setting, blocks.harness_deck(setting, ota_step, parts, celsius), "harness", "harness_done")
+    return read_harness(setting, parts, celsius)
 
+
+def read_harness(setting, parts=blocks.ALL_PARTS, celsius=None):
+    """What the fits need, from the raw files of one harness run."""
     ota = blocks.plot(setting, "ota.raw")
     check_die(ota, setting.temp if celsius is None else celsius)
     held = blocks.plot(setting, "ota_output.raw")
@@ -42,12 +44,17 @@ def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01, celsius=None
     admittance = blocks.plot(setting, "feedback.raw")
     trim = [-float(blocks.vector(blocks.plot(setting, "trim.raw", index), "itrim")[0])
             for index in range(1 + 2 * blocks.TRIM_BITS)]
+    taps = {0: tap_sweep(amp)}
+    for index, gain_code in enumerate(GAIN_CODES):
+        taps[gain_code] = tap_sweep(blocks.plot(setting, "taps.raw", index))
     result.update({
         "vout": blocks.vector(amp, "vout"),
         "vinn": blocks.vector(amp, "vinn"),
         "vinp": blocks.vector(amp, "vinp"),
+        "ifeedback": blocks.vector(amp, "ifeedback"),
         "admittance": blocks.vector(admittance, "yfeedback")[0],
         "admittance_hz": float(np.real(blocks.vector(admittance, "frequency")[0])),
+        "taps": taps,
         "trim": trim,
     })
     if "noise" in parts:
@@ -60,14 +67,18 @@ def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01, celsius=None
     return result
 
 
-def channel_sweep(setting, sweeps, code=0, with_noise=False, zero_sweeps=(), celsius=None, die_sweeps=()):
-    """Curves (vd, vout) of each sweep at the code, of each die sweep, then of each sweep at code zero."""
-    deck = blocks.channel_deck(setting, sweeps, code, with_noise, zero_sweeps, celsius, die_sweeps)
+def tap_sweep(plot):
+    """b, the selected tap and a of one sweep of the string."""
+    return tuple(np.real(blocks.vector(plot, name)) for name in ("vout", "vtap", "va"))
+
+
+def channel_sweep(setting, sweeps, code=0, gain_code=0, with_noise=False, celsius=None, die_sweeps=()):
+    """Curves (vd, vout) of each sweep, then of each die sweep, at one offset code and gain code."""
+    deck = blocks.channel_deck(setting, sweeps, code, gain_code, with_noise, celsius, die_sweeps)
     blocks.run(setting, deck, "channel", "channel_done")
     base = setting.temp if celsius is None else celsius
     runs = [(f"channel{index}.raw", base) for index in range(len(sweeps))]
     runs += [(f"die{index}.raw", sweep[0]) for index, sweep in enumerate(die_sweeps)]
-    runs += [(f"zero{index}.raw", base) for index in range(len(zero_sweeps))]
     curves = []
     for name, die in runs:
         plot = blocks.plot(setting, name)
@@ -85,18 +96,6 @@ def check_die(plot, celsius):
         raise SimulationError(str(error)) from None
 
 
-def crossing(vd, vout, vref):
-    """Input-referred offset from a short sweep about vd = 0: where its line meets vref.
-
-    meas.linearity.crossing wants five points or more, and the population's sweeps about vd = 0
-    have three, to keep each sample short.
-    """
-    slope, intercept = np.polyfit(vd, vout - vref, 1)
-    if slope <= 0:
-        raise ValueError("channel output does not rise with vd about vd = 0")
-    return -intercept / slope
-
-
 def print_parameters(model):
     ota = model.ota
     figure("ib_na", 1e9 * ota.ib)
@@ -107,7 +106,8 @@ def print_parameters(model):
     figure("even_pct", ota.even_pct(SPAN))
     figure("residual_pct", 100 * residual_share(model))
     figure("go_ns", 1e9 * ota.go)
-    figure("rf_mohm", 1e-6 * model.feedback.rf)
+    figure("rf_mohm", 1e-6 * model.feedback.rf())
+    figure("string_mohm", 1e-6 * model.feedback.string)
     figure("cf_pf", 1e12 * model.feedback.cf)
     figure("opamp_gain_db", 20 * np.log10(model.opamp.gain))
     figure("opamp_vos_mv", 1e3 * model.opamp.vos)
@@ -150,7 +150,17 @@ def run_model(setting):
     write_noise_table(setting, model, frequency, np.abs(blocks.vector(spectrum, "density")))
     figure("noise_model_uv", 1e6 * model.noise_rms(*NOISE_BAND))
     figure("noise_channel_uv", 1e6 * float(np.abs(total)))
-    figure("gm_r", model.ota.gm() * model.feedback.rf)
+    figure("gm_r", model.ota.gm() * model.feedback.rf())
+    print_gain_codes(model)
+
+
+def print_gain_codes(model):
+    """Slope between the test's inputs at the end gain codes against code zero, and the mean step."""
+    low, high = GAIN_CODES
+    zero = model.slope()
+    figure("gain_low_pct", 100 * (model.slope(gain_code=low) / zero - 1))
+    figure("gain_high_pct", 100 * (model.slope(gain_code=high) / zero - 1))
+    figure("gain_step_pct", 100 * (model.slope(gain_code=high) - model.slope(gain_code=low)) / (high - low) / zero)
 
 
 def run_ota(setting):
@@ -196,55 +206,114 @@ def die_figures(sweeps):
     return figures
 
 
+def line(vin, vout, vref):
+    """Slope and offset (output-referred, at vin = vref) of the line fitted to one sweep."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if vin.size < 2 or vin.size != vout.size or not np.all(np.isfinite(vin)) or not np.all(np.isfinite(vout)):
+        raise ValueError("a sweep needs two finite points or more to fit a line")
+    slope, offset = np.polyfit(vin - vref, vout - vref, 1)
+    return float(slope), float(offset)
+
+
+def drift_figures(sweeps, vref, reference=TRIM_CELSIUS):
+    """The die temperature's share of the error, split into the drift of each sweep's line.
+
+    Each die temperature's line is held against the reference's. Its offset drift is read as a
+    shift of every reading, its gain drift as a change of slope about vref, and each is given in C
+    of battery at its worst over the reference sweep. The die share is the largest change of the
+    error itself from the reference. Every figure is the worst over the die temperatures.
+    """
+    if reference not in sweeps or len(sweeps) < 2:
+        raise ValueError("the drift needs the reference die temperature and one other")
+    vin, vout = (np.asarray(values, float) for values in sweeps[reference])
+    slope, offset = line(vin, vout, vref)
+    error = temperature_error(vin, vout)
+    figures = {"offset_drift_c": 0.0, "gain_drift_c": 0.0, "die_share_c": 0.0,
+               "offset_drift_mv": 0.0, "gain_drift_pct": 0.0}
+    for celsius, (vin_die, vout_die) in sorted(sweeps.items()):
+        if celsius == reference:
+            continue
+        vin_die = np.asarray(vin_die, float)
+        if vin_die.shape != vin.shape or np.max(np.abs(vin_die - vin)) > 1e-4:
+            raise ValueError(f"the sweep at die {celsius:g} C does not read the reference's inputs")
+        slope_die, offset_die = line(vin_die, vout_die, vref)
+        shift, change = offset_die - offset, slope_die - slope
+        candidates = {
+            "offset_drift_c": worst_error(vin, vin + shift),
+            "gain_drift_c": worst_error(vin, vin + change * (vin - vref)),
+            "die_share_c": float(np.max(np.abs(temperature_error(vin_die, vout_die) - error))),
+        }
+        for name, value in candidates.items():
+            figures[name] = max(figures[name], value)
+        if abs(shift) > abs(figures["offset_drift_mv"]) / 1e3:
+            figures["offset_drift_mv"] = 1e3 * shift
+        if abs(change / slope) > abs(figures["gain_drift_pct"]) / 100:
+            figures["gain_drift_pct"] = 100 * change / slope
+    return figures
+
+
+def offset_from_reading(vd, vout, vref, gain):
+    """Input-referred offset from one reading near vd = 0 and the gain about it."""
+    if not gain > 0:
+        raise ValueError(f"gain {gain!r} is not positive")
+    return float(vd - (vout - vref) / gain)
+
+
 def run_population(setting):
-    """One mismatch sample, trimmed at TRIM_CELSIUS and read on transistors at each die temperature."""
+    """One mismatch sample, trimmed at TRIM_CELSIUS as a charger's test does on the model's fit, then
+    read on transistors at each die temperature with those codes."""
     results = harness_results(setting, POPULATION_PARTS, ota_step=0.05, celsius=TRIM_CELSIUS)
     model = fit.channel(results, setting.vcm, TRIM_CELSIUS)
     vin = sensor.divider(BATTERY_C)[0]
     vd = vin - setting.vcm
 
-    # the firmware reads vout as vin, at unity gain about vref
-    untrimmed = temperature_error(vin, model.vout(vd, 0))
-    code = model.best_code()
-    trimmed = temperature_error(vin, model.vout(vd, code))
+    # MODEL: the test's codes; the firmware reads vout as vin, at unity gain about vref
+    trim = model.factory_trim()
+    code, gain_code = trim.code, trim.gain_code
+    figure("test_slope", trim.slope)
+    figure("gain_code", gain_code)
     figure("code", code)
-    figure("untrimmed_c", float(np.max(np.abs(untrimmed))))
-    figure("trimmed_model_c", float(np.max(np.abs(trimmed))))
-    figure("residual_model_mv", 1e3 * model.offset(code))
+    figure("untrimmed_c", float(np.max(np.abs(temperature_error(vin, model.vout(vd))))))
+    figure("trimmed_model_c", float(np.max(np.abs(temperature_error(vin, model.vout(vd, code, gain_code))))))
+    figure("offset_model_mv", 1e3 * model.offset())
+    figure("residual_model_mv", 1e3 * model.offset(code, gain_code))
 
-    # transistors at the chosen code over the battery range and about vd = 0, the battery range
-    # again at the other die temperatures, then code zero about vd = 0, all in one run
+    # TRANSISTORS: at the test's codes, the battery range and vd = 0 at TRIM_CELSIUS, then the
+    # battery range at the other die temperatures, all in one run
     low, high = float(vin[0]), float(vin[-1])
     step = (high - low) / (len(vin) - 1)
-    centre = (setting.vcm - 0.01, setting.vcm + 0.01, 0.01)
     others = [celsius for celsius in DIE_CELSIUS if celsius != TRIM_CELSIUS]
     die_sweeps = [(celsius, low, high, step) for celsius in others]
-    curves = channel_sweep(setting, [(low, high, step), centre], code, zero_sweeps=[centre],
+    curves = channel_sweep(setting, [(low, high, step), (setting.vcm, setting.vcm, 0.01)], code, gain_code,
                            celsius=TRIM_CELSIUS, die_sweeps=die_sweeps)
     (vd_battery, vout_battery), (vd_centre, vout_centre) = curves[:2]
-    vd_zero, vout_zero = curves[-1]
-    measured = temperature_error(vd_battery + setting.vcm, vout_battery)
-    predicted = temperature_error(vd_battery + setting.vcm, model.vout(vd_battery, code))
-    residual = crossing(vd_centre, vout_centre, setting.vcm)
-    figure("offset_mv", 1e3 * crossing(vd_zero, vout_zero, setting.vcm))
-    figure("offset_model_mv", 1e3 * model.offset(0))
+    vin_battery = vd_battery + setting.vcm
+    if vd_centre.size != 1 or abs(float(vd_centre[0])) > 1e-4:
+        raise SimulationError(f"the reading at vd = 0 has {vd_centre.size} points at {vd_centre} V")
+    gain = line(vin_battery, vout_battery, setting.vcm)[0]
+    residual = offset_from_reading(float(vd_centre[0]), float(vout_centre[0]), setting.vcm, gain)
+    measured = temperature_error(vin_battery, vout_battery)
+    predicted = temperature_error(vin_battery, model.vout(vd_battery, code, gain_code))
+    figure("trimmed_gain", gain)
     figure("trimmed_c", float(np.max(np.abs(measured))))
     figure("residual_mv", 1e3 * residual)
     figure("residual_lsb", abs(residual) / input_lsb(model))
     figure("model_gap_c", float(np.max(np.abs(predicted - measured))))
 
-    # reading at each die temperature with the code trimmed at TRIM_CELSIUS
-    sweeps = {TRIM_CELSIUS: (vd_battery + setting.vcm, vout_battery)}
-    for celsius, (vd_die, vout_die) in zip(others, curves[2:-1]):
+    # DIE TEMPERATURE: the reading at each, with the codes of TRIM_CELSIUS
+    sweeps = {TRIM_CELSIUS: (vin_battery, vout_battery)}
+    for celsius, (vd_die, vout_die) in zip(others, curves[2:]):
         sweeps[celsius] = (vd_die + setting.vcm, vout_die)
     for name, value in die_figures(sweeps).items():
+        figure(name, value)
+    for name, value in drift_figures(sweeps, setting.vcm).items():
         figure(name, value)
 
 
 def input_lsb(model):
-    """One trim step referred to the input through the model's gain about vd = 0, V."""
-    gain = (model.vout(0.01) - model.vout(-0.01)) / 0.02
-    return model.trim.lsb() * model.feedback.rf / gain
+    """One offset trim step referred to the input, Itrim / gm with gm the fitted OTA's slope about vd = 0, V."""
+    gm = float(model.ota.current(0.01) - model.ota.current(-0.01)) / 0.02
+    return model.trim.lsb() / gm
 
 
 def main(argv=None):

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from meas.rawfile import RawFileError, read_raw
+from model.channel import GAIN_BITS, GAIN_CODES, TRIM_BITS, check_gain_code, check_trim_code
 
 ROOT = Path(__file__).resolve().parent.parent
-TRIM_BITS = 5
 
 
 class SimulationError(Exception):
@@ -49,19 +49,30 @@ def channel_top():
 
 def code_levels(code, vdd):
     """Pin voltages of a signed trim code: positive codes set the up bits, negative the down bits."""
-    if not -(2**TRIM_BITS - 1) <= code <= 2**TRIM_BITS - 1:
-        raise ValueError(f"trim code {code} is outside +-{2**TRIM_BITS - 1}")
+    check_trim_code(code)
     up = [vdd if code > 0 and (code >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
     down = [vdd if code < 0 and (-code >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
     return up, down
 
 
+def gain_levels(gain_code, vdd):
+    """Pin voltages of a gain code, gain_trim5 first: the pins read as two's complement."""
+    check_gain_code(gain_code)
+    word = gain_code % 2**GAIN_BITS
+    return [vdd if (word >> bit) & 1 else 0.0 for bit in reversed(range(GAIN_BITS))]
+
+
 def _preamble(setting, title):
+    # With the default reltol of 1e-3, a point of a DC sweep of the OTA settled up to 0.1 % away
+    # from the same point reached another way, and the default gmin of 1e-12 S on every switch
+    # junction along the feedback string moved its tap to b resistance by 0.03 % between the
+    # harness and the channel. Both are the size of the errors that the model benches judge.
     return "\n".join([
         f"* {title}",
         f".include {setting.header}",
         f".include {setting.netlist}",
         f".include {ROOT / 'benches' / 'sensor.sp'}",
+        ".option reltol=1e-5 gmin=1e-15",
         "",
     ])
 
@@ -70,15 +81,16 @@ def _preamble(setting, title):
 # The blocks sit in one subcircuit in the channel top's instance order, so a mismatch sample
 # draws the same devices as the channel deck of the same seed. Each block is wired as its
 # own testbench: the OTA and trim outputs are held at vcm, the op-amp follows its output
-# through vshift with Rf and the ADC load on it, and the far end of Rf is held at vcm.
+# through vshift with the feedback string and the ADC load on it, the string's far end (a) is
+# held at vcm, and its selected tap is left open so that it reads the string's division.
 HARNESS = """
-.subckt jt_blocks vdd vss vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a
-+ up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0
+.subckt jt_blocks vdd vss vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a fb_tap
++ up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 gain5 gain4 gain3 gain2 gain1 gain0
 xbias vdd vss ib_bias ib_amp ib_trim ib_range jt_bias
 xota vdd vss vref vin ib_ota ota_out jt_ota
 xtrim vdd vss ib_trim up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 trim_out jt_trim
 xamp vdd vss vref amp_inn ib_amp amp_out amp_enable jt_opamp
-xfeedback fb_a amp_out vss jt_feedback
+xfeedback fb_a amp_out fb_tap vdd vss gain5 gain4 gain3 gain2 gain1 gain0 jt_feedback
 xrange vdd vss vin vref ib_range amp_enable jt_range
 .ends
 
@@ -88,8 +100,8 @@ rreference reference vref 1k
 vdivider source 0 dc {vcm} ac 1
 xsource source vin jt_ntc_thevenin
 {die_probe}
-xblocks vdd 0 vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a
-+ up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 jt_blocks
+xblocks vdd 0 vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a fb_tap
++ up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 gain5 gain4 gain3 gain2 gain1 gain0 jt_blocks
 vsense_ib ib_bias ib_ota dc 0
 vota ota_out 0 dc {vcm}
 vtrim trim_out 0 dc {vcm}
@@ -117,8 +129,8 @@ def die_lines(celsius):
 
 def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS, celsius=None):
     """Block harness at the header's temperature, or at celsius when given."""
-    sources = "\n".join(f"v{side}{bit} {side}{bit} 0 dc 0"
-                        for side in ("up", "dn") for bit in range(TRIM_BITS))
+    sources = "\n".join([f"v{side}{bit} {side}{bit} 0 dc 0" for side in ("up", "dn") for bit in range(TRIM_BITS)]
+                        + [f"vgain{bit} gain{bit} 0 dc 0" for bit in range(GAIN_BITS)])
     body = HARNESS.format(vdd=setting.vdd, vcm=setting.vcm, code_sources=sources, die_probe=DIE_PROBE)
     low, high = setting.vcm - 0.25, setting.vcm + 0.25
     analyses = {}
@@ -137,22 +149,37 @@ def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS, celsius=None):
         "write ota_output.raw vheld iota",
     ]
 
-    # OP-AMP: output level set through vshift, Rf to vcm as its load
+    # OP-AMP: output level set through vshift, the string to vcm as its load, gain code zero
     analyses["opamp"] = [
         "dc vshift -0.3 0.3 0.1",
         "let vout = v(amp_out)",
         "let vinn = v(amp_inn)",
         "let vinp = v(vref)",
         "let ifeedback = i(vfeedback)",
-        "write opamp.raw vout vinn vinp ifeedback",
+        "let vtap = v(fb_tap)",
+        "let va = v(fb_a)",
+        "write opamp.raw vout vinn vinp ifeedback vtap va",
     ]
 
-    # FEEDBACK: admittance of Rf and Cf at 1 kHz, driven by the op-amp output
+    # FEEDBACK: admittance of the string and Cf at 1 kHz, driven by the op-amp output, then the
+    # tap at each end code over the ends of the op-amp sweep, one plot a code in taps.raw
     analyses["feedback"] = [
         "ac lin 1 1k 1k",
         "let yfeedback = i(vfeedback) / v(amp_out)",
         "write feedback.raw yfeedback",
+        "set appendwrite",
     ]
+    for gain_code in GAIN_CODES:
+        levels = gain_levels(gain_code, setting.vdd)
+        analyses["feedback"] += [f"alter vgain{bit} dc = {level:g}"
+                                 for bit, level in zip(reversed(range(GAIN_BITS)), levels)]
+        analyses["feedback"] += ["dc vshift -0.3 0.3 0.6",
+                                 "let vout = v(amp_out)",
+                                 "let vtap = v(fb_tap)",
+                                 "let va = v(fb_a)",
+                                 "write taps.raw vout vtap va"]
+    analyses["feedback"] += [f"alter vgain{bit} dc = 0" for bit in range(GAIN_BITS)]
+    analyses["feedback"] += ["unset appendwrite"]
 
     # TRIM: code zero, then one bit at a time, one plot each in trim.raw
     analyses["trim"] = ["set appendwrite", "op", "let itrim = i(vtrim)", "write trim.raw itrim"]
@@ -204,16 +231,16 @@ def _sweep_lines(low, high, step, raw):
             f"write {raw} vd vout vref die"]
 
 
-def channel_deck(setting, sweeps, code=0, with_noise=False, zero_sweeps=(), celsius=None, die_sweeps=()):
-    """The whole channel at one trim code, then at code zero.
+def channel_deck(setting, sweeps, code=0, gain_code=0, with_noise=False, celsius=None, die_sweeps=()):
+    """The whole channel at one offset code and one gain code.
 
     Sweeps are (low, high, step) of the divider source, and die sweeps (celsius, low, high, step)
-    run at the code after the others. Every other analysis runs at celsius, or at the header's
-    temperature when it is None.
+    run after the others. Every other analysis runs at celsius, or at the header's temperature
+    when it is None.
     """
     up, down = code_levels(code, setting.vdd)
-    levels = list(reversed(up)) + list(reversed(down))
-    pins = " ".join(f"trim{index}" for index in range(2 * TRIM_BITS))
+    levels = list(reversed(up)) + list(reversed(down)) + gain_levels(gain_code, setting.vdd)
+    pins = " ".join(f"trim{index}" for index in range(len(levels)))
     sources = "\n".join(f"vtrim{index} trim{index} 0 dc {level:g}" for index, level in enumerate(levels))
     body = CHANNEL.format(vdd=setting.vdd, vcm=setting.vcm, pins=pins, die_probe=DIE_PROBE) + sources + "\n"
 
@@ -224,10 +251,6 @@ def channel_deck(setting, sweeps, code=0, with_noise=False, zero_sweeps=(), cels
         control += [f"option temp={die:g}"] + _sweep_lines(low, high, step, f"die{index}.raw")
     if die_sweeps:
         control += die_lines(setting.temp if celsius is None else celsius)
-    if zero_sweeps:
-        control += [f"alter vtrim{index} dc = 0" for index in range(2 * TRIM_BITS)]
-    for index, (low, high, step) in enumerate(zero_sweeps):
-        control += _sweep_lines(low, high, step, f"zero{index}.raw")
     if with_noise:
         control += [f"alter vdivider dc = {setting.vcm}",
                     "noise v(vout) vdivider dec 20 0.1 1k 1",
@@ -265,9 +288,12 @@ def run(setting, deck_text, name, done_mark):
 def plot(setting, file_name, index=0):
     path = setting.folder / file_name
     try:
-        return read_raw(path)[index]
+        plots = read_raw(path)
     except RawFileError as error:
         raise SimulationError(str(error)) from None
+    if index >= len(plots):
+        raise SimulationError(f"{file_name} has {len(plots)} plots, plot {index} was asked for")
+    return plots[index]
 
 
 def vector(plot_, name):

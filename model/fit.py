@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from model.channel import TRIM_BITS, Channel, Feedback, Noise, Opamp, Ota, Trim
+from model.channel import GAIN_CODES, TRIM_BITS, Channel, Feedback, Noise, Opamp, Ota, Trim
 
 MIRROR_RATIO = 9  # tail current over the bias current into the OTA
 
@@ -67,12 +67,54 @@ def opamp(vout, vinn, vinp, vref):
     return Opamp(gain=-1 / slope, vos=intercept)
 
 
-def feedback(admittance, frequency):
-    """Rf and Cf from the feedback block's admittance at one frequency."""
+def tap_share(vb, vtap, va):
+    """Resistance from the selected tap to b over the whole string's, from a sweep of b with a held.
+
+    The tap carries no current, so the string divides vb - va at the tap.
+    """
+    vb, vtap, va = (np.asarray(values, float) for values in (vb, vtap, va))
+    _finite(vb, vtap, va)
+    if not len(vb) == len(vtap) == len(va) >= 2:
+        raise FitError("a tap sweep needs two points or more of vb, vtap and va")
+    across = vb - va
+    if np.ptp(across) < 1e-3:
+        raise FitError("the tap sweep does not move b against a")
+    share = float(np.polyfit(across, vb - vtap, 1)[0])
+    if not 0 < share <= 1 + 1e-6:
+        raise FitError(f"tap share {share:.4g} is not between a and b")
+    return share
+
+
+def string_resistance(vb, va, current):
+    """The whole string, a to b, from the DC sweep of b with a held.
+
+    The admittance at 1 kHz reads it 0.01 % low through the poly's own capacitance to the
+    substrate, and the gain trim is judged finer than that.
+    """
+    vb, va, current = (np.asarray(values, float) for values in (vb, va, current))
+    _finite(vb, va, current)
+    if not len(vb) == len(va) == len(current) >= 2 or np.ptp(current) <= 0:
+        raise FitError("the string sweep needs two points or more with a current that moves")
+    resistance = float(np.polyfit(current, vb - va, 1)[0])
+    if resistance <= 0:
+        raise FitError(f"string resistance {resistance:.3g} ohm is not positive")
+    return resistance
+
+
+def feedback(string, admittance, frequency, taps):
+    """Cf from the feedback block's admittance at one frequency, with the string's resistance, and the
+    tap shares at the lowest gain code, code zero and the highest, from {code: (vb, vtap, va)}."""
     y = complex(admittance)
     if y.real <= 0 or y.imag <= 0:
         raise FitError(f"feedback admittance {y:.3g} S is not a resistor and capacitor")
-    return Feedback(rf=1 / y.real, cf=y.imag / (2 * np.pi * frequency))
+    low, high = GAIN_CODES
+    missing = [code for code in (low, 0, high) if code not in taps]
+    if missing:
+        raise FitError(f"no tap sweep at gain code {', '.join(map(str, missing))}")
+    shares = tuple(tap_share(*taps[code]) for code in (low, 0, high))
+    if not shares[0] < shares[1] < shares[2]:
+        raise FitError(f"tap shares {shares} do not rise with the gain code")
+    return Feedback(string=string, cf=y.imag / (2 * np.pi * frequency), taps=shares)
 
 
 def trim(currents):
@@ -120,7 +162,8 @@ def channel(blocks, vref, celsius):
         ota=ota(blocks["vd"], blocks["isink"], blocks["ibias"], vref, go),
         trim=trim(blocks["trim"]),
         opamp=opamp(blocks["vout"], blocks["vinn"], blocks["vinp"], vref),
-        feedback=feedback(blocks["admittance"], blocks["admittance_hz"]),
+        feedback=feedback(string_resistance(blocks["vout"], blocks["taps"][0][2], blocks["ifeedback"]),
+                          blocks["admittance"], blocks["admittance_hz"], blocks["taps"]),
         noise=noise(*blocks["noise"]) if "noise" in blocks else None,
         vref=vref,
         celsius=celsius,

@@ -3,14 +3,29 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import raw_writer
 from model import blocks, fit
 from meas import sensor
 from meas.rawfile import Plot
-from model.bench import check_die, crossing, die_figures, harness_results, temperature_error, worst_error
-from model.channel import Channel, Feedback, Noise, Opamp, Ota, Trim
+from model.bench import (check_die, die_figures, drift_figures, harness_results, input_lsb, line,
+                         offset_from_reading, read_harness, temperature_error, worst_error)
+from model.channel import (GAIN_STEP, Channel, Feedback, Noise, Opamp, Ota, Trim, gain_code_from_slope)
 
 VD = np.linspace(-0.25, 0.25, 51)
 IB = 124e-9
+UNIT = 10.85e6 / 108  # one 100 um segment of the string, ohm
+SEGMENT = 0.334 * UNIT  # one 33 um tap segment
+
+
+def tap_to_b(gain_code):
+    """Resistance from the tap of a gain code to b: 97 units and one segment below tap0."""
+    return 97 * UNIT + (gain_code + 33) * SEGMENT
+
+
+def known_feedback():
+    string = tap_to_b(31)
+    return Feedback(string=string, cf=13.2e-12,
+                    taps=(tap_to_b(-32) / string, tap_to_b(0) / string, 1.0))
 
 
 def known_ota(**change):
@@ -23,7 +38,7 @@ def ideal_channel(ota=None, trim=None, gain=1e12, vos=0.0):
     return Channel(ota=ota or known_ota(),
                    trim=trim or Trim(zero=0.0, up=166e-12 * 2.0 ** np.arange(5),
                                      down=-166e-12 * 2.0 ** np.arange(5)),
-                   opamp=Opamp(gain=gain, vos=vos), feedback=Feedback(rf=10.85e6, cf=14.7e-12),
+                   opamp=Opamp(gain=gain, vos=vos), feedback=known_feedback(),
                    noise=Noise(ota_shot=1e-25, ota_flicker=1e-24, opamp_white=4e-13, opamp_flicker=4e-11),
                    vref=0.9, celsius=27.0)
 
@@ -81,14 +96,66 @@ def test_opamp_fit_gain_and_offset():
         fit.opamp(vout, vinp - 0.7e-3 + (vout - 0.9) / 2500, vinp, 0.9)
 
 
+def tap_sweep(share, vb=(0.6, 0.9, 1.2), va=0.9):
+    vb = np.asarray(vb, float)
+    return vb, vb - share * (vb - va), np.full(vb.size, va)
+
+
+def test_tap_share_of_a_known_division():
+    assert fit.tap_share(*tap_sweep(0.912)) == pytest.approx(0.912, abs=1e-12)
+    assert fit.tap_share(*tap_sweep(0.821, vb=(1.2, 0.6))) == pytest.approx(0.821, abs=1e-12)
+    assert fit.tap_share(*tap_sweep(1.0)) == pytest.approx(1.0)
+
+
+def test_tap_share_refuses_bad_sweeps():
+    vb, vtap, va = tap_sweep(0.912)
+    for bad in ((vb[:1], vtap[:1], va[:1]), (vb, vtap[:2], va), (vb, np.array([0.9, np.nan, 0.9]), va),
+                (np.full(3, 0.9), vtap, va), tap_sweep(1.2), tap_sweep(-0.1), ([], [], [])):
+        with pytest.raises(fit.FitError):
+            fit.tap_share(*bad)
+
+
+def test_string_resistance_of_a_known_sweep():
+    vb = np.linspace(0.6, 1.2, 7)
+    assert fit.string_resistance(vb, np.full(7, 0.9), (vb - 0.9) / 11.9e6) == pytest.approx(11.9e6, rel=1e-9)
+    assert fit.string_resistance(vb[::-1], np.full(7, 0.9), (vb[::-1] - 0.9) / 11.9e6) == pytest.approx(11.9e6,
+                                                                                                      rel=1e-9)
+    for bad in ((vb, np.full(7, 0.9), -(vb - 0.9) / 11.9e6), (vb[:1], np.full(1, 0.9), np.zeros(1)),
+                (vb, np.full(7, 0.9), np.zeros(7)), (vb, np.full(6, 0.9), (vb - 0.9) / 11.9e6),
+                (vb, np.full(7, np.nan), (vb - 0.9) / 11.9e6)):
+        with pytest.raises(fit.FitError):
+            fit.string_resistance(*bad)
+
+
 def test_feedback_fit():
     frequency = 1e3
-    y = 1 / 10.85e6 + 2j * np.pi * frequency * 14.7e-12
-    network = fit.feedback(y, frequency)
-    assert network.rf == pytest.approx(10.85e6)
-    assert network.cf == pytest.approx(14.7e-12)
+    string = tap_to_b(31)
+    y = 1 / (1.001 * string) + 2j * np.pi * frequency * 13.2e-12
+    shares = {code: tap_to_b(code) / string for code in (-32, 0, 31)}
+    network = fit.feedback(string, y, frequency, {code: tap_sweep(share) for code, share in shares.items()})
+    assert network.string == pytest.approx(string)
+    assert network.cf == pytest.approx(13.2e-12)
+    assert network.rf(0) == pytest.approx(108.022 * UNIT, rel=1e-9)
+    assert network.rf(-32) == pytest.approx(97.334 * UNIT, rel=1e-9)
+    assert network.rf(31) == pytest.approx(string, rel=1e-9)
     with pytest.raises(fit.FitError):
-        fit.feedback(-y, frequency)
+        fit.feedback(string, -y, frequency, {code: tap_sweep(share) for code, share in shares.items()})
+    with pytest.raises(fit.FitError):
+        fit.feedback(string, y, frequency, {code: tap_sweep(shares[code]) for code in (0, 31)})
+    swapped = {-32: tap_sweep(shares[0]), 0: tap_sweep(shares[-32]), 31: tap_sweep(shares[31])}
+    with pytest.raises(fit.FitError):
+        fit.feedback(string, y, frequency, swapped)
+
+
+def test_tap_resistance_between_the_measured_codes():
+    network = known_feedback()
+    for code in (-32, -17, -1, 0, 1, 9, 30, 31):
+        assert network.rf(code) == pytest.approx(tap_to_b(code), rel=1e-12)
+        assert network.above(code) == pytest.approx(tap_to_b(31) - tap_to_b(code), rel=1e-9, abs=1e-6)
+    assert network.rf(9) - network.rf(8) == pytest.approx(SEGMENT, rel=1e-9)
+    for bad in (32, -33, 1.5, "3", True, None):
+        with pytest.raises(ValueError):
+            network.rf(bad)
 
 
 def test_trim_fit_and_code():
@@ -99,6 +166,9 @@ def test_trim_fit_and_code():
     assert trim.current(5) == pytest.approx(zero + weights[0] + weights[2])
     assert trim.current(-31) == pytest.approx(zero - 0.95 * weights.sum())
     assert trim.lsb() == pytest.approx(166e-12 * 1.95 / 2)
+    for bad in (32, -32, 2.0):
+        with pytest.raises(ValueError):
+            trim.current(bad)
     with pytest.raises(fit.FitError):
         fit.trim(np.concatenate([[zero], zero - weights, zero + weights]))
     with pytest.raises(fit.FitError):
@@ -106,18 +176,36 @@ def test_trim_fit_and_code():
 
 
 # CHANNEL EQUATIONS
-def test_vout_is_vref_plus_rf_times_sunk_current():
+def test_vout_is_vref_plus_tap_resistance_times_sunk_current():
     channel = ideal_channel()
     sunk = channel.ota.current(VD)
-    assert np.allclose(channel.vout(VD), 0.9 + 10.85e6 * sunk, atol=1e-9)
+    for gain_code in (0, -32, 31, 12):
+        assert np.allclose(channel.vout(VD, gain_code=gain_code), 0.9 + tap_to_b(gain_code) * sunk, atol=1e-9)
     assert channel.vout(0.2) > channel.vout(-0.2)
+    assert channel.vout(0.2, gain_code=31) > channel.vout(0.2, gain_code=0) > channel.vout(0.2, gain_code=-32)
 
 
-def test_vout_with_finite_gain_solves_both_equations():
+def test_vout_with_finite_gain_solves_every_equation():
     channel = ideal_channel(ota=known_ota(go=4e-9), gain=2500, vos=0.7e-3)
-    vout = channel.vout(VD)
-    vsum = 0.9 + 0.7e-3 - (vout - 0.9) / 2500
-    assert np.allclose(vout, vsum + 10.85e6 * channel.ota.current(VD, vsum), atol=1e-12)
+    for code, gain_code in ((0, 0), (5, -7), (-12, 31), (31, -32)):
+        vout = channel.vout(VD, code, gain_code)
+        vtap = 0.9 + 0.7e-3 - (vout - 0.9) / 2500
+        string_current = (vout - vtap) / tap_to_b(gain_code)
+        vsum = vtap - (tap_to_b(31) - tap_to_b(gain_code)) * string_current
+        sunk = channel.ota.current(VD, vsum) + channel.trim.current(code)
+        assert np.allclose(string_current, sunk, rtol=0, atol=1e-17)
+
+
+def test_output_conductance_on_the_moving_summing_node():
+    # ideal op-amp: Is = Iota + go (va - vref) with va = vref - Ra Is, so vout = vref + Rf Iota / (1 + go Ra)
+    go = 4e-9
+    loaded = ideal_channel(ota=known_ota(go=go))
+    for gain_code in (0, -32, 31):
+        above = tap_to_b(31) - tap_to_b(gain_code)
+        expected = 0.9 + tap_to_b(gain_code) * loaded.ota.current(VD) / (1 + go * above)
+        assert np.allclose(loaded.vout(VD, gain_code=gain_code), expected, rtol=0, atol=1e-9)
+    assert loaded.vout(0.25) < ideal_channel().vout(0.25)
+    assert loaded.vout(0.25, gain_code=31) == pytest.approx(float(ideal_channel().vout(0.25, gain_code=31)))
 
 
 def test_best_code_cancels_offset():
@@ -129,6 +217,66 @@ def test_best_code_cancels_offset():
     assert abs(channel.offset(0)) == pytest.approx(8e-3, abs=2e-4)
     shifted = ideal_channel(ota=known_ota(vos=-8e-3))
     assert shifted.best_code() < 0
+
+
+def test_best_code_reads_vd_zero_at_the_gain_code():
+    channel = ideal_channel(ota=known_ota(vos=-6e-3))
+    for gain_code in (-32, 0, 20):
+        code = channel.best_code(gain_code)
+        readings = {trial: abs(float(channel.vout(0.0, trial, gain_code)) - 0.9) for trial in range(-31, 32)}
+        assert readings[code] == min(readings.values())
+        assert code < 0
+    # the offset step is Itrim / gm, so the code does not follow the gain code
+    assert channel.best_code(-32) == channel.best_code(20)
+
+
+# CHARGER'S TEST
+def test_gain_code_from_a_known_slope():
+    assert gain_code_from_slope(1.0) == 0
+    assert gain_code_from_slope(1 / (1 + 5 * GAIN_STEP)) == 5
+    assert gain_code_from_slope(1 / (1 - 7 * GAIN_STEP)) == -7
+    assert gain_code_from_slope(1 / (1 + 10.4 * GAIN_STEP)) == 10
+    assert gain_code_from_slope(1 / (1 + 10.6 * GAIN_STEP)) == 11
+    # halves, exact in binary: (1 / 0.5 - 1) / 0.4 = 2.5 and (1 / 2 - 1) / 0.2 = -2.5
+    assert gain_code_from_slope(0.5, step=0.4) == 3
+    assert gain_code_from_slope(2.0, step=0.2) == -3
+    assert gain_code_from_slope(1 / (1 + 8 * GAIN_STEP), step=2 * GAIN_STEP) == 4
+
+
+def test_gain_code_is_held_to_the_pins():
+    assert gain_code_from_slope(1 / (1 + 31.4 * GAIN_STEP)) == 31
+    assert gain_code_from_slope(1 / (1 + 40 * GAIN_STEP)) == 31
+    assert gain_code_from_slope(1 / (1 - 40 * GAIN_STEP)) == -32
+    assert gain_code_from_slope(0.5) == 31
+    assert gain_code_from_slope(2.0) == -32
+
+
+def test_gain_code_refuses_a_bad_slope():
+    for bad in (0.0, -1.0, np.nan, np.inf, "slope", None):
+        with pytest.raises((ValueError, TypeError)):
+            gain_code_from_slope(bad)
+
+
+def test_slope_between_the_test_inputs():
+    channel = ideal_channel()
+    expected = (channel.vout(0.2) - channel.vout(-0.2)) / 0.4
+    assert channel.slope() == pytest.approx(float(expected), rel=1e-12)
+    ratio = channel.slope(gain_code=-32) / channel.slope()
+    assert ratio == pytest.approx(tap_to_b(-32) / tap_to_b(0), rel=1e-9)
+
+
+def test_factory_trim_of_a_low_and_a_high_gain():
+    for scale, vos in ((0.97, 5e-3), (1.03, -5e-3)):
+        channel = ideal_channel(ota=known_ota(vos=vos))
+        channel.ota.ib *= scale / channel.slope()
+        trim = channel.factory_trim()
+        assert trim.slope == pytest.approx(scale, rel=1e-9)
+        assert trim.gain_code == gain_code_from_slope(scale)
+        assert np.sign(trim.gain_code) == np.sign(1 - scale)
+        assert abs(trim.gain_code) == round(abs(1 / scale - 1) / GAIN_STEP)
+        assert trim.code == channel.best_code(trim.gain_code)
+        assert np.sign(trim.code) == np.sign(vos)
+        assert abs(channel.slope(trim.code, trim.gain_code) - 1) < GAIN_STEP
 
 
 # NOISE
@@ -144,9 +292,24 @@ def test_noise_fit_recovers_white_and_flicker():
 def test_noise_rms_of_white_source():
     channel = ideal_channel()
     channel.noise = Noise(ota_shot=0.0, ota_flicker=0.0, opamp_white=0.0, opamp_flicker=0.0)
+    channel.feedback.cf = 0.0
     gm = channel.ota.gm()
-    resistor = 4 * 1.380649e-23 * 300.15 / 10.85e6 / gm**2
+    resistor = 4 * 1.380649e-23 * 300.15 / tap_to_b(0) / gm**2
     assert channel.noise_rms(0.1, 1e3) == pytest.approx(np.sqrt(resistor * (1e3 - 0.1)), rel=1e-3)
+
+
+def test_noise_of_the_tapped_string_at_one_frequency():
+    channel = ideal_channel(ota=known_ota(go=2e-9))
+    gm, rf, above, string = channel.ota.gm(), tap_to_b(0), tap_to_b(31) - tap_to_b(0), tap_to_b(31)
+    y = 2e-9 + 2j * np.pi * 1e3 * 13.2e-12
+    kt4 = 4 * 1.380649e-23 * 300.15
+    sources = channel.named_sources(np.array([1e3]))
+    tap_to_b_part = kt4 * rf * abs(1 + y * above) ** 2 / (gm * rf) ** 2
+    a_to_tap_part = kt4 * above * abs(y) ** 2 / gm**2
+    assert sources["rf_thermal"][0] == pytest.approx(tap_to_b_part + a_to_tap_part, rel=1e-12)
+    opamp = (4e-13 + 4e-11 / 1e3) * abs(1 + y * string) ** 2 / (gm * rf) ** 2
+    assert sources["opamp_input"][0] == pytest.approx(opamp, rel=1e-12)
+    assert channel.input_density(np.array([1e3]))[0] == pytest.approx(sum(v[0] for v in sources.values()))
 
 
 # SIGN-OFF ENVIRONMENT AND FILES
@@ -187,12 +350,19 @@ def test_temperature_error_sign():
     assert np.all(temperature_error(vin, vin + 0.01) > 0)
 
 
-def test_crossing_of_a_known_line():
-    vd = np.array([-0.01, 0.0, 0.01])
-    assert crossing(vd, 0.9 + 0.98 * (vd - 3e-3), 0.9) == pytest.approx(3e-3)
-    assert crossing(vd[::-1], (0.9 + 0.98 * (vd + 2e-3))[::-1], 0.9) == pytest.approx(-2e-3)
-    with pytest.raises(ValueError):
-        crossing(vd, 0.9 - vd, 0.9)
+def test_offset_from_one_reading():
+    assert offset_from_reading(1e-4, 0.9 + 0.99 * (1e-4 - 2e-3), 0.9, 0.99) == pytest.approx(2e-3, abs=1e-12)
+    assert offset_from_reading(0.0, 0.9 + 1.01 * 3e-3, 0.9, 1.01) == pytest.approx(-3e-3, abs=1e-12)
+    for bad in (0.0, -1.0, np.nan):
+        with pytest.raises(ValueError):
+            offset_from_reading(0.0, 0.9, 0.9, bad)
+
+
+def test_input_lsb_is_trim_step_over_gm():
+    channel = ideal_channel()
+    gm = float(channel.ota.current(0.01) - channel.ota.current(-0.01)) / 0.02
+    assert input_lsb(channel) == pytest.approx(166e-12 / gm, rel=1e-12)
+    assert input_lsb(channel) == pytest.approx(166e-12 / channel.ota.gm(), rel=2e-3)
 
 
 def test_worst_error_of_a_known_shift():
@@ -243,22 +413,60 @@ def test_harness_deck_sets_the_die_temperature_first():
 def test_channel_deck_reads_each_die_temperature_then_goes_back(tmp_path):
     setting = blocks.Setting(tmp_path, tmp_path / "header", tmp_path / "netlist", 1.98, 0.9, 70.0)
     sweep = (0.66, 1.14, 0.08)
-    deck = blocks.channel_deck(setting, [sweep], code=2, zero_sweeps=[(0.89, 0.91, 0.01)], celsius=27.0,
+    deck = blocks.channel_deck(setting, [sweep, (0.9, 0.9, 0.01)], code=2, gain_code=-5, celsius=27.0,
                                die_sweeps=[(0.0, *sweep), (70.0, *sweep)])
-    order = [deck.index(mark) for mark in ("option temp=27", "write channel0.raw", "option temp=0",
-                                            "write die0.raw", "option temp=70", "write die1.raw")]
+    order = [deck.index(mark) for mark in ("option temp=27", "write channel0.raw", "write channel1.raw",
+                                            "option temp=0", "write die0.raw", "option temp=70",
+                                            "write die1.raw")]
     assert order == sorted(order)
-    back = deck.index("option temp=27", order[-1])
-    assert order[-1] < back < deck.index("alter vtrim0 dc = 0") < deck.index("write zero0.raw")
+    assert order[-1] < deck.index("option temp=27", order[-1]) < deck.index("echo channel_done")
+    assert "alter vtrim" not in deck
     plain = blocks.channel_deck(setting, [sweep], die_sweeps=[(0.0, *sweep)])
     assert plain.index("write die0.raw") < plain.index("option temp=70")
 
 
-def test_channel_deck_returns_to_code_zero(tmp_path):
+def test_channel_deck_sets_both_codes(tmp_path):
     setting = blocks.Setting(tmp_path, tmp_path / "header", tmp_path / "netlist", 1.8, 0.9, 27)
-    deck = blocks.channel_deck(setting, [(0.89, 0.91, 0.01)], code=-3, zero_sweeps=[(0.89, 0.91, 0.01)])
-    assert "vtrim5 trim5 0 dc 0" in deck and "vtrim9 trim9 0 dc 1.8" in deck and "vtrim8 trim8 0 dc 1.8" in deck
-    assert deck.index("write channel0.raw") < deck.index("alter vtrim0 dc = 0") < deck.index("write zero0.raw")
+    deck = blocks.channel_deck(setting, [(0.89, 0.91, 0.01)], code=-3, gain_code=-3)
+    offset = {index: "0" for index in range(10)} | {8: "1.8", 9: "1.8"}
+    gain = dict(zip(range(10, 16), ("1.8", "1.8", "1.8", "1.8", "0", "1.8")))
+    for index, level in (offset | gain).items():
+        assert f"vtrim{index} trim{index} 0 dc {level}\n" in deck
+    pins = " ".join(f"trim{index}" for index in range(16))
+    assert f"xdut vdd 0 vin vref vout {pins} julep_therm" in deck
+    assert "vtrim16" not in deck
+    with pytest.raises(ValueError):
+        blocks.channel_deck(setting, [(0.89, 0.91, 0.01)], gain_code=32)
+    with pytest.raises(ValueError):
+        blocks.channel_deck(setting, [(0.89, 0.91, 0.01)], code=-32)
+
+
+def test_gain_code_levels_read_as_twos_complement():
+    assert blocks.gain_levels(0, 1.8) == [0.0] * 6
+    assert blocks.gain_levels(-32, 1.8) == [1.8, 0.0, 0.0, 0.0, 0.0, 0.0]
+    assert blocks.gain_levels(31, 1.8) == [0.0, 1.8, 1.8, 1.8, 1.8, 1.8]
+    assert blocks.gain_levels(-1, 1.8) == [1.8] * 6
+    assert blocks.gain_levels(5, 1.62) == [0.0, 0.0, 0.0, 1.62, 0.0, 1.62]
+    assert blocks.gain_levels(-6, 1.8) == [1.8, 1.8, 1.8, 0.0, 1.8, 0.0]
+    for bad in (32, -33, 2.5, "1"):
+        with pytest.raises(ValueError):
+            blocks.gain_levels(bad, 1.8)
+
+
+def test_harness_deck_reads_the_taps_at_the_end_codes():
+    setting = blocks.Setting(Path("/run"), Path("/run/header"), Path("/run/netlist"), 1.8, 0.9, 27.0)
+    deck = blocks.harness_deck(setting, 0.05, ("ota", "opamp", "feedback"))
+    assert "write opamp.raw vout vinn vinp ifeedback vtap va" in deck
+    assert "vgain5 gain5 0 dc 0\n" in deck and "vgain0 gain0 0 dc 0\n" in deck
+    writes = [index for index in range(len(deck)) if deck.startswith("write taps.raw", index)]
+    assert len(writes) == 2
+    low = deck[deck.index("write feedback.raw"):writes[0]]
+    high = deck[writes[0]:writes[1]]
+    assert "alter vgain5 dc = 1.8" in low and "alter vgain0 dc = 0" in low
+    assert "alter vgain5 dc = 0" in high and "alter vgain0 dc = 1.8" in high
+    back = deck[writes[1]:]
+    assert all(f"alter vgain{bit} dc = 0" in back for bit in range(6))
+    assert ".option reltol=1e-5 gmin=1e-15" in deck
 
 
 def instances(text, subckt):
@@ -280,3 +488,143 @@ def test_harness_keeps_the_channel_instance_order():
     harness = instances(blocks.HARNESS, "jt_blocks")
     assert len(channel) == 6
     assert harness == channel
+
+
+# HARNESS FILES
+def write_ac_raw(path, frequency, admittance):
+    lines = ["Title: * harness test case", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 2",
+             "No. Points: 1", "Variables:", "\t0\tfrequency\tfrequency", "\t1\tyfeedback\tcurrent",
+             "Values:", f" 0\t{frequency:.15e},0.000000000000000e+00",
+             f"\t{admittance.real:.15e},{admittance.imag:.15e}", ""]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_plots(path, plots):
+    """Plots one after another in one file, as appendwrite leaves them."""
+    text = ""
+    for columns in plots:
+        raw_writer.write_raw(path, columns, title="harness test case")
+        text += path.read_text()
+    path.write_text(text)
+
+
+def write_harness_case(folder):
+    """Raw files of one harness run with known blocks: the law of known_ota, an op-amp of gain 2500,
+    the string of known_feedback and binary trim bits."""
+    truth = known_ota()
+    raw_writer.write_raw(folder / "ota.raw", {"vd": VD, "iota": -truth.law(VD), "ibias": np.full(VD.size, -IB / 9),
+                                              "die": np.full(VD.size, 27.0)})
+    raw_writer.write_raw(folder / "ota_output.raw", {"vheld": np.array([0.85, 0.9, 0.95]),
+                                                     "iota": -(1e-11 + 4e-9 * np.array([-0.05, 0.0, 0.05]))})
+    vout = 0.9 - np.linspace(-0.3, 0.3, 7)
+    network = known_feedback()
+    share = dict(zip((-32, 0, 31), network.taps))
+    raw_writer.write_raw(folder / "opamp.raw", {
+        "vout": vout, "vinn": 0.9 + 0.7e-3 - (vout - 0.9) / 2500, "vinp": np.full(7, 0.9),
+        "ifeedback": (vout - 0.9) / network.string, "vtap": vout - share[0] * (vout - 0.9), "va": np.full(7, 0.9)})
+    # the admittance's real part, 0.1 % off here, must not set the string
+    write_ac_raw(folder / "feedback.raw", 1e3, 1 / (1.001 * network.string) + 2j * np.pi * 1e3 * network.cf)
+    ends = np.array([1.2, 0.6])
+    write_plots(folder / "taps.raw", [{"vout": ends, "vtap": ends - share[code] * (ends - 0.9), "va": np.full(2, 0.9)}
+                                      for code in (-32, 31)])
+    weights = 166e-12 * 2.0 ** np.arange(5)
+    currents = np.concatenate([[9e-12], 9e-12 + weights, 9e-12 - weights])
+    write_plots(folder / "trim.raw", [{"itrim": np.array([-current])} for current in currents])
+
+
+def test_harness_files_give_the_known_blocks(tmp_path):
+    write_harness_case(tmp_path)
+    setting = blocks.Setting(tmp_path, tmp_path / "header", tmp_path / "netlist", 1.8, 0.9, 27.0)
+    model = fit.channel(read_harness(setting, ("ota", "opamp", "feedback", "trim")), 0.9, 27.0)
+    network = known_feedback()
+    assert model.feedback.string == pytest.approx(network.string, rel=1e-9)
+    assert model.feedback.cf == pytest.approx(13.2e-12, rel=1e-9)
+    for code in (-32, -3, 0, 17, 31):
+        assert model.feedback.rf(code) == pytest.approx(tap_to_b(code), rel=1e-9)
+    assert model.opamp.gain == pytest.approx(2500, rel=1e-6)
+    assert model.ota.go == pytest.approx(4e-9, rel=1e-6)
+    assert model.trim.lsb() == pytest.approx(166e-12, rel=1e-9)
+
+
+def test_harness_without_a_tap_plot_fails(tmp_path):
+    write_harness_case(tmp_path)
+    setting = blocks.Setting(tmp_path, tmp_path / "header", tmp_path / "netlist", 1.8, 0.9, 27.0)
+    text = (tmp_path / "taps.raw").read_text()
+    (tmp_path / "taps.raw").write_text(text[:text.index("Title:", 1)])
+    with pytest.raises(blocks.SimulationError):
+        read_harness(setting, ("ota", "opamp", "feedback", "trim"))
+    (tmp_path / "taps.raw").write_text(text.replace("1.200000000000000e+00", "1.2e+0x", 1))
+    with pytest.raises(blocks.SimulationError):
+        read_harness(setting, ("ota", "opamp", "feedback", "trim"))
+    (tmp_path / "taps.raw").unlink()
+    with pytest.raises(blocks.SimulationError):
+        read_harness(setting, ("ota", "opamp", "feedback", "trim"))
+
+
+# DIE-TEMPERATURE SPLIT
+BATTERY_VIN = sensor.divider(np.arange(0.0, 60.1, 10.0))[0]
+
+
+def reading(offset=0.0, gain=1.0, bow=0.0):
+    """vout of a channel read as vin: offset in V at vref, gain about vref and a bow at the ends."""
+    vd = BATTERY_VIN - 0.9
+    return BATTERY_VIN, 0.9 + offset + gain * vd + bow * vd**2
+
+
+def test_line_of_a_known_reading():
+    slope, offset = line(*reading(2e-3, 1.01), 0.9)
+    assert slope == pytest.approx(1.01, rel=1e-12) and offset == pytest.approx(2e-3, abs=1e-12)
+    slope, offset = line(*(values[::-1] for values in reading(-1e-3, 0.98)), 0.9)
+    assert slope == pytest.approx(0.98, rel=1e-12) and offset == pytest.approx(-1e-3, abs=1e-12)
+    for bad in ((np.array([0.9]), np.array([0.9])), (BATTERY_VIN, BATTERY_VIN[:3]),
+                (BATTERY_VIN, np.where(BATTERY_VIN > 1, np.nan, BATTERY_VIN))):
+        with pytest.raises(ValueError):
+            line(*bad, 0.9)
+
+
+def test_drift_split_of_an_offset_and_a_gain_in_either_order():
+    vin = BATTERY_VIN
+    offset_c = worst_error(vin, vin + 2e-3)
+    gain_c = worst_error(vin, vin + 0.01 * (vin - 0.9))
+    assert offset_c > 0.2 and gain_c > 0.2
+    for offset_die, gain_die in ((0.0, 70.0), (70.0, 0.0)):
+        sweeps = {27.0: reading(), offset_die: reading(2e-3), gain_die: reading(0.0, 1.01)}
+        figures = drift_figures(sweeps, 0.9)
+        assert figures["offset_drift_c"] == pytest.approx(offset_c, rel=1e-9)
+        assert figures["gain_drift_c"] == pytest.approx(gain_c, rel=1e-9)
+        assert figures["die_share_c"] == pytest.approx(max(offset_c, gain_c), rel=1e-9)
+        assert figures["offset_drift_mv"] == pytest.approx(2.0, rel=1e-9)
+        assert figures["gain_drift_pct"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_drift_split_keeps_the_larger_signed_drift():
+    sweeps = {27.0: reading(1e-3, 1.002), 0.0: reading(-2e-3, 0.99), 70.0: reading(2.5e-3, 1.005)}
+    figures = drift_figures(sweeps, 0.9)
+    assert figures["offset_drift_mv"] == pytest.approx(-3.0, rel=1e-9)
+    assert figures["gain_drift_pct"] == pytest.approx(100 * -0.012 / 1.002, rel=1e-9)
+    swapped = drift_figures({27.0: reading(1e-3, 1.002), 0.0: reading(2.5e-3, 1.005), 70.0: reading(-2e-3, 0.99)}, 0.9)
+    assert swapped == pytest.approx(figures)
+
+
+def test_die_share_is_the_change_of_the_error_itself():
+    # a bow that only one die temperature has is in the share, but in neither drift of the line
+    sweeps = {27.0: reading(), 70.0: reading(bow=0.02)}
+    figures = drift_figures(sweeps, 0.9)
+    vin, vout = reading(bow=0.02)
+    assert figures["die_share_c"] == pytest.approx(worst_error(vin, vout), rel=1e-9)
+    slope, offset = line(vin, vout, 0.9)
+    assert figures["offset_drift_c"] == pytest.approx(worst_error(vin, vin + offset), rel=1e-9)
+
+
+def test_drift_split_refuses_bad_sweeps():
+    with pytest.raises(ValueError):
+        drift_figures({27.0: reading()}, 0.9)
+    with pytest.raises(ValueError):
+        drift_figures({0.0: reading(), 70.0: reading()}, 0.9)
+    vin, vout = reading()
+    with pytest.raises(ValueError):
+        drift_figures({27.0: (vin, vout), 0.0: (vin + 1e-3, vout)}, 0.9)
+    with pytest.raises(ValueError):
+        drift_figures({27.0: (vin, vout), 0.0: (vin[:4], vout[:4])}, 0.9)
+    with pytest.raises(ValueError):
+        drift_figures({27.0: (vin, vout), 0.0: (vin, np.where(vin > 1, np.nan, vout))}, 0.9)
