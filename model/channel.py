@@ -189,18 +189,18 @@ class Channel:
 
     # NOISE
     # At code zero the op-amp's noise vn sits on the tap, and the string's two parts make thermal
-    # noise eb (tap to b) and ea (a to tap). Referred to the input through gm Rf / D, with
-    # D = 1 + go Ra + y Rstring and y the admittance of Cf, each source's share is:
+    # noise eb (tap to b) and ea (a to tap). With y = go + j w Cf at the summing node, each source
+    # referred to the input is:
     #   OTA current   in / gm
-    #   op-amp        vn (1 + (go + y) Rstring) / (gm Rf)
-    #   tap to b      eb (1 + (go + y) Ra) / (gm Rf)
-    #   a to tap      ea (go + y) / gm
+    #   op-amp        vn (1 + y Rstring) / (gm Rf)
+    #   tap to b      eb (1 + y Ra) / (gm Rf)
+    #   a to tap      ea y / gm
     def named_sources(self, frequency):
         """Input-referred density of each source at gain code zero, V^2/Hz."""
         f = np.asarray(frequency, dtype=float)
-        gm, go = self.ota.gm(), self.ota.go
+        gm = self.ota.gm()
         rf, ra, string = self.feedback.rf(), self.feedback.above(), self.feedback.string
-        y = go + 2j * np.pi * f * self.feedback.cf
+        y = self.ota.go + 2j * np.pi * f * self.feedback.cf
         thermal = 4 * BOLTZMANN * (self.celsius + KELVIN)
         return {
             "ota_shot": self.noise.ota_shot / gm**2 + 0 * f,
