@@ -108,6 +108,7 @@ def print_parameters(model):
     figure("go_ns", 1e9 * ota.go)
     figure("rf_mohm", 1e-6 * model.feedback.rf())
     figure("string_mohm", 1e-6 * model.feedback.string)
+    figure("string_leak_pa", 1e12 * model.feedback.leak)
     figure("cf_pf", 1e12 * model.feedback.cf)
     figure("opamp_gain_db", 20 * np.log10(model.opamp.gain))
     figure("opamp_vos_mv", 1e3 * model.opamp.vos)

@@ -109,6 +109,7 @@ class Feedback:
     string: float  # a to b, the whole tapped string, ohm
     cf: float  # across the whole string, F
     taps: tuple  # tap to b over the string at the lowest gain code, code zero and the highest
+    leak: float = 0.0  # lost to the switches' junctions, lumped at a, A
 
     def rf(self, gain_code=0):
         """Resistance from the selected tap to b.
@@ -147,14 +148,14 @@ class Channel:
         """Settled output for an input vd at an offset code and a gain code.
 
         The op-amp holds the selected tap at vtap = vref + vos - (vout - vref) / A, and the whole
-        string carries what the OTA and trim block sink, Is. So vout = vtap + Rf Is, with Rf from the
-        tap to b, and the summing node sits at va = vtap - Ra Is, with Ra from a to the tap. The OTA's
-        current follows va through go about vheld: Is = Iota(vd) + Itrim + go (va - vheld).
-        Every equation is linear in vout.
+        string carries what the OTA, the trim block and its own leak sink, Is. So vout = vtap + Rf Is,
+        with Rf from the tap to b, and the summing node sits at va = vtap - Ra Is, with Ra from a to
+        the tap. The OTA's current follows va through go about vheld:
+        Is = Iota(vd) + Itrim + Ileak + go (va - vheld). Every equation is linear in vout.
         """
         ota, gain = self.ota, self.opamp.gain
         rf, ra = self.feedback.rf(gain_code), self.feedback.above(gain_code)
-        sink = ota.current(vd) + self.trim.current(code) - ota.go * ota.vheld
+        sink = ota.current(vd) + self.trim.current(code) + self.feedback.leak - ota.go * ota.vheld
 
         # Is = (sink + go vtap) / (1 + go Ra), so vout = loading vtap + share sink
         share = rf / (1 + ota.go * ra)

@@ -85,25 +85,29 @@ def tap_share(vb, vtap, va):
     return share
 
 
-def string_resistance(vb, va, current):
-    """The whole string, a to b, from the DC sweep of b with a held.
+def string(vb, va, current):
+    """Resistance of the whole string, a to b, and the current that it loses to the switches'
+    junctions, from the DC sweep of b with a held.
 
-    The admittance at 1 kHz reads it 0.01 % low through the poly's own capacitance to the
-    substrate, and the gain trim is judged finer than that.
+    The admittance at 1 kHz reads the resistance 0.01 % low through the poly's own capacitance to
+    the substrate, and the gain trim is judged finer than that. The junctions' leakage lands on the
+    taps, next to a, so it is lumped there: the current that a gives the string with b at a's
+    voltage (46 pA at ff_hot, under 1 pA at tt).
     """
     vb, va, current = (np.asarray(values, float) for values in (vb, va, current))
     _finite(vb, va, current)
     if not len(vb) == len(va) == len(current) >= 2 or np.ptp(current) <= 0:
         raise FitError("the string sweep needs two points or more with a current that moves")
-    resistance = float(np.polyfit(current, vb - va, 1)[0])
-    if resistance <= 0:
-        raise FitError(f"string resistance {resistance:.3g} ohm is not positive")
-    return resistance
+    conductance, at_zero = np.polyfit(vb - va, current, 1)
+    if conductance <= 0:
+        raise FitError(f"string conductance {conductance:.3g} S is not positive")
+    return float(1 / conductance), float(-at_zero)
 
 
-def feedback(string, admittance, frequency, taps):
-    """Cf from the feedback block's admittance at one frequency, with the string's resistance, and the
-    tap shares at the lowest gain code, code zero and the highest, from {code: (vb, vtap, va)}."""
+def feedback(resistance, leak, admittance, frequency, taps):
+    """Cf from the feedback block's admittance at one frequency, with the string's resistance and
+    leak, and the tap shares at the lowest gain code, code zero and the highest, from
+    {code: (vb, vtap, va)}."""
     y = complex(admittance)
     if y.real <= 0 or y.imag <= 0:
         raise FitError(f"feedback admittance {y:.3g} S is not a resistor and capacitor")
@@ -114,7 +118,7 @@ def feedback(string, admittance, frequency, taps):
     shares = tuple(tap_share(*taps[code]) for code in (low, 0, high))
     if not shares[0] < shares[1] < shares[2]:
         raise FitError(f"tap shares {shares} do not rise with the gain code")
-    return Feedback(string=string, cf=y.imag / (2 * np.pi * frequency), taps=shares)
+    return Feedback(string=resistance, cf=y.imag / (2 * np.pi * frequency), taps=shares, leak=leak)
 
 
 def trim(currents):
@@ -162,7 +166,7 @@ def channel(blocks, vref, celsius):
         ota=ota(blocks["vd"], blocks["isink"], blocks["ibias"], vref, go),
         trim=trim(blocks["trim"]),
         opamp=opamp(blocks["vout"], blocks["vinn"], blocks["vinp"], vref),
-        feedback=feedback(string_resistance(blocks["vout"], blocks["taps"][0][2], blocks["ifeedback"]),
+        feedback=feedback(*string(blocks["vout"], blocks["taps"][0][2], blocks["ifeedback"]),
                           blocks["admittance"], blocks["admittance_hz"], blocks["taps"]),
         noise=noise(*blocks["noise"]) if "noise" in blocks else None,
         vref=vref,

@@ -115,16 +115,18 @@ def test_tap_share_refuses_bad_sweeps():
             fit.tap_share(*bad)
 
 
-def test_string_resistance_of_a_known_sweep():
+def test_string_of_a_known_sweep():
     vb = np.linspace(0.6, 1.2, 7)
-    assert fit.string_resistance(vb, np.full(7, 0.9), (vb - 0.9) / 11.9e6) == pytest.approx(11.9e6, rel=1e-9)
-    assert fit.string_resistance(vb[::-1], np.full(7, 0.9), (vb[::-1] - 0.9) / 11.9e6) == pytest.approx(11.9e6,
-                                                                                                      rel=1e-9)
-    for bad in ((vb, np.full(7, 0.9), -(vb - 0.9) / 11.9e6), (vb[:1], np.full(1, 0.9), np.zeros(1)),
-                (vb, np.full(7, 0.9), np.zeros(7)), (vb, np.full(6, 0.9), (vb - 0.9) / 11.9e6),
-                (vb, np.full(7, np.nan), (vb - 0.9) / 11.9e6)):
+    va = np.full(7, 0.9)
+    resistance, leak = fit.string(vb, va, (vb - 0.9) / 11.9e6)
+    assert resistance == pytest.approx(11.9e6, rel=1e-9) and leak == pytest.approx(0.0, abs=1e-18)
+    # a gives the string 45 pA with b at its voltage, which the string loses
+    resistance, leak = fit.string(vb[::-1], va, (vb[::-1] - 0.9) / 11.9e6 - 45e-12)
+    assert resistance == pytest.approx(11.9e6, rel=1e-9) and leak == pytest.approx(45e-12, rel=1e-6)
+    for bad in ((vb, va, -(vb - 0.9) / 11.9e6), (vb[:1], va[:1], np.zeros(1)), (vb, va, np.zeros(7)),
+                (vb, va[:6], (vb - 0.9) / 11.9e6), (vb, np.full(7, np.nan), (vb - 0.9) / 11.9e6)):
         with pytest.raises(fit.FitError):
-            fit.string_resistance(*bad)
+            fit.string(*bad)
 
 
 def test_feedback_fit():
@@ -132,19 +134,19 @@ def test_feedback_fit():
     string = tap_to_b(31)
     y = 1 / (1.001 * string) + 2j * np.pi * frequency * 13.2e-12
     shares = {code: tap_to_b(code) / string for code in (-32, 0, 31)}
-    network = fit.feedback(string, y, frequency, {code: tap_sweep(share) for code, share in shares.items()})
+    network = fit.feedback(string, 0.0, y, frequency, {code: tap_sweep(share) for code, share in shares.items()})
     assert network.string == pytest.approx(string)
     assert network.cf == pytest.approx(13.2e-12)
     assert network.rf(0) == pytest.approx(108.022 * UNIT, rel=1e-9)
     assert network.rf(-32) == pytest.approx(97.334 * UNIT, rel=1e-9)
     assert network.rf(31) == pytest.approx(string, rel=1e-9)
     with pytest.raises(fit.FitError):
-        fit.feedback(string, -y, frequency, {code: tap_sweep(share) for code, share in shares.items()})
+        fit.feedback(string, 0.0, -y, frequency, {code: tap_sweep(share) for code, share in shares.items()})
     with pytest.raises(fit.FitError):
-        fit.feedback(string, y, frequency, {code: tap_sweep(shares[code]) for code in (0, 31)})
+        fit.feedback(string, 0.0, y, frequency, {code: tap_sweep(shares[code]) for code in (0, 31)})
     swapped = {-32: tap_sweep(shares[0]), 0: tap_sweep(shares[-32]), 31: tap_sweep(shares[31])}
     with pytest.raises(fit.FitError):
-        fit.feedback(string, y, frequency, swapped)
+        fit.feedback(string, 0.0, y, frequency, swapped)
 
 
 def test_tap_resistance_between_the_measured_codes():
@@ -194,6 +196,14 @@ def test_vout_with_finite_gain_solves_every_equation():
         vsum = vtap - (tap_to_b(31) - tap_to_b(gain_code)) * string_current
         sunk = channel.ota.current(VD, vsum) + channel.trim.current(code)
         assert np.allclose(string_current, sunk, rtol=0, atol=1e-17)
+
+
+def test_string_leak_adds_to_the_sunk_current():
+    channel = ideal_channel()
+    dry = channel.vout(VD, 3, -9)
+    channel.feedback.leak = 45e-12
+    assert np.allclose(channel.vout(VD, 3, -9) - dry, tap_to_b(-9) * 45e-12, rtol=1e-9, atol=0)
+    assert tap_to_b(-9) * 45e-12 > 0.4e-3
 
 
 def test_output_conductance_on_the_moving_summing_node():
@@ -521,7 +531,7 @@ def write_harness_case(folder):
     share = dict(zip((-32, 0, 31), network.taps))
     raw_writer.write_raw(folder / "opamp.raw", {
         "vout": vout, "vinn": 0.9 + 0.7e-3 - (vout - 0.9) / 2500, "vinp": np.full(7, 0.9),
-        "ifeedback": (vout - 0.9) / network.string, "vtap": vout - share[0] * (vout - 0.9), "va": np.full(7, 0.9)})
+        "ifeedback": (vout - 0.9) / network.string - 30e-12, "vtap": vout - share[0] * (vout - 0.9), "va": np.full(7, 0.9)})
     # the admittance's real part, 0.1 % off here, must not set the string
     write_ac_raw(folder / "feedback.raw", 1e3, 1 / (1.001 * network.string) + 2j * np.pi * 1e3 * network.cf)
     ends = np.array([1.2, 0.6])
@@ -539,6 +549,7 @@ def test_harness_files_give_the_known_blocks(tmp_path):
     network = known_feedback()
     assert model.feedback.string == pytest.approx(network.string, rel=1e-9)
     assert model.feedback.cf == pytest.approx(13.2e-12, rel=1e-9)
+    assert model.feedback.leak == pytest.approx(30e-12, rel=1e-6)
     for code in (-32, -3, 0, 17, 31):
         assert model.feedback.rf(code) == pytest.approx(tap_to_b(code), rel=1e-9)
     assert model.opamp.gain == pytest.approx(2500, rel=1e-6)
