@@ -114,8 +114,8 @@ def die_histogram(results, path):
             axes[1].hist(values, bins=25, histtype="step", linestyle=style,
                          label=f"{corner}, {name.split('_')[0]}")
     axes[0].axvline(DIE_LIMIT, color="grey", linestyle="--", linewidth=0.8)
-    axes[0].set_xlabel("worst battery-temperature error, die 0, 27 and 70 C (C)")
-    axes[1].set_xlabel("drift from die 27 C at the trimmed codes, worst of 0 to 60 C (C)")
+    axes[0].set_xlabel("worst error, die 0, 27 and 70 C (C)")
+    axes[1].set_xlabel("drift from die 27 C, worst over the battery (C)")
     axes[0].set_ylabel("samples")
     for axis in axes:
         axis.legend(fontsize=8)
