@@ -268,7 +268,8 @@ def run_population(setting):
     vin = sensor.divider(BATTERY_C)[0]
     vd = vin - setting.vcm
 
-    # MODEL: the test's codes; the firmware reads vout as vin, at unity gain about vref
+    # TEST ON THE MODEL
+    # The firmware reads vout as vin, at unity gain about vref.
     trim = model.factory_trim()
     code, gain_code = trim.code, trim.gain_code
     figure("test_slope", trim.slope)
@@ -279,8 +280,9 @@ def run_population(setting):
     figure("offset_model_mv", 1e3 * model.offset())
     figure("residual_model_mv", 1e3 * model.offset(code, gain_code))
 
-    # TRANSISTORS: at the test's codes, the battery range and vd = 0 at TRIM_CELSIUS, then the
-    # battery range at the other die temperatures, all in one run
+    # TRANSISTORS AT THE TEST'S CODES
+    # One run reads the battery range and vd = 0 at TRIM_CELSIUS, then the battery range at each
+    # other die temperature.
     low, high = float(vin[0]), float(vin[-1])
     step = (high - low) / (len(vin) - 1)
     others = [celsius for celsius in DIE_CELSIUS if celsius != TRIM_CELSIUS]
@@ -301,7 +303,7 @@ def run_population(setting):
     figure("residual_lsb", abs(residual) / input_lsb(model))
     figure("model_gap_c", float(np.max(np.abs(predicted - measured))))
 
-    # DIE TEMPERATURE: the reading at each, with the codes of TRIM_CELSIUS
+    # DIE TEMPERATURE
     sweeps = {TRIM_CELSIUS: (vin_battery, vout_battery)}
     for celsius, (vd_die, vout_die) in zip(others, curves[2:]):
         sweeps[celsius] = (vd_die + setting.vcm, vout_die)
