@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from model.channel import TRIM_BITS, Channel, Feedback, Noise, Opamp, Ota, Trim
+from model.channel import GAIN_CODES, TRIM_BITS, Channel, Feedback, Noise, Opamp, Ota, Trim
 
 MIRROR_RATIO = 9  # tail current over the bias current into the OTA
 
@@ -67,12 +67,58 @@ def opamp(vout, vinn, vinp, vref):
     return Opamp(gain=-1 / slope, vos=intercept)
 
 
-def feedback(admittance, frequency):
-    """Rf and Cf from the feedback block's admittance at one frequency."""
+def tap_share(vb, vtap, va):
+    """Resistance from the selected tap to b over the whole string's, from a sweep of b with a held.
+
+    The tap carries no current, so the string divides vb - va at the tap.
+    """
+    vb, vtap, va = (np.asarray(values, float) for values in (vb, vtap, va))
+    _finite(vb, vtap, va)
+    if not len(vb) == len(vtap) == len(va) >= 2:
+        raise FitError("a tap sweep needs two points or more of vb, vtap and va")
+    across = vb - va
+    if np.ptp(across) < 1e-3:
+        raise FitError("the tap sweep does not move b against a")
+    share = float(np.polyfit(across, vb - vtap, 1)[0])
+    if not 0 < share <= 1 + 1e-6:
+        raise FitError(f"tap share {share:.4g} is not between a and b")
+    return share
+
+
+def string(vb, va, current):
+    """Resistance of the whole string, a to b, and the current that it loses to the switches'
+    junctions, from the DC sweep of b with a held.
+
+    The admittance at 1 kHz reads the resistance 0.01 % low through the poly's own capacitance to
+    the substrate, and the gain trim is judged finer than that. The junctions' leakage lands on the
+    taps, next to a, so it is lumped there: the current that a gives the string with b at a's
+    voltage (46 pA at ff_hot, under 1 pA at tt).
+    """
+    vb, va, current = (np.asarray(values, float) for values in (vb, va, current))
+    _finite(vb, va, current)
+    if not len(vb) == len(va) == len(current) >= 2 or np.ptp(current) <= 0:
+        raise FitError("the string sweep needs two points or more with a current that moves")
+    conductance, at_zero = np.polyfit(vb - va, current, 1)
+    if conductance <= 0:
+        raise FitError(f"string conductance {conductance:.3g} S is not positive")
+    return float(1 / conductance), float(-at_zero)
+
+
+def feedback(resistance, leak, admittance, frequency, taps):
+    """Cf from the feedback block's admittance at one frequency, with the string's resistance and
+    leak, and the tap shares at the lowest gain code, code zero and the highest, from
+    {code: (vb, vtap, va)}."""
     y = complex(admittance)
     if y.real <= 0 or y.imag <= 0:
         raise FitError(f"feedback admittance {y:.3g} S is not a resistor and capacitor")
-    return Feedback(rf=1 / y.real, cf=y.imag / (2 * np.pi * frequency))
+    low, high = GAIN_CODES
+    missing = [code for code in (low, 0, high) if code not in taps]
+    if missing:
+        raise FitError(f"no tap sweep at gain code {', '.join(map(str, missing))}")
+    shares = tuple(tap_share(*taps[code]) for code in (low, 0, high))
+    if not shares[0] < shares[1] < shares[2]:
+        raise FitError(f"tap shares {shares} do not rise with the gain code")
+    return Feedback(string=resistance, cf=y.imag / (2 * np.pi * frequency), taps=shares, leak=leak)
 
 
 def trim(currents):
@@ -120,7 +166,8 @@ def channel(blocks, vref, celsius):
         ota=ota(blocks["vd"], blocks["isink"], blocks["ibias"], vref, go),
         trim=trim(blocks["trim"]),
         opamp=opamp(blocks["vout"], blocks["vinn"], blocks["vinp"], vref),
-        feedback=feedback(blocks["admittance"], blocks["admittance_hz"]),
+        feedback=feedback(*string(blocks["vout"], blocks["taps"][0][2], blocks["ifeedback"]),
+                          blocks["admittance"], blocks["admittance_hz"], blocks["taps"]),
         noise=noise(*blocks["noise"]) if "noise" in blocks else None,
         vref=vref,
         celsius=celsius,
