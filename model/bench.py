@@ -22,36 +22,42 @@ def harness_results(setting, parts=blocks.ALL_PARTS, ota_step=0.01, celsius=None
     for stale in setting.folder.glob("*.raw"):
         stale.unlink()
     blocks.run(setting, blocks.harness_deck(setting, ota_step, parts, celsius), "harness", "harness_done")
-    return read_harness(setting, parts, celsius)
+    return read_harness(setting, parts, celsius, ota_step)
 
 
-def read_harness(setting, parts=blocks.ALL_PARTS, celsius=None):
+def read_harness(setting, parts=blocks.ALL_PARTS, celsius=None, ota_step=0.01):
     """What the fits need, from the raw files of one harness run."""
-    ota = blocks.plot(setting, "ota.raw")
-    check_die(ota, setting.temp if celsius is None else celsius)
+    sweep = blocks.plot(setting, "blocks.raw")
+    check_die(sweep, setting.temp if celsius is None else celsius)
     held = blocks.plot(setting, "ota_output.raw")
     result = {
-        "vd": blocks.vector(ota, "vd"),
-        "isink": -blocks.vector(ota, "iota"),
-        "ibias": blocks.vector(ota, "ibias"),
+        "vd": blocks.vector(sweep, "vd"),
+        "isink": -blocks.vector(sweep, "iota"),
+        "ibias": blocks.vector(sweep, "ibias"),
         "vheld": blocks.vector(held, "vheld"),
         "isink_held": -blocks.vector(held, "iota"),
     }
     if parts == ("ota",):
         return result
 
-    amp = blocks.plot(setting, "opamp.raw")
+    count = len(result["vd"])
+    planned = int(round(0.5 / ota_step)) + 1
+    if count != planned:
+        raise SimulationError(f"blocks sweep has {count} points, not the {planned} planned")
+    plan = blocks.SweepPlan.build(setting.vcm - 0.25, ota_step, count, setting.vcm)
+    codes = plan.gain_at()
+    columns = {name: np.real(np.asarray(blocks.vector(sweep, name)))
+               for name in ("vout", "vinn", "vinp", "ifeedback", "vtap", "va", "itrim")}
+    zero = codes == 0
+    taps = {code: tuple(columns[name][codes == code] for name in ("vout", "vtap", "va"))
+            for code in [0] + list(GAIN_CODES)}
+    trim = [-float(columns["itrim"][plan.trim_zero])] + [-float(columns["itrim"][index]) for _, index in plan.trim]
     admittance = blocks.plot(setting, "feedback.raw")
-    trim = [-float(blocks.vector(blocks.plot(setting, "trim.raw", index), "itrim")[0])
-            for index in range(1 + 2 * blocks.TRIM_BITS)]
-    taps = {0: tap_sweep(amp)}
-    for index, gain_code in enumerate(GAIN_CODES):
-        taps[gain_code] = tap_sweep(blocks.plot(setting, "taps.raw", index))
     result.update({
-        "vout": blocks.vector(amp, "vout"),
-        "vinn": blocks.vector(amp, "vinn"),
-        "vinp": blocks.vector(amp, "vinp"),
-        "ifeedback": blocks.vector(amp, "ifeedback"),
+        "vout": columns["vout"][zero],
+        "vinn": columns["vinn"][zero],
+        "vinp": columns["vinp"][zero],
+        "ifeedback": columns["ifeedback"][zero],
         "admittance": blocks.vector(admittance, "yfeedback")[0],
         "admittance_hz": float(np.real(blocks.vector(admittance, "frequency")[0])),
         "taps": taps,
@@ -65,11 +71,6 @@ def read_harness(setting, parts=blocks.ALL_PARTS, celsius=None):
                            np.real(blocks.vector(amp_noise, "frequency")),
                            np.abs(blocks.vector(amp_noise, "amp_density")))
     return result
-
-
-def tap_sweep(plot):
-    """b, the selected tap and a of one sweep of the string."""
-    return tuple(np.real(blocks.vector(plot, name)) for name in ("vout", "vtap", "va"))
 
 
 def channel_sweep(setting, sweeps, code=0, gain_code=0, with_noise=False, celsius=None, die_sweeps=()):

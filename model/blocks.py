@@ -105,12 +105,77 @@ xblocks vdd 0 vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enabl
 vsense_ib ib_bias ib_ota dc 0
 vota ota_out 0 dc {vcm}
 vtrim trim_out 0 dc {vcm}
-vshift amp_inn amp_out dc 0 ac 1
+vshift amp_inn shift dc 0 ac 1
+eshift shift amp_out source reference {shift_gain}
 vfeedback fb_a 0 dc {vcm}
 cadc amp_out 0 2p
 hota ota_noise 0 vota 1
 {code_sources}
 """
+
+
+# BLOCKS SWEEP
+# Every DC point of the harness costs a whole operating point of all the blocks, so the blocks
+# share one sweep of the divider. The op-amp's output level follows it through eshift, and the
+# trim and gain pins are set at one point each by sources that watch the divider: every trim bit
+# alone at a point of its own, and each end gain code at two points with unlike op-amp outputs.
+# The point at vcm keeps every code at zero, because the AC and noise analyses run there.
+SHIFT_SPAN = 0.3
+
+
+@dataclass
+class SweepPlan:
+    """Where each code sits on the blocks sweep, by point index."""
+
+    points: np.ndarray
+    trim: list  # (side, bit) of each trim bit, in the order of fit.trim, with its point
+    trim_zero: int
+    gain: dict  # gain code: its two points
+
+    @classmethod
+    def build(cls, low, step, count, vcm):
+        points = low + step * np.arange(count)
+        centre = [index for index in range(count) if abs(points[index] - vcm) < step / 4]
+        free = [index for index in range(count) if index not in centre]
+        bits = [(side, bit) for side in ("up", "dn") for bit in range(TRIM_BITS)]
+        if len(free) < len(bits) + (0 if centre else 1) or len(free) < 4:
+            raise SimulationError(f"the blocks sweep has {count} points, too few for one trim bit a point")
+        trim_zero = centre[0] if centre else free[0]
+        trim_points = [index for index in free if index != trim_zero][:len(bits)]
+        low_code, high_code = GAIN_CODES
+        gain = {low_code: (free[0], free[-1]), high_code: (free[1], free[-2])}
+        return cls(points=points, trim=list(zip(bits, trim_points)), trim_zero=trim_zero, gain=gain)
+
+    def gain_at(self):
+        """Gain code of every point."""
+        codes = np.zeros(len(self.points), dtype=int)
+        for code, indices in self.gain.items():
+            codes[list(indices)] = code
+        return codes
+
+
+def _near(points, step):
+    return " || ".join(f"abs(v(source) - {point:.6f}) < {step / 4:.6f}" for point in points)
+
+
+def sweep_sources(plan, step, vdd):
+    """Pin sources of the blocks sweep: each is vdd at its own points and 0 elsewhere."""
+    lines = []
+    by_bit = dict(plan.trim)
+    for side in ("up", "dn"):
+        for bit in range(TRIM_BITS):
+            point = plan.points[by_bit[(side, bit)]]
+            lines.append(f"b{side}{bit} {side}{bit} 0 v = ({_near([point], step)}) ? {vdd:g} : 0")
+    word_points = {bit: [] for bit in range(GAIN_BITS)}
+    for code, indices in plan.gain.items():
+        levels = gain_levels(code, vdd)
+        for bit, level in zip(reversed(range(GAIN_BITS)), levels):
+            if level > 0:
+                word_points[bit] += [plan.points[index] for index in indices]
+    for bit in range(GAIN_BITS):
+        near = _near(word_points[bit], step) if word_points[bit] else "0"
+        lines.append(f"bgain{bit} gain{bit} 0 v = ({near}) ? {vdd:g} : 0")
+    return "\n".join(lines)
 
 
 ALL_PARTS = ("ota", "opamp", "feedback", "trim", "noise")
@@ -128,83 +193,76 @@ def die_lines(celsius):
 
 
 def harness_deck(setting, ota_step=0.01, parts=ALL_PARTS, celsius=None):
-    """Block harness at the header's temperature, or at celsius when given."""
-    sources = "\n".join([f"v{side}{bit} {side}{bit} 0 dc 0" for side in ("up", "dn") for bit in range(TRIM_BITS)]
-                        + [f"vgain{bit} gain{bit} 0 dc 0" for bit in range(GAIN_BITS)])
-    body = HARNESS.format(vdd=setting.vdd, vcm=setting.vcm, code_sources=sources, die_probe=DIE_PROBE)
-    low, high = setting.vcm - 0.25, setting.vcm + 0.25
-    analyses = {}
+    """Block harness at the header's temperature, or at celsius when given.
 
-    # OTA: vin over the span with its output held at vcm, then the held voltage moved at vd = 0
-    analyses["ota"] = [
-        f"dc vdivider {low:.4f} {high + 1e-9:.4f} {ota_step}",
+    The OTA alone sweeps the divider on its own. With the other blocks, one blocks sweep (see
+    SweepPlan) gives the OTA law, the op-amp, the string's taps and the trim bits together.
+    """
+    low, high = setting.vcm - 0.25, setting.vcm + 0.25
+    count = int(round((high - low) / ota_step)) + 1
+    shared = parts != ("ota",)
+    if shared:
+        plan = SweepPlan.build(low, ota_step, count, setting.vcm)
+        sources = sweep_sources(plan, ota_step, setting.vdd)
+    else:
+        sources = "\n".join([f"v{side}{bit} {side}{bit} 0 dc 0" for side in ("up", "dn") for bit in range(TRIM_BITS)]
+                            + [f"vgain{bit} gain{bit} 0 dc 0" for bit in range(GAIN_BITS)])
+    shift_gain = 2 * SHIFT_SPAN / (high - low) if shared else 0
+    body = HARNESS.format(vdd=setting.vdd, vcm=setting.vcm, code_sources=sources, die_probe=DIE_PROBE,
+                          shift_gain=f"{shift_gain:g}")
+    sweep = f"dc vdivider {low:.4f} {high + 1e-9:.4f} {ota_step}"
+    control = [".control", "set wr_singlescale", "save all"] + die_lines(celsius)
+
+    # OTA: vin over the span with its output held at vcm (and, shared, every other block on its own bench)
+    control += [
+        sweep,
         "let vd = v(vin) - v(vref)",
         "let iota = i(vota)",
         "let ibias = i(vsense_ib)",
         "let die = @rdie[temp] + 0 * vd",
-        "write ota.raw vd iota ibias die",
+    ]
+    if shared:
+        control += [
+            "let vout = v(amp_out)",
+            "let vinn = v(amp_inn)",
+            "let vinp = v(vref)",
+            "let ifeedback = i(vfeedback)",
+            "let vtap = v(fb_tap)",
+            "let va = v(fb_a)",
+            "let itrim = i(vtrim)",
+            "write blocks.raw vd iota ibias die vout vinn vinp ifeedback vtap va itrim",
+        ]
+    else:
+        control += ["write blocks.raw vd iota ibias die"]
+
+    # OTA output conductance: the held voltage moved at vd = 0, where every code is zero
+    control += [
         f"dc vota {setting.vcm - 0.05:.4f} {setting.vcm + 0.05 + 1e-9:.4f} 0.05",
         "let vheld = v(ota_out)",
         "let iota = i(vota)",
         "write ota_output.raw vheld iota",
     ]
 
-    # OP-AMP: output level set through vshift, the string to vcm as its load, gain code zero
-    analyses["opamp"] = [
-        "dc vshift -0.3 0.3 0.1",
-        "let vout = v(amp_out)",
-        "let vinn = v(amp_inn)",
-        "let vinp = v(vref)",
-        "let ifeedback = i(vfeedback)",
-        "let vtap = v(fb_tap)",
-        "let va = v(fb_a)",
-        "write opamp.raw vout vinn vinp ifeedback vtap va",
-    ]
-
-    # FEEDBACK: admittance of the string and Cf at 1 kHz, driven by the op-amp output, then the
-    # tap at each end code over the ends of the op-amp sweep, one plot a code in taps.raw
-    analyses["feedback"] = [
-        "ac lin 1 1k 1k",
-        "let yfeedback = i(vfeedback) / v(amp_out)",
-        "write feedback.raw yfeedback",
-        "set appendwrite",
-    ]
-    for gain_code in GAIN_CODES:
-        levels = gain_levels(gain_code, setting.vdd)
-        analyses["feedback"] += [f"alter vgain{bit} dc = {level:g}"
-                                 for bit, level in zip(reversed(range(GAIN_BITS)), levels)]
-        analyses["feedback"] += ["dc vshift -0.3 0.3 0.6",
-                                 "let vout = v(amp_out)",
-                                 "let vtap = v(fb_tap)",
-                                 "let va = v(fb_a)",
-                                 "write taps.raw vout vtap va"]
-    analyses["feedback"] += [f"alter vgain{bit} dc = 0" for bit in range(GAIN_BITS)]
-    analyses["feedback"] += ["unset appendwrite"]
-
-    # TRIM: code zero, then one bit at a time, one plot each in trim.raw
-    analyses["trim"] = ["set appendwrite", "op", "let itrim = i(vtrim)", "write trim.raw itrim"]
-    for side in ("up", "dn"):
-        for bit in range(TRIM_BITS):
-            analyses["trim"] += [f"alter v{side}{bit} dc = {setting.vdd}", "op",
-                                 "let itrim = i(vtrim)", "write trim.raw itrim",
-                                 f"alter v{side}{bit} dc = 0"]
-    analyses["trim"] += ["unset appendwrite"]
+    # FEEDBACK: admittance of the string and Cf at 1 kHz, driven by the op-amp output
+    if "feedback" in parts:
+        control += [
+            "ac lin 1 1k 1k",
+            "let yfeedback = i(vfeedback) / v(amp_out)",
+            "write feedback.raw yfeedback",
+        ]
 
     # NOISE: the OTA's output current, read through hota, and the op-amp referred to vshift
-    analyses["noise"] = [
-        "noise v(ota_noise) vdivider dec 10 0.1 1k",
-        "setplot previous",
-        "let ota_density = onoise_spectrum",
-        "write ota_noise.raw ota_density",
-        "noise v(amp_out) vshift dec 10 0.1 1k",
-        "setplot previous",
-        "let amp_density = inoise_spectrum",
-        "write opamp_noise.raw amp_density",
-    ]
-
-    control = [".control", "set wr_singlescale", "save all"] + die_lines(celsius)
-    for part in parts:
-        control += analyses[part]
+    if "noise" in parts:
+        control += [
+            "noise v(ota_noise) vdivider dec 10 0.1 1k",
+            "setplot previous",
+            "let ota_density = onoise_spectrum",
+            "write ota_noise.raw ota_density",
+            "noise v(amp_out) vshift dec 10 0.1 1k",
+            "setplot previous",
+            "let amp_density = inoise_spectrum",
+            "write opamp_noise.raw amp_density",
+        ]
     control += ["echo harness_done", ".endc", ".end"]
     return _preamble(setting, "julep-therm model: block harness") + body + "\n".join(control) + "\n"
 

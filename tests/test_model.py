@@ -416,8 +416,11 @@ def test_harness_deck_sets_the_die_temperature_first():
     setting = blocks.Setting(Path("/run"), Path("/run/header"), Path("/run/netlist"), 1.62, 0.9, 0.0)
     deck = blocks.harness_deck(setting, 0.05, ("ota", "trim"), celsius=27.0)
     assert deck.index("option temp=27") < deck.index("dc vdivider")
-    assert "write ota.raw vd iota ibias die" in deck
-    assert "option temp" not in blocks.harness_deck(setting, 0.05, ("ota",))
+    assert "write blocks.raw vd iota ibias die vout" in deck
+    ota_alone = blocks.harness_deck(setting, 0.05, ("ota",))
+    assert "option temp" not in ota_alone
+    assert "write blocks.raw vd iota ibias die\n" in ota_alone
+    assert "vup0 up0 0 dc 0" in ota_alone and "bup0" not in ota_alone
 
 
 def test_channel_deck_reads_each_die_temperature_then_goes_back(tmp_path):
@@ -463,20 +466,35 @@ def test_gain_code_levels_read_as_twos_complement():
             blocks.gain_levels(bad, 1.8)
 
 
-def test_harness_deck_reads_the_taps_at_the_end_codes():
+def test_blocks_sweep_gives_every_code_a_point_of_its_own():
+    plan = blocks.SweepPlan.build(0.65, 0.05, 11, 0.9)
+    assert plan.trim_zero == 5
+    trim_points = [index for _, index in plan.trim]
+    assert len(set(trim_points)) == 10 and 5 not in trim_points
+    assert [bit for bit, _ in plan.trim] == [(side, bit) for side in ("up", "dn") for bit in range(5)]
+    codes = plan.gain_at()
+    assert codes[5] == 0
+    assert sorted(np.flatnonzero(codes == -32)) == [0, 10]
+    assert sorted(np.flatnonzero(codes == 31)) == [1, 9]
+    # a grid without a point at vcm still keeps the point at vcm at zero, for the AC and noise runs
+    off_grid = blocks.SweepPlan.build(0.65, 0.02, 26, 0.9)
+    assert all(abs(off_grid.points[index] - 0.9) > 0.005 for _, index in off_grid.trim)
+    with pytest.raises(blocks.SimulationError, match="too few"):
+        blocks.SweepPlan.build(0.65, 0.1, 6, 0.9)
+
+
+def test_harness_deck_drives_each_pin_at_its_own_points():
     setting = blocks.Setting(Path("/run"), Path("/run/header"), Path("/run/netlist"), 1.8, 0.9, 27.0)
-    deck = blocks.harness_deck(setting, 0.05, ("ota", "opamp", "feedback"))
-    assert "write opamp.raw vout vinn vinp ifeedback vtap va" in deck
-    assert "vgain5 gain5 0 dc 0\n" in deck and "vgain0 gain0 0 dc 0\n" in deck
-    writes = [index for index in range(len(deck)) if deck.startswith("write taps.raw", index)]
-    assert len(writes) == 2
-    low = deck[deck.index("write feedback.raw"):writes[0]]
-    high = deck[writes[0]:writes[1]]
-    assert "alter vgain5 dc = 1.8" in low and "alter vgain0 dc = 0" in low
-    assert "alter vgain5 dc = 0" in high and "alter vgain0 dc = 1.8" in high
-    back = deck[writes[1]:]
-    assert all(f"alter vgain{bit} dc = 0" in back for bit in range(6))
+    deck = blocks.harness_deck(setting, 0.05, ("ota", "opamp", "feedback", "trim"))
+    assert "eshift shift amp_out source reference 1.2" in deck
+    assert "bup0 up0 0 v = (abs(v(source) - 0.650000) < 0.012500) ? 1.8 : 0" in deck
+    assert "bdn4 dn4 0 v = (abs(v(source) - 1.150000) < 0.012500) ? 1.8 : 0" in deck
+    assert "0.900000" not in deck
+    assert "bgain5 gain5 0 v = (abs(v(source) - 0.650000) < 0.012500 || abs(v(source) - 1.150000) < 0.012500)" in deck
+    assert "bgain0 gain0 0 v = (abs(v(source) - 0.700000) < 0.012500 || abs(v(source) - 1.100000) < 0.012500)" in deck
+    assert "alter" not in deck
     assert ".option reltol=1e-5 gmin=1e-15" in deck
+    assert deck.count("dc vdivider") == 1
 
 
 def instances(text, subckt):
@@ -518,34 +536,38 @@ def write_plots(path, plots):
     path.write_text(text)
 
 
+STEP = 0.01
+
+
 def write_harness_case(folder):
     """Raw files of one harness run with known blocks: the law of known_ota, an op-amp of gain 2500,
-    the string of known_feedback and binary trim bits."""
+    the string of known_feedback and binary trim bits, on the blocks sweep's plan."""
     truth = known_ota()
-    raw_writer.write_raw(folder / "ota.raw", {"vd": VD, "iota": -truth.law(VD), "ibias": np.full(VD.size, -IB / 9),
-                                              "die": np.full(VD.size, 27.0)})
-    raw_writer.write_raw(folder / "ota_output.raw", {"vheld": np.array([0.85, 0.9, 0.95]),
-                                                     "iota": -(1e-11 + 4e-9 * np.array([-0.05, 0.0, 0.05]))})
-    vout = 0.9 - np.linspace(-0.3, 0.3, 7)
+    plan = blocks.SweepPlan.build(0.65, STEP, VD.size, 0.9)
+    codes = plan.gain_at()
     network = known_feedback()
     share = dict(zip((-32, 0, 31), network.taps))
-    raw_writer.write_raw(folder / "opamp.raw", {
-        "vout": vout, "vinn": 0.9 + 0.7e-3 - (vout - 0.9) / 2500, "vinp": np.full(7, 0.9),
-        "ifeedback": (vout - 0.9) / network.string - 30e-12, "vtap": vout - share[0] * (vout - 0.9), "va": np.full(7, 0.9)})
+    vout = 0.9 - 0.3 * VD / 0.25
+    vtap = vout - np.array([share[code] for code in codes]) * (vout - 0.9)
+    weights = 166e-12 * 2.0 ** np.arange(5)
+    itrim = np.full(VD.size, 9e-12)
+    for (side, bit), index in plan.trim:
+        itrim[index] += weights[bit] if side == "up" else -weights[bit]
+    raw_writer.write_raw(folder / "blocks.raw", {
+        "vd": VD, "iota": -truth.law(VD), "ibias": np.full(VD.size, -IB / 9), "die": np.full(VD.size, 27.0),
+        "vout": vout, "vinn": 0.9 + 0.7e-3 - (vout - 0.9) / 2500, "vinp": np.full(VD.size, 0.9),
+        "ifeedback": (vout - 0.9) / network.string - 30e-12, "vtap": vtap, "va": np.full(VD.size, 0.9),
+        "itrim": -itrim})
+    raw_writer.write_raw(folder / "ota_output.raw", {"vheld": np.array([0.85, 0.9, 0.95]),
+                                                     "iota": -(1e-11 + 4e-9 * np.array([-0.05, 0.0, 0.05]))})
     # the admittance's real part, 0.1 % off here, must not set the string
     write_ac_raw(folder / "feedback.raw", 1e3, 1 / (1.001 * network.string) + 2j * np.pi * 1e3 * network.cf)
-    ends = np.array([1.2, 0.6])
-    write_plots(folder / "taps.raw", [{"vout": ends, "vtap": ends - share[code] * (ends - 0.9), "va": np.full(2, 0.9)}
-                                      for code in (-32, 31)])
-    weights = 166e-12 * 2.0 ** np.arange(5)
-    currents = np.concatenate([[9e-12], 9e-12 + weights, 9e-12 - weights])
-    write_plots(folder / "trim.raw", [{"itrim": np.array([-current])} for current in currents])
 
 
 def test_harness_files_give_the_known_blocks(tmp_path):
     write_harness_case(tmp_path)
     setting = blocks.Setting(tmp_path, tmp_path / "header", tmp_path / "netlist", 1.8, 0.9, 27.0)
-    model = fit.channel(read_harness(setting, ("ota", "opamp", "feedback", "trim")), 0.9, 27.0)
+    model = fit.channel(read_harness(setting, ("ota", "opamp", "feedback", "trim"), ota_step=STEP), 0.9, 27.0)
     network = known_feedback()
     assert model.feedback.string == pytest.approx(network.string, rel=1e-9)
     assert model.feedback.cf == pytest.approx(13.2e-12, rel=1e-9)
@@ -555,21 +577,26 @@ def test_harness_files_give_the_known_blocks(tmp_path):
     assert model.opamp.gain == pytest.approx(2500, rel=1e-6)
     assert model.ota.go == pytest.approx(4e-9, rel=1e-6)
     assert model.trim.lsb() == pytest.approx(166e-12, rel=1e-9)
+    assert model.trim.zero == pytest.approx(9e-12, rel=1e-9)
 
 
-def test_harness_without_a_tap_plot_fails(tmp_path):
+def test_harness_of_another_length_or_without_its_files_fails(tmp_path):
     write_harness_case(tmp_path)
     setting = blocks.Setting(tmp_path, tmp_path / "header", tmp_path / "netlist", 1.8, 0.9, 27.0)
-    text = (tmp_path / "taps.raw").read_text()
-    (tmp_path / "taps.raw").write_text(text[:text.index("Title:", 1)])
+    parts = ("ota", "opamp", "feedback", "trim")
+    with pytest.raises(blocks.SimulationError, match="not the 26 planned"):
+        read_harness(setting, parts, ota_step=0.02)
+    text = (tmp_path / "blocks.raw").read_text()
+    (tmp_path / "blocks.raw").write_text(text.replace("No. Points: 51", "No. Points: 5l", 1))
     with pytest.raises(blocks.SimulationError):
-        read_harness(setting, ("ota", "opamp", "feedback", "trim"))
-    (tmp_path / "taps.raw").write_text(text.replace("1.200000000000000e+00", "1.2e+0x", 1))
+        read_harness(setting, parts, ota_step=STEP)
+    (tmp_path / "blocks.raw").write_text(text)
+    (tmp_path / "feedback.raw").unlink()
     with pytest.raises(blocks.SimulationError):
-        read_harness(setting, ("ota", "opamp", "feedback", "trim"))
-    (tmp_path / "taps.raw").unlink()
+        read_harness(setting, parts, ota_step=STEP)
+    (tmp_path / "blocks.raw").unlink()
     with pytest.raises(blocks.SimulationError):
-        read_harness(setting, ("ota", "opamp", "feedback", "trim"))
+        read_harness(setting, parts, ota_step=STEP)
 
 
 # DIE-TEMPERATURE SPLIT
