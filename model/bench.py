@@ -139,7 +139,7 @@ def run_model(setting):
     model = fit.channel(harness_results(setting, ota_step=0.02), setting.vcm, setting.temp)
     print_parameters(model)
 
-    (vd, vout), = channel_sweep(setting, [(setting.vcm - SPAN, setting.vcm + SPAN, 0.01)], with_noise=True)
+    (vd, vout), = channel_sweep(setting, [(setting.vcm - SPAN, setting.vcm + SPAN, 0.02)], with_noise=True)
     error = model.vout(vd) - vout
     figure("error_mv", 1e3 * float(np.max(np.abs(error))))
     figure("error_at_mv", 1e3 * float(vd[np.argmax(np.abs(error))]))
@@ -167,7 +167,7 @@ def print_gain_codes(model):
 
 def run_ota(setting):
     """OTA law alone, for the even-order row: bias and OTA from the harness, no noise."""
-    results = harness_results(setting, parts=("ota",), ota_step=0.025)
+    results = harness_results(setting, parts=("ota",), ota_step=0.05)
     go = fit.output_conductance(results["vheld"], results["isink_held"])
     ota = fit.ota(results["vd"], results["isink"], results["ibias"], setting.vcm, go)
     figure("vl_v", ota.vl)
