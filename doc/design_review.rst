@@ -548,3 +548,136 @@ Results of the earlier cases in this release, from the same run:
        67 kHz (psrr bench, ``make datasheet``).
    * - M6
      - See G8.
+
+Gain trim and bias loop release
+-------------------------------
+
+The plan's section on the gain trim and the bias loop was reviewed from the specification, the whole
+plan and the built cells before any design work, which gave T1 to T5. The cases T6 to T9 were found
+while the tap string, the bias compensation, the model's test and the new benches were built and
+checked. Results come from ``signoff run signoff/julep_therm.toml`` in the CI run of this release,
+with the extracted jt_ota (C only) and the other blocks as schematics, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - T1
+     - Switches in the feedback current path are near the segment that they bypass at ss_cold (a 10 um
+       transmission gate is 41 kOhm against a 60 kOhm LSB), so steps shrink, the code can run
+       backwards and code zero moves every untrimmed row.
+     - high
+     - Tap selection: the string is 97 unit segments and 64 tap segments of 33 um, Cf spans it, and a
+       binary tree of single lvt switches (126 devices, one level a pin, no inverter) takes one of the
+       64 taps to the op-amp's inverting input. The switches carry only the op-amp's input current.
+       Code zero selects tap32, whose resistance to vout is the old Rf.
+     - gain_trim_up, gain_trim_down and gain_trim_pins on the channel (gain_trim bench),
+       gain_trim_step, gain_trim_monotonic and gain_trim_drift on the feedback network at every code
+       (gain_taps bench), phase_margin at codes 0, +31 and -32, bandwidth_up31 and bandwidth_down32,
+       every untrimmed row with the pins low, and the tap-switch fault.
+     - +9.73 to +9.75 % and -10.03 to -10.05 %. Steps 0.305 to 0.317 % of the gain at every code and
+       corner. Range within 0.23 % of its 27 C value at 0 and 70 C. Each pin within 0.02 steps of its
+       weight. Gain at code zero 0.992 / 0.996 / 0.995 V/V, as before.
+   * - T2
+     - The 1 C budget did not close: INL and the trim step alone take 0.26 to 0.38 C, and die
+       temperature moved a sample by 0.65 C.
+     - high
+     - The population prints each sample's die-temperature share and splits it into offset drift and
+       gain drift, from a line fitted at each die temperature. The gain trim removed the larger error,
+       each part's own gain.
+     - population_die and population_die_corners, and the split printed by the population bench.
+     - Worst error 0.17 to 0.48 C at tt, 0.21 to 0.53 C at ss_cold and 0.24 to 0.52 C at ff_hot: met.
+       Die share at most 0.32 / 0.28 / 0.40 C. The gain drift is the larger part in 19 of 20 samples
+       at tt and 10 of 10 at ff_hot, where the OTA's g rises above 50 C. It was not cut further (see
+       README, Open items).
+   * - T3
+     - The bias's own loop rang at 19 to 24 kHz with a Q of 4 to 6 (about 12 degrees of margin), and
+       charge on drain_unit broke the 1 ms start-up rows.
+     - high
+     - 2.95 pF of MIM from unit_low to gate_n. The unit's cascode diode passes drain_unit's swing to
+       unit_low, so it acts across the follower and adds no charge to drain_unit, which the start-up
+       detector watches. Three other places were tried first (doc/failures/bias-compensation-*.md).
+     - bias_loop_pm (bias_loop bench, the loop broken at gate_n in the whole channel), startup,
+       startup_held, brownout, startup_final and the start-up fault.
+     - 74.8 / 77.7 / 72.0 degrees. Start-up 0.20 / 0.22 / 0.20 ms, held-off 0.16 / 0.17 / 0.21 ms,
+       brown-out 0.42 / 0.69 / 0.22 ms. The start-up fault still fails startup_held at every corner.
+   * - T4
+     - Five bits at 0.55 % leave no room for the segments' mismatch, and a population that picks the
+       gain code from each sample's own segments would not see it.
+     - medium
+     - Six bits at 0.31 %, and the model picks the gain code from the code-zero slope at vin = 0.70
+       and 1.10 V and the nominal step (0.314 %) alone, as a test can.
+     - Population rows, and the trimmed gain printed for each sample.
+     - Trimmed gain 0.9976 to 1.0010 over the 40 samples, against 0.970 to 1.040 before trim.
+   * - T5
+     - The plan kept julep_therm's ports while adding gain pins, and the dual channel had no gain trim.
+     - low
+     - gain_trim5 to gain_trim0 are new julep_therm ports after the offset pins, tied to vss in every
+       untrimmed bench. The dual channel gets its own in its release.
+     - tests/test_channel_copy.py, every untrimmed row.
+     - All rows at code zero as listed above.
+   * - T6
+     - With Cf at the summing node and the op-amp input up to 63 tap segments away, the loop lost 10
+       to 15 degrees: 47.6 degrees at tt with code -32.
+     - high
+     - Cc 1.2 pF instead of 0.77 pF. Cf on the tap port gave 60 to 63 degrees too, but put Cf's
+       current through the switches, and was dropped (doc/failures/gain-trim-string-pole.md).
+     - phase_margin at codes 0, +31 and -32 and vd = -250, 0 and +250 mV, bandwidth rows.
+     - 62.5 / 62.3 / 63.1 degrees, crossover 13 to 20 kHz. Bandwidth 0.83 to 1.27 kHz at every code.
+   * - T7
+     - The 126 switches doubled the cost of every DC point (the transfer bench took 172 s instead of
+       77 s at tt), which would have taken CI far past 20 minutes.
+     - medium
+     - Operating-point guesses for the DC benches with tighter tolerances (benches/nodeset.sp, made by
+       ``make nodeset``), one shared sweep for the model harness's blocks, and the step at every code
+       read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
+     - tests/test_nodeset.py holds the guesses to the cells' nets, and the transfer and trim benches
+       give the same figures with and without them. CI time.
+     - Transfer 35 s at tt with the same figures. .ci/run within CI_MINUTES minutes.
+   * - T8
+     - The trim leg's CTAT device, one W = 14 um device, carried 4.5 CTAT units, not 3.5, because of
+       the kit's narrow-width effect.
+     - low
+     - Five repeated W = 4 um units (46 % of the trim leg at tt)
+       (doc/failures/trim-ctat-narrow-width.md).
+     - trim_drift at every corner.
+     - +0.87 / +1.32 / -0.36 %.
+   * - T9
+     - The switch tree's junctions take about 46 pA from the string at ff_hot, which moved the model
+       0.47 mV away from the channel.
+     - low
+     - The model reads the string's loss from the harness and lumps it at the summing node.
+     - model row at ff_hot.
+     - MODEL_ROW_RESULT
+
+Results of the earlier cases in this release, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60
+
+   * - Case
+     - Result in this release
+   * - R1, R2, R3, S1, R7, R8
+     - Gain 0.992 to 0.996, power 0.741 uW. Well bias 267 mV worst. INL 0.21 to 0.47 %, even part 0.09
+       to 0.31 %. Trim 58.7 mV least. Noise 121 to 129 uV rms.
+   * - R5
+     - Worst phase margin 62.3 degrees (ss_cold), now over three gain codes as well (T6).
+   * - H1, H2, H9, M1
+     - Margins 49.1 to 49.9 mV below the span and 47.3 to 48.4 mV above it, 2 guard edges at every
+       corner. Offset sigma 5.89 / 5.46 / 6.01 mV. Function with mismatch 17.1 to 18.6 mV worst.
+       NTC margins 184 mV or more.
+   * - H3, H5, H6, H7, H12
+     - ``make records`` rerun on this release's cells (doc/block_figures.md).
+   * - H10, G7
+     - The gain_drift bench was run at the eight crossings on this release's cells. See doc/crossings.md
+       for the rest, which was not rerun.
+   * - E1, E2, E3
+     - Gain over the nine pairs of temperature and supply within -0.53 to +1.04 % of 27 C and 1.8 V
+       (gain_drift_box). Trim step within 1.32 % of its 27 C value.

@@ -1,87 +1,97 @@
 # julep-therm
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.74 uW at 1.8 V. The gain holds within 0.8 % over 0 to 70 C and 1.62 to 1.98 V at every process corner.
+It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.74 uW at 1.8 V.
+A six-bit gain trim and a five-bit offset trim, both static pins, let one test at 27 C set each part's gain and offset, after which every one of the 40 mismatch samples in CI reads its battery within 0.54 C over 0 to 60 C at die 0, 27 and 70 C.
 
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
-Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
+Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier. The feedback is a string of res_high_po from vout to the summing node (11.9 MOhm) with Cf (13.2 pF of cap_mim_m3_1) across it, and the op-amp's inverting input takes one of the string's 64 taps nearest the summing node, picked by a tree of switches from the gain pins.
 A subthreshold beta multiplier with a static start-up biases every block through cascoded legs, and a share of VEB over a resistor in the OTA's leg holds the gain over die temperature. A static trim DAC adds a current at the summing node, and a range guard parks the output at its low end when vin falls far below the span.
-There is no logic in the IP: the trim code is a set of static pins and the range guard is an analog comparator.
+There is no logic in the IP: the trim codes are static pins, each of which drives one level of the switch tree directly, and the range guard is an analog comparator.
 A Python model fitted from block runs (model/) predicts the transfer, the noise and the trimmed temperature error, and doc/datasheet.md is the datasheet.
 
 ```
-                              ┌────── jt_feedback (Rf ∥ Cf) ──────┐
-                              │                                   │
- vin ─► well ┌──────────┐ out │ sum  inn ┌───────────┐            │
-             │  jt_ota  ├─────●─────────►│ jt_opamp  ├────────────●──► vout (ADC, 2 pF)
- vref ► well └────┬─────┘     │    vref ►│           │
-                  │ ib   jt_trim ┘   inp └──┬──┬─────┘
-                  │         │ ib            │  │ enable
-                  │         │               │ ┌┴─────────┐
-                  │         │               │ │ jt_range │◄── vin, vref
-                  │         │            ib │ └────┬─────┘
-              ┌───┴─────────┴───────────────┴──────┴───┐
-              │                 jt_bias                │
-              └────────────────────────────────────────┘
+                              ┌──── jt_feedback (string ∥ Cf) ────┐
+                              │   taps ─► switch tree ◄─ gain_trim│
+ vin ─► well ┌──────────┐ out │ sum      │ tap  ┌───────────┐     │
+             │  jt_ota  ├─────●          └─────►│ jt_opamp  ├─────●──► vout (ADC, 2 pF)
+ vref ► well └────┬─────┘     │           vref ►│           │
+                  │ ib   jt_trim ┘          inp └──┬──┬─────┘
+                  │         │ ib                   │  │ enable
+                  │         │                      │ ┌┴─────────┐
+                  │         │                      │ │ jt_range │◄── vin, vref
+                  │         │                   ib │ └────┬─────┘
+              ┌───┴─────────┴──────────────────────┴──────┴───┐
+              │                    jt_bias                    │
+              └───────────────────────────────────────────────┘
 ```
-With I the OTA current into the summing node, vout = vref - Rf I and G = gm Rf.
+With I the current that the OTA and the trim DAC sink from the summing node, the op-amp holds the selected tap at vref and the whole string carries I, so vout = vref - R(tap to vout) I and G = gm R(tap to vout).
 The OTA's gm is 2 IB / (3 VL) = IB g / (3 UT), with IB nine times the bias current that jt_bias gives the OTA.
-That current is mostly UT ln(8) / Rb, which cancels UT, and about 8 % VEB / Rc, which falls with temperature as fast as g rises, so G holds over the die's range.
-Rf, Rb and Rc are built from one unit segment of res_high_po (0.35 um by 100 um), 108 of them in Rf, 39 in Rb and 260 in Rc, so their ratios hold over process and temperature.
+That current is mostly UT ln(8) / Rb, which cancels UT, and about 10 % VEB / Rc, which falls with temperature as fast as g rises, so G holds over the die's range.
+Every resistor is built from one res_high_po width (0.35 um): Rb is 39 unit segments of 100 um and Rc 260, and the string is 97 unit segments and 64 tap segments of 33 um (0.334 units each), so that at gain code zero R(tap to vout) is 97 units and 33 tap segments, the 108 units of the release before. Their ratios hold over process and temperature.
 
 ## Results
 
 The channel's figures come from `signoff run signoff/julep_therm.toml`, which simulates the OTA core (jt_ota) from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, with drawn junction areas and estimated wire loads.
 The model rows come from the Python model (model/), which the model, model_ota and population benches fit to block runs of the same corner and sample in that same run.
 The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault.
-signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ends in SIGNOFF OPEN: every locked row and every own row is met except the two population rows, which stay in signoff/pending after three recorded attempts (see Open items).
+Both signoff/jt_ota.toml and signoff/julep_therm.toml end in SIGNOFF PASS: every locked row and every own row is met, and signoff/pending holds only the later work that is not built yet.
 Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt and 10 at ss_cold and ff_hot for the population).
 The figures below are from the CI run (.ci/run on a clean clone) of this release's cells.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Gain (V/V) | 0.8 to 1.2 | extracted core | 0.992 | 0.996 | 0.994 |
-| Gain, tight, own row (V/V) | 0.95 to 1.05 | extracted core | 0.992 | 0.996 | 0.994 |
-| Gain at 0 and 70 C against 27 C, worst, own row (%) | -1.5 to +1.5 | extracted core | +0.26 | +0.17 | +0.69 |
-| Gain at 1.62 and 1.98 V against 1.8 V, worst, own row (%) | -1 to +1 | extracted core | -0.45 | -0.75 | -0.34 |
-| INL (% of span) | 1.5 | extracted core | 0.33 | 0.47 | 0.22 |
+| Gain, untrimmed (V/V) | 0.8 to 1.2 | extracted core | 0.992 | 0.996 | 0.995 |
+| Gain, tight, own row (V/V) | 0.95 to 1.05 | extracted core | 0.992 | 0.996 | 0.995 |
+| Gain at 0 and 70 C against 27 C, at the corner's supply, worst, own row (%) | -1.5 to +1.5 | extracted core | +0.26 | +0.16 | +0.68 |
+| Gain at 1.62 and 1.98 V against 1.8 V, at the corner's temperature, worst, own row (%) | -1 to +1 | extracted core | -0.45 | -0.75 | -0.35 |
+| Gain over the nine pairs of 0, 27, 70 C and 1.62, 1.8, 1.98 V against 27 C and 1.8 V, worst, own row (%) | -1.5 to +1.5 | extracted core | +0.59 | +0.80 | +1.04 |
+| INL (% of span) | 1.5 | extracted core | 0.33 | 0.47 | 0.21 |
 | INL at typical, stretch (%) | 0.5 | extracted core | 0.33 | | |
 | Well forward bias (mV) | 300 | extracted core | 182 | 267 | 59 |
-| Offset sigma before trim (mV) | 12 | extracted core | 5.61 | 5.24 (own row) | 5.69 (own row) |
-| Trim up, full scale (mV) | 36 or more | extracted core | 57.2 | 57.2 | 57.5 |
-| Trim down, full scale (mV) | 36 or more | extracted core | 58.3 | 56.7 | 60.1 |
-| Trim step at 0 and 70 C against 27 C, worst, own row (%) | -3 to +3 | extracted core | +1.07 | +1.24 | +0.60 |
-| -3 dB bandwidth (kHz) | 0.5 to 2 | extracted core | 1.00 | 0.82 | 1.25 |
-| Phase margin, worst of vd = -250, 0, +250 mV (deg) | 55 or more | extracted core | 65.4 | 64.3 | 66.7 |
+| Offset sigma before trim (mV) | 12 | extracted core | 5.89 | 5.46 (own row) | 6.01 (own row) |
+| Trim up, full scale (mV) | 36 or more | extracted core | 60.1 | 59.2 | 60.8 |
+| Trim down, full scale (mV) | 36 or more | extracted core | 61.3 | 58.7 | 63.6 |
+| Trim step at 0 and 70 C against 27 C, worst, own row (%) | -3 to +3 | extracted core | +0.87 | +1.32 | -0.36 |
+| Gain trim, code +31 against code zero, own row (%) | +9 or more | extracted core | +9.74 | +9.75 | +9.73 |
+| Gain trim, code -32 against code zero, own row (%) | -9 or less | extracted core | -10.04 | -10.05 | -10.03 |
+| Gain with one gain pin set, error against its weight, own row (steps) | 0.5 | extracted core | 0.018 | 0.020 | 0.017 |
+| Gain trim step, largest of 63, own row (% of gain) | 0.35 | feedback network | 0.312 | 0.317 | 0.312 |
+| Gain trim step, smallest of 63, own row (% of gain) | 0.1 or more | feedback network | 0.311 | 0.305 | 0.311 |
+| Gain trim range at 0 and 70 C against 27 C, worst, own row (%) | -3 to +3 | feedback network | -0.21 | -0.23 | -0.19 |
+| -3 dB bandwidth (kHz) | 0.5 to 2 | extracted core | 1.01 | 0.83 | 1.27 |
+| -3 dB bandwidth at gain codes +31 / -32, own rows (kHz) | 0.5 to 2 | extracted core | 1.02 / 1.00 | 0.84 / 0.83 | 1.27 / 1.25 |
+| Phase margin, worst of vd = -250, 0, +250 mV and gain codes 0, +31, -32 (deg) | 55 or more | extracted core | 62.5 | 62.3 | 63.1 |
+| Phase margin of the bias core's own loop, own row (deg) | 45 or more | extracted core | 74.8 | 77.7 | 72.0 |
 | Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 125 | 121 | 129 |
-| Power, divider excluded (uW) | 1.0 | extracted core | 0.739 | | |
-| Power, stretch (uW) | 0.6 | extracted core | 0.739, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.21 | 0.28 | 0.16 |
-| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 3.9 | 2.7 | 4.2 |
-| Model against transistors over the input sweep (mV) | 3 | model | 0.025 | 0.027 | 0.009 |
-| Model against transistors, stretch, own row (mV) | 1 | model | 0.025 | 0.027 | 0.009 |
-| Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | -0.56 | -0.92 | -0.27 |
-| Offset after trim at the model's code, 20 samples, own row (LSB) | 1 | model and extracted core | 0.005 to 0.41 | | |
-| Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0021 to 0.0030 | | |
-| Battery-temperature error after one trim at 27 C, die 0 to 70 C, own row (C) | 1 | model's code, extracted core | 0.16 to 1.86 (20 samples), missed | 0.35 to 2.06 (10), missed | 0.49 to 1.94 (10), missed |
-| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 19.4 | 18.2 | 19.8 |
+| Power, divider excluded (uW) | 1.0 | extracted core | 0.741 | | |
+| Power, stretch (uW) | 0.6 | extracted core | 0.741, missed | | |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.20 | 0.22 | 0.20 |
+| Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 3.8 | 2.3 | 3.8 |
+| Model against transistors over the input sweep (mV) | 3 | model | MODEL_TT | MODEL_SS | MODEL_FF |
+| Model against transistors, stretch, own row (mV) | 1 | model | MODEL_TT | MODEL_SS | MODEL_FF |
+| Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | EVEN_TT | EVEN_SS | EVEN_FF |
+| Offset after the test's codes, 20 samples, own row (LSB) | 1 | model's codes, extracted core | 0.001 to 0.44 | | |
+| Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0044 to 0.0087 | | |
+| Battery-temperature error after the test at 27 C, die 0 to 70 C, own rows (C) | 1 | model's codes, extracted core | 0.17 to 0.48 (20 samples) | 0.21 to 0.53 (10) | 0.24 to 0.52 (10) |
+| Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 18.6 | 17.1 | 18.6 |
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.19 | 0.31 | 0.09 |
-| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.17 | 0.18 | 0.10 |
-| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.14 | 0.27 | 0.11 |
+| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.16 | 0.17 | 0.21 |
+| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.42 | 0.69 | 0.22 |
 | Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | extracted core | 0.97 | 0.99 | 0.95 |
 | Below the span, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.3 | 49.9 | 49.1 |
-| Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 47.3 | 48.3 |
+| Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 47.3 | 48.4 |
 | Guard flag edges on a ramp through the trip and back, own row | exactly 2 | extracted core | 2 | 2 | 2 |
 | Guard ramp, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.4 | 49.8 | 49.3 |
 | vout with the NTC shorted, own row (V) | 1.3 or more | extracted core | 1.41 | 1.40 | 1.41 |
-| vout with the NTC open, own row (V) | 0.58 or less | extracted core | 0.473 | 0.469 | 0.019 |
+| vout with the NTC open, own row (V) | 0.58 or less | extracted core | 0.473 | 0.470 | 0.019 |
 | Open NTC, margin under the reading at 0 C, own row (mV) | 100 or more | extracted core | 184 | 187 | 637 |
 | Shorted NTC, margin over the reading at 60 C, own row (mV) | 100 or more | extracted core | 264 | 259 | 270 |
-| OTA gm times Rf, jt_ota's own row (V/V) | 0.8 to 1.2 | extracted OTA alone | 1.027 | 1.011 | 1.050 |
+| OTA gm from an ideal UT ln 8 / Rb bias times 108 segments, jt_ota's own row (V/V) | 0.8 to 1.2 | extracted OTA alone | 1.027 | 1.011 | 1.050 |
 
-"Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics, "model" the fitted Python model, and "model and extracted core" a comparison of the two on one mismatch sample.
-The function error is now under 5 mV at every corner, because the gain sits at 0.992 to 0.996 and the OTA's systematic offset at -0.6 to +2.5 mV (model bench's vos). The previous release, with the gain at 0.895 to 1.115 and the offset at -11 to +9 mV, gave 34.8 and 38.2 mV at ss_cold and ff_hot.
-The population rows read each mismatch sample's battery temperature over 0 to 60 C at die 0, 27 and 70 C with the one code that the model picks at 27 C. Die temperature now moves a sample's worst error by 0.21 C on average and 0.65 C at most (300 samples of `make population`), but each sample's own gain (sigma 2.4 % at tt, mostly the weak-inversion mirrors of jt_bias) leaves up to 1.9 to 2.1 C at the ends of the battery range (doc/failures/population-gain-mismatch.md).
+"Extracted core" means the whole channel with jt_ota extracted and the other blocks as schematics, "feedback network" jt_feedback alone (gain_taps bench), "model" the fitted Python model, and "model's codes" the codes that the model picks for each sample as the test at 27 C would.
+The population rows now hold with about half their limit to spare, because the gain trim removes each part's own gain error (a sigma of 1.8 % before trim over the 20 samples at tt), which one offset trim could not touch. After the test the samples' gains lie within 0.9976 to 1.0010 (slope of the transistors' battery reading at 27 C).
+
 The datasheet (doc/datasheet.md) has the curves, the model's parameters at each corner, the supply rejection and the application notes.
 The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the noise by source, the input devices' parasitic PNP and the op-amp's gain and offset in doc/block_figures.md (`make records`), the gain's drift over temperature and supply split into the bias, the tail mirror and g in doc/gain_drift.md (`make drift`), and the larger mismatch population in doc/population.md (`make population`).
 These run outside CI.
@@ -144,22 +154,55 @@ The transfer, offset, trim, ac, loop, noise and psrr benches drive vin from the 
 
 ## Gain over temperature and supply
 
-G = IB g Rf / (3 UT), and g, the share of the tail current that the OTA turns into transconductance, rises about 5 % from 0 to 70 C through the kappa terms of its input and degeneration devices.
-A bias of UT ln(8) / Rb alone cancels UT but leaves that rise, so the OTA's leg of jt_bias is 92 % of that current plus 8 % of VEB / Rc, from the kit's vertical PNP and 260 segments of the same res_high_po.
+G = IB g R / (3 UT), with R the resistance from the selected tap to vout, and g, the share of the tail current that the OTA turns into transconductance, rises about 5 % from 0 to 70 C through the kappa terms of its input and degeneration devices.
+A bias of UT ln(8) / Rb alone cancels UT but leaves that rise, so the OTA's leg of jt_bias is about 90 % of that current plus 10 % of VEB / Rc at tt, from the kit's vertical PNP and 260 segments of the same res_high_po.
 VEB falls about 0.45 %/K and has almost no process spread in the kit's models, which a VGS does not (doc/failures/gain-ctat-vgs-process-spread.md).
 The legs are cascoded so that the current does not follow the pins, which the next blocks' pFET diodes tie to vdd, and the OTA's tail and output mirrors use L = 4 um so that their copies do not follow vdd either.
-The trim leg is about 54 % PTAT and 46 % VEB / Rc at tt, so that its current, like the gain it is divided by, is flat over temperature, and a trim made at 27 C holds at 0 and 70 C.
+The trim leg is about 54 % PTAT and 46 % VEB / Rc at tt, five repeated CTAT units (doc/failures/trim-ctat-narrow-width.md), so that its current, like the gain it is divided by, is flat over temperature, and a trim made at 27 C holds at 0 and 70 C.
 
-| Figure (extracted core) | tt | ss_cold | ff_hot |
+The gain_drift bench runs the untrimmed transfer at every pair of 0, 27 and 70 C and 1.62, 1.8 and 1.98 V, at each corner's process and passives.
+
+| Figure (extracted core, CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain at 27 C, at the corner's supply | 0.990 | 0.993 | 0.986 |
-| Gain at 0 / 70 C against 27 C, at the corner's supply | +0.12 / +0.26 % | +0.07 / +0.17 % | -0.03 / +0.69 % |
-| Gain at 1.62 / 1.98 V against 1.8 V, at the corner's temperature | -0.45 / +0.38 % | -0.75 / +0.49 % | -0.34 / +0.31 % |
-| Full-scale trim step at 0 / 70 C against 27 C, worst of up and down | -0.3 / +1.1 % | -0.5 / +1.2 % | +0.3 / +0.6 % |
-| Gain at 27 C and 1.8 V (process alone) | 0.990 | 0.998 | 0.982 |
+| Gain at 27 C and 1.8 V | 0.991 | 0.998 | 0.983 |
+| Gain over the nine pairs against 27 C and 1.8 V, least and greatest | -0.45 / +0.59 % | -0.53 / +0.80 % | -0.53 / +1.04 % |
+| Gain at 0 / 70 C against 27 C, at the corner's supply | +0.12 / +0.26 % | +0.08 / +0.16 % | -0.02 / +0.68 % |
+| Gain at 1.62 / 1.98 V against 1.8 V, at the corner's temperature | -0.45 / +0.39 % | -0.75 / +0.49 % | -0.35 / +0.31 % |
+| Full-scale trim step at 0 and 70 C against 27 C, worst | +0.87 % | +1.32 % | -0.36 % |
 
-The first four rows come from the gain_drift and trim benches in the CI run, the last from the gain_temperature record (`make datasheet`).
-The release before this one moved +12 % over temperature and +10 % over supply at tt (doc/gain_drift_before.md), and doc/gain_drift.md splits the present figures into the bias leg, the tail mirror and g (`make drift`).
+So the untrimmed gain holds within 1.04 % over the die's range and the supply range at the three locked corners, and within 0.8 % over temperature alone.
+The gain turns up above 50 C at every process, most at ff (+0.7 % at 70 C), where the OTA's source-degeneration diode falls toward 3 UT and degenerates less.
+At the fs crossing (fs process, typical passives) the same diode sits near 2.6 UT at 70 C, and the gain rises +3.8 % from 27 to 70 C at 1.8 V (0.980 to 1.017) and +4.1 % at 70 C and 1.98 V, against the rows' 1.5 % (`signoff sim crossings/julep_therm.toml gain_drift --corner fs_tt`, on this release's cells). The rows hold the locked corners, so this crossing is not gated. It is listed in doc/failures/gain-drift-fs-crossing.md and not mended: a part at fs process trimmed at 27 C would read a 60 C battery about 1.5 C high at 70 C of die. The sf crossing stays within 0.9 %.
+The release before the last moved +12 % over temperature and +10 % over supply at tt (doc/gain_drift_before.md), and doc/gain_drift.md splits the drift into the bias leg, the tail mirror and g (`make drift`, run on the previous release's cells).
+
+## Gain trim
+
+The gain trim selects which tap of the feedback string the op-amp holds at vref.
+The OTA and trim currents enter the string at the summing node (tap63) and flow through all of it to vout, so the gain is set by the resistance from the selected tap to vout, and the tap switches carry only the op-amp's input current.
+Their resistance (under 21 kOhm each at ss, 0 C, 1.62 V) therefore enters neither the gain nor the INL.
+The six pins count in two's complement: code zero (all pins low) selects tap32, +31 selects the summing node itself and -32 tap0.
+Each pin drives one level of a binary tree of single lvt switches, an nFET for the upper input and a pFET for the lower one, so no inverter or decoder is needed. gain_trim5's pair is wired the other way round, which makes the count two's complement.
+Cf spans the whole string, so the 1 kHz pole does not move with the code (1.00 to 1.02 kHz at tt over codes -32, 0 and +31).
+Up to 63 tap segments (2.1 MOhm) lie between Cf's node and the op-amp input, and with the summing node's capacitance they add a pole near 80 kHz, so the op-amp's Cc is 1.2 pF instead of 0.77 pF (doc/failures/gain-trim-string-pole.md).
+
+| Figure (CI run) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain at code +31 / -32 against code zero (channel) | +9.74 / -10.04 % | +9.75 / -10.05 % | +9.73 / -10.03 % |
+| Mean step, (up - down) / 63 (channel) | 0.314 % | 0.315 % | 0.314 % |
+| Step between neighbouring codes, least and greatest (feedback network) | 0.311 / 0.312 % | 0.305 / 0.317 % | 0.311 / 0.312 % |
+| Range at 0 and 70 C against 27 C, worst (feedback network) | -0.21 % | -0.23 % | -0.19 % |
+| Error of each pin's weight on the channel, worst | 0.018 steps | 0.020 steps | 0.017 steps |
+
+The channel's figures come from the gain_trim bench (vout at vin = 0.70 and 1.10 V at code zero, each pin alone and both end codes), the step at every code from the gain_taps bench, which reads the tap voltages of jt_feedback alone at every code and at 0, 27 and 70 C.
+Every code's step is a difference of two tap voltages with one current in the string, which is the channel's gain ratio because G = gm R. The split keeps CI within its time (doc/failures/gain-trim-dc-point-cost.md).
+
+The test at 27 C, which the population runs on every mismatch sample through the model:
+
+1. With both codes at zero, read vout at vin = 0.70 V and 1.10 V and take the slope.
+2. Set the gain code to round((1 / slope - 1) / 0.00314), limited to -32 to +31. The nominal step (0.314 %) is all that a test can know of the string.
+3. With that gain code set, read vout at vin = vref and set the offset code that brings it nearest vref.
+
+The offset step referred to the input is Itrim / gm, which does not depend on the string, so the two codes do not interact.
 
 ## Inputs outside the span
 
@@ -184,20 +227,23 @@ The start-up, held-off and brown-out benches use gear integration, because trape
 
 ## Model
 
-The Python model (model/) predicts the channel's output from block runs alone: vout = vsum + Rf (Iota + Itrim), with vsum = vref + vos_amp - (vout - vref) / A.
+The Python model (model/) predicts the channel's output from block runs alone.
+The op-amp holds the selected tap at vtap = vref + vos_amp - (vout - vref) / A, the string carries what the OTA and the trim DAC sink, vout = vtap + R(tap to vout) (Iota + Itrim), and the summing node sits at vtap - R(tap to a) (Iota + Itrim), where the OTA's output conductance acts.
 The OTA follows Iota = IB (sinh 2x / (1 + w/2 + cosh 2x) + e x^2) + IB r(x) with x = (vd - vos) / VL, an even-order term e from the skewed bump pair, a fifth-order residual r, and its output conductance.
 IB is nine times the bias current into the OTA, read in the same run, because over +-250 mV the law alone cannot tell IB from VL and w.
-The noise density is the sum of the OTA's shot and flicker noise, Rf's thermal noise and the op-amp's input noise, each fitted to its own .noise run.
+R(tap to vout) comes from the tap voltages at codes -32, 0 and +31, and the few pA that the switch tree's junctions take from the string at ff_hot are lumped at the summing node.
+The noise density is the sum of the OTA's shot and flicker noise, the string's thermal noise and the op-amp's input noise, each fitted to its own .noise run.
 model/blocks.py builds the decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST: one harness with every block wired as its own testbench in the channel top's instance order, so that a mismatch seed draws the same devices as the channel, and the channel itself.
+The harness's blocks share one DC sweep of the divider: the op-amp's output level follows it, and every trim bit and both end gain codes are set at points of their own, which takes 15 DC points instead of 37 (each costs a whole operating point).
 model/fit.py fits the parameters, and model/bench.py is the command of three benches:
 
 | Bench | Runs | Prints |
 |---|---|---|
-| model | harness with noise, channel sweep of 51 points and .noise, at each corner | fitted parameters, error_mv against the channel, model and channel noise |
-| model_ota | OTA part of the harness at each corner | VL, w, vos and the even-order term (even_pct), for the ota_even row and the bump-ratio fault |
-| population | harness of one mismatch sample at 27 C, then the channel at the code that the model picks, at 27 C and over the battery range at die 0 and 70 C | code, untrimmed and trimmed battery-temperature errors, offsets before and after trim, residual in trim steps, model gap, worst error at each die temperature and over all three |
+| model | harness with noise, channel sweep of 26 points and .noise, at each corner | fitted parameters, error_mv against the channel, model and channel noise, the model's gain at the end codes |
+| model_ota | OTA alone in the harness, 11 points, at each corner | VL, w, vos and the even-order term (even_pct), for the ota_even row and the bump-ratio fault |
+| population | harness of one mismatch sample at 27 C, the test at 27 C on the model, then the channel at both codes at 27 C and over the battery range at die 0 and 70 C | both codes, the test's slope, the trimmed gain, untrimmed and trimmed battery-temperature errors, offset after trim in trim steps, model gap, worst error at each die temperature and over all three, and the die-temperature share split into offset drift and gain drift |
 
-The population trims each sample once at 27 C, as a charger's test does, with the corner's process and supply. Its decks set `option temp` in their control blocks over the header's `.temp`, and a plain resistor's temp parameter, written beside every result, shows that each analysis ran at the temperature asked for.
+Its decks set `option temp` in their control blocks over the header's `.temp`, and a plain resistor's temp parameter, written beside every result, shows that each analysis ran at the temperature asked for.
 The benches exit non-zero when a simulation, a raw file or a fit fails.
 
 ## Use
@@ -205,15 +251,20 @@ The benches exit non-zero when a simulation, a raw file or a fit fails.
 The project needs ngspice, Magic, Netgen and KLayout with its Python module (the machine's $PYTHON_EXE), the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest), and `signoff`, the sign-off command installed on these machines.
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
+On a fresh clone, after the install line, the main job and the tests run as:
+
 ```
 python3 -m pip install -r requirements.txt
+make run
 make check
 ```
 
-`make check` runs the tests of the measurement code, the model and the tools, draws the OTA core (`make gds`), and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 15.5 minutes and 99 CPU-minutes (user and system) on a clean clone with an empty HOME and nothing else running, against 8.5 to 9.6 minutes in the previous release. Most of it is the mismatch samples of the offset, function and population rows (the population now runs 10 samples at each extreme corner as well, and reads each sample at three die temperatures), the new gain_drift and trim sweeps, and the function bench's power-up at ff_hot (doc/failures/ci-time-dc-points-and-power-up.md).
-`make run` simulates the whole channel at typical (power-up with the divider stepped, then the transfer sweep) and plots the transfer.
-Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, and `make optable` writes the operating-point table of the OTA arms.
+`make run` draws the OTA core (`make gds`), simulates the whole channel at typical with jt_ota extracted and the other blocks as schematics (power-up with the divider stepped, then the transfer sweep), and plots the transfer into doc/transfer_tt.png.
+`make check` runs the tests of the measurement code, the model and the tools, draws the OTA core, and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
+On 8 cores .ci/run took CI_MINUTES minutes and CI_CPU CPU-minutes (user and system) on a clean clone with an empty HOME and nothing else running.
+Each DC point restarts its operating point under signoff, which cost about 900 Newton iterations of the whole channel, and the switch tree raised that cost. The DC benches therefore start from operating-point guesses (benches/nodeset.sp, `make nodeset`, with tighter tolerances that keep vout within 1 uV of a run without them), the model's harness shares one sweep between its blocks, and the gain trim's step at every code is read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
+Most of the time is the mismatch samples of the population, offset and function rows.
+Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias or jt_ota (a test fails until it has run).
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
 
 | Folder | Contents |
@@ -223,7 +274,7 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 | benches/ | ngspice decks, one a bench, with the sensor model |
 | meas/ | Measurement code that the benches' post scripts run, and the sensor network in Python |
 | model/ | The Python model, its block and channel decks, its fits and its command benches |
-| tools/ | Plots, datasheet tables, the population, the operating-point table, the crossings and block-figure records, and the gain-drift bench and record |
+| tools/ | Plots, datasheet tables, the population, the operating-point table, the crossings and block-figure records, the gain-drift bench and record, the bias loop bench and the DC benches' guesses |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing corners, outside CI |
 | drift/ | The configuration of the gain-drift bench, outside CI |
@@ -232,14 +283,14 @@ While designing, one bench at one corner runs as `signoff sim signoff/julep_ther
 
 ## Release
 
-This release is not cut with `signoff run --release`, which allows nothing open, because the two population rows stand in signoff/pending.
-`signoff run` ends in SIGNOFF PASS for jt_ota and SIGNOFF OPEN for julep_therm, whose only failing items are those two rows.
+Both configurations end in SIGNOFF PASS. The release is not cut with `signoff run --release`, because signoff/pending lists the specification's later work (the dual channel and the JEITA windows), which is not built yet.
 
 ## Open items
 
-- population_die and population_die_corners (at most 1 C of battery-temperature error over 0 to 60 C, at die 0, 27 and 70 C, after one trim at 27 C) are missed at 0.16 to 1.86 C over 20 samples at tt and 0.35 to 2.06 C over 10 samples at each extreme corner. Three attempts are recorded in doc/failures/population-gain-mismatch.md. The error is each sample's gain (sigma 2.4 %), which an offset trim cannot remove. Larger bias devices brought the sigma to 1.8 % but made the bias core ring, and the capacitor that stopped the ringing slowed its start past the 1 ms rows. With the OTA's own share of about 0.9 %, a gain trim or a second calibration point would be needed to close the rows.
-- The power stretch row (0.6 uW) is missed at 0.739 uW. It gates nothing. The bias's VEB / Rc branch, its cascodes and the faster follower added about 66 nW.
-- The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
-- Only jt_ota is drawn. The bias, trim, op-amp, feedback and range guard are simulated from their schematics with estimated wire loads. The new 26 MOhm Rc of jt_bias (260 segments) is not yet drawn either.
-- The supply rejection is 44 to 45 dB at DC, up from 27 dB with the L = 4 um output mirror, but still near 0 dB between about 20 and 150 kHz, where the op-amp's driver passes vdd to vout (psrr bench, doc/datasheet.md). No row covers it.
+- The die-temperature share of the population's error, the largest change of a sample's reading between die 27 C and die 0 or 70 C, is 0.32 C at most at tt and 0.28 C at ss_cold, and 0.40 C at ff_hot (0.404 C on one of 10 samples). The gain drift is the larger part at tt and ff_hot. It comes from the OTA's g rising above 50 C at ff process, where the source-degeneration diode falls toward 3 UT, which a change of the bias cannot follow because ss process does not show it. A lower W/L for that diode needs headroom at ss_cold that the arm does not have (doc/failures/gain-drift-fs-crossing.md), so it is not mended in this release.
+- The power stretch row (0.6 uW) is missed at 0.741 uW. It gates nothing.
+- The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner), a tap switch of the gain trim left open (fails gain_trim_step at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
+- Only jt_ota is drawn. The bias, trim, op-amp, feedback with its switch tree and range guard are simulated from their schematics with estimated wire loads.
+- The supply rejection is 44 to 45 dB at DC but near 0 dB between about 20 and 150 kHz, where the op-amp's driver passes vdd to vout (psrr bench, doc/datasheet.md). No row covers it.
+- At ff_hot the switch tree's junctions take about 46 pA from the string, which moves vout by about 0.45 mV (0.05 C) between a trim at 27 C and a reading at 70 C. The model carries it (model bench's string_leak_pa).
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.

@@ -27,3 +27,9 @@ Scaling every bias device further (16 times the area in the scratch copy) brings
 Over 20 samples that still gives about 2 % of gain error at the worst sample, near 0.8 C at 60 C before INL and trim residual, so the row is out of reach with an offset trim alone.
 A gain trim, or a second calibration point in the charger's firmware, would close it.
 The datasheet's application notes say so.
+
+## Closed by the gain trim
+
+The next release added the gain trim that this note called for: six static pins select the tap of the feedback string that the op-amp holds at vref, and the test at 27 C sets the gain code from the code-zero slope and the nominal step before it sets the offset code.
+With both codes from that test, the CI run's population bench gives 0.17 to 0.48 C at tt (20 samples), 0.21 to 0.53 C at ss_cold and 0.24 to 0.52 C at ff_hot (10 each), and both rows are met.
+The untrimmed gains of those samples spread from 0.970 to 1.040 (sigma 1.8 % at tt), and after the test they lie within 0.9976 to 1.0010.
