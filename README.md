@@ -172,7 +172,7 @@ The gain_drift bench runs the untrimmed transfer at every pair of 0, 27 and 70 C
 
 So the untrimmed gain holds within 1.04 % over the die's range and the supply range at the three locked corners, and within 0.8 % over temperature alone.
 The gain turns up above 50 C at every process, most at ff (+0.7 % at 70 C), where the OTA's source-degeneration diode falls toward 3 UT and degenerates less.
-At the fs crossing (fs process, typical passives) the same diode sits near 2.6 UT at 70 C, and the gain rises +3.8 % from 27 to 70 C at 1.8 V (0.980 to 1.017) and +4.1 % at 70 C and 1.98 V, against the rows' 1.5 % (`signoff sim crossings/julep_therm.toml gain_drift --corner fs_tt`, on this release's cells). The rows hold the locked corners, so this crossing is not gated. It is listed in doc/failures/gain-drift-fs-crossing.md and not mended: a part at fs process trimmed at 27 C would read a 60 C battery about 1.5 C high at 70 C of die. The sf crossing stays within 0.9 %.
+At the fs crossing (fs process, typical passives) the same diode sits near 2.6 UT at 70 C, and the gain rises +3.8 % from 27 to 70 C at 1.8 V (0.980 to 1.017) and +4.1 % at 70 C and 1.98 V, against the rows' 1.5 % (`signoff sim crossings/julep_therm.toml gain_drift --corner fs_tt`, on this release's cells). The rows hold the locked corners, so this crossing is not gated. It is listed in doc/failures/gain-drift-fs-crossing.md and not mended: a part at fs process trimmed at 27 C would read a 60 C battery about 1.5 C high at 70 C of die. Every other crossing of doc/crossings.md stays within 1.34 % over the nine pairs (ff, 70 C, high passives, the worst).
 The release before the last moved +12 % over temperature and +10 % over supply at tt (doc/gain_drift_before.md), and doc/gain_drift.md splits the drift into the bias leg, the tail mirror and g (`make drift`, run on the previous release's cells).
 
 ## Gain trim

@@ -13,56 +13,56 @@ White is the channel's thermal or shot noise and the resistors' thermal noise, f
 
 | Corner | Block | White (uV rms) | Flicker (uV rms) | Total (uV rms) |
 |---|---|---|---|---|
-| tt | OTA (jt_ota) | 112.0 | 31.2 | 116.2 |
-| tt | op-amp (jt_opamp) | 23.5 | 23.2 | 33.0 |
-| tt | feedback (jt_feedback) | 13.6 | 0.0 | 13.6 |
-| tt | bias (jt_bias) | 1.7 | 0.5 | 1.7 |
-| tt | xsource | 0.2 | 0.0 | 0.2 |
+| tt | OTA (jt_ota) | 115.3 | 31.8 | 119.6 |
+| tt | op-amp (jt_opamp) | 23.6 | 22.7 | 32.7 |
+| tt | feedback (jt_feedback) | 13.8 | 0.0 | 13.8 |
+| tt | bias (jt_bias) | 3.4 | 0.4 | 3.5 |
+| tt | xsource | 0.3 | 0.0 | 0.3 |
 | tt | rreference | 0.1 | 0.0 | 0.1 |
 | tt | trim (jt_trim) | 0.0 | 0.0 | 0.0 |
 | tt | xrange | 0.0 | 0.0 | 0.0 |
-| tt | all | | | 121.6 |
-| ss_cold | OTA (jt_ota) | 115.3 | 29.1 | 118.9 |
-| ss_cold | op-amp (jt_opamp) | 28.0 | 25.3 | 37.7 |
-| ss_cold | feedback (jt_feedback) | 15.1 | 0.0 | 15.1 |
-| ss_cold | bias (jt_bias) | 5.7 | 1.6 | 5.9 |
-| ss_cold | xsource | 0.2 | 0.0 | 0.2 |
+| tt | all | | | 124.8 |
+| ss_cold | OTA (jt_ota) | 111.7 | 29.7 | 115.6 |
+| ss_cold | op-amp (jt_opamp) | 24.9 | 22.2 | 33.3 |
+| ss_cold | feedback (jt_feedback) | 13.8 | 0.0 | 13.8 |
+| ss_cold | bias (jt_bias) | 3.5 | 0.5 | 3.5 |
+| ss_cold | xsource | 0.3 | 0.0 | 0.3 |
 | ss_cold | rreference | 0.1 | 0.0 | 0.1 |
 | ss_cold | trim (jt_trim) | 0.0 | 0.0 | 0.0 |
 | ss_cold | xrange | 0.0 | 0.0 | 0.0 |
-| ss_cold | all | | | 125.8 |
-| ff_hot | OTA (jt_ota) | 109.3 | 33.9 | 114.4 |
-| ff_hot | op-amp (jt_opamp) | 20.0 | 21.7 | 29.5 |
-| ff_hot | feedback (jt_feedback) | 12.3 | 0.0 | 12.3 |
-| ff_hot | bias (jt_bias) | 2.1 | 0.6 | 2.2 |
-| ff_hot | xsource | 0.2 | 0.0 | 0.2 |
+| ss_cold | all | | | 121.1 |
+| ff_hot | OTA (jt_ota) | 119.5 | 34.5 | 124.4 |
+| ff_hot | op-amp (jt_opamp) | 22.7 | 23.5 | 32.7 |
+| ff_hot | feedback (jt_feedback) | 13.9 | 0.0 | 13.9 |
+| ff_hot | bias (jt_bias) | 3.4 | 0.5 | 3.5 |
+| ff_hot | xsource | 0.3 | 0.0 | 0.3 |
 | ff_hot | rreference | 0.1 | 0.0 | 0.1 |
 | ff_hot | trim (jt_trim) | 0.0 | 0.0 | 0.0 |
 | ff_hot | xrange | 0.0 | 0.0 | 0.0 |
-| ff_hot | all | | | 118.8 |
+| ff_hot | all | | | 129.4 |
 
 The largest devices, with the extracted OTA's fingers grouped by model and nets:
 
 | Corner | Device | White (uV rms) | Flicker (uV rms) |
 |---|---|---|---|
-| tt | xota nfet_01v8_lvt, gate gate_a, between sink_a and vss | 58.4 | 11.9 |
-| tt | xota nfet_01v8_lvt, gate gate_b, between copy_b and vss | 57.9 | 11.8 |
-| tt | xota nfet_01v8_lvt, gate gate_a, between gate_a and vss | 44.0 | 8.9 |
-| tt | xota nfet_01v8_lvt, gate gate_b, between gate_b and vss | 43.7 | 8.9 |
-| tt | xota pfet_01v8, gate mirror, between out and vdd | 25.7 | 14.6 |
-| tt | xota pfet_01v8, gate mirror, between mirror and vdd | 25.5 | 14.5 |
-| ss_cold | xota nfet_01v8_lvt, gate gate_a, between sink_a and vss | 60.9 | 11.1 |
-| ss_cold | xota nfet_01v8_lvt, gate gate_b, between copy_b and vss | 59.1 | 10.8 |
-| ss_cold | xota nfet_01v8_lvt, gate gate_a, between gate_a and vss | 46.2 | 8.4 |
-| ss_cold | xota nfet_01v8_lvt, gate gate_b, between gate_b and vss | 45.1 | 8.2 |
-| ss_cold | xota pfet_01v8, gate mirror, between out and vdd | 25.7 | 13.6 |
-| ss_cold | xota pfet_01v8, gate mirror, between mirror and vdd | 25.3 | 13.4 |
-| ff_hot | xota nfet_01v8_lvt, gate gate_b, between copy_b and vss | 57.0 | 13.1 |
-| ff_hot | xota nfet_01v8_lvt, gate gate_a, between sink_a and vss | 56.5 | 13.0 |
-| ff_hot | xota nfet_01v8_lvt, gate gate_b, between gate_b and vss | 42.1 | 9.7 |
-| ff_hot | xota nfet_01v8_lvt, gate gate_a, between gate_a and vss | 41.7 | 9.6 |
-| ff_hot | xota pfet_01v8, gate mirror, between mirror and vdd | 26.3 | 15.7 |
-| ff_hot | xota pfet_01v8, gate mirror, between out and vdd | 26.3 | 15.8 |
+| tt | xota nfet_01v8_lvt, gate gate_b, between copy_b and vss | 58.5 | 11.9 |
+| tt | xota nfet_01v8_lvt, gate gate_a, between sink_a and vss | 58.4 | 11.8 |
+| tt | xota nfet_01v8_lvt, gate gate_b, between gate_b and vss | 44.0 | 8.9 |
+| tt | xota nfet_01v8_lvt, gate gate_a, between gate_a and vss | 43.9 | 8.9 |
+| tt | xota pfet_01v8, gate mirror, between out and vdd | 31.5 | 15.2 |
+| tt | xota pfet_01v8, gate mirror, between mirror and vdd | 31.4 | 15.1 |
+| ss_cold | xota nfet_01v8_lvt, gate gate_a, between sink_a and vss | 57.2 | 11.0 |
+| ss_cold | xota nfet_01v8_lvt, gate gate_b, between copy_b and vss | 57.1 | 11.0 |
+| ss_cold | xota nfet_01v8_lvt, gate gate_a, between gate_a and vss | 43.4 | 8.3 |
+| ss_cold | xota nfet_01v8_lvt, gate gate_b, between gate_b and vss | 43.4 | 8.3 |
+| ss_cold | xota pfet_01v8, gate mirror, between out and vdd | 28.5 | 14.2 |
+| ss_cold | xota pfet_01v8, gate mirror, between mirror and vdd | 28.5 | 14.1 |
+| ff_hot | xota nfet_01v8_lvt, gate gate_b, between copy_b and vss | 60.1 | 13.0 |
+| ff_hot | xota nfet_01v8_lvt, gate gate_a, between sink_a and vss | 59.9 | 13.0 |
+| ff_hot | xota nfet_01v8_lvt, gate gate_b, between gate_b and vss | 44.3 | 9.6 |
+| ff_hot | xota nfet_01v8_lvt, gate gate_a, between gate_a and vss | 44.1 | 9.6 |
+| ff_hot | xota pfet_01v8, gate mirror, between out and vdd | 35.3 | 16.4 |
+| ff_hot | xota pfet_01v8, gate mirror, between mirror and vdd | 35.3 | 16.4 |
 
 ## Parasitic PNP of the input devices
 
@@ -74,12 +74,12 @@ for comparison, by area (145 um2 against 11.56 um2). An arm carries about 62 nA 
 
 | Corner | Device | Largest VEB over the span (mV) | PNP over the span, by perimeter | by area | VEB at vin = 0 (mV) | PNP at vin = 0, by perimeter | Largest over 0 to 1.8 V |
 |---|---|---|---|---|---|---|---|
-| tt | vref device | -5 | 30.3 fA | 5.17 fA | -194 | 56.2 fA | 56.2 fA at vin = 0.00 V |
-| tt | vin device | 182 | 3.49 pA | 595 fA | 509 | 115 nA | 115 nA at vin = 0.00 V |
-| ss_cold | vref device | 78 | 24.4 fA | 4.16 fA | -122 | 12.3 fA | 44.2 fA at vin = 1.74 V |
-| ss_cold | vin device | 263 | 2.65 pA | 452 fA | 575 | 94 nA | 94 nA at vin = 0.00 V |
-| ff_hot | vref device | -124 | 1.39 pA | 237 fA | -315 | 1.45 pA | 1.45 pA at vin = 0.00 V |
-| ff_hot | vin device | 65 | 5.74 pA | 978 fA | 402 | 141 nA | 141 nA at vin = 0.00 V |
+| tt | vref device | -5 | 28.8 fA | 4.91 fA | -195 | 57.7 fA | 57.7 fA at vin = 0.00 V |
+| tt | vin device | 182 | 3.44 pA | 587 fA | 508 | 110 nA | 110 nA at vin = 0.00 V |
+| ss_cold | vref device | 83 | 16.2 uA | 2.76 uA | -409 | 107 nA | 16.4 uA at vin = 0.17 V |
+| ss_cold | vin device | 267 | 19 uA | 3.24 uA | 368 | 162 nA | 19.1 uA at vin = 0.40 V |
+| ff_hot | vref device | -131 | 1.4 pA | 239 fA | -325 | 1.45 pA | 1.46 pA at vin = 0.01 V |
+| ff_hot | vin device | 58 | 4.65 pA | 793 fA | 397 | 117 nA | 117 nA at vin = 0.00 V |
 
 Over the span the estimate stays in the picoampere range, under 1e-4 of an arm's current.
 With vin at vss the vin device's source sits 0.4 to 0.6 V above its well, and the card gives a PNP
@@ -88,7 +88,7 @@ fold-back region, where the range guard holds vout at its low end, so it changes
 
 ## Op-amp gain and offset
 
-In the channel, the opamp_dc bench sweeps vin over the span and reads vref - v(sum), the op-amp's
+In the channel, the opamp_dc bench sweeps vin over the span and reads vref - v(tap), the op-amp's
 input error, against vout. Its slope is the loaded DC gain, and the error where vout = 0.9 V is the
 input offset in the channel. Alone, a second op-amp with its own bias core and 2 pF load is held
 as a follower through 1 TOhm, which gives its systematic offset (vref - out), and driven through
@@ -96,6 +96,6 @@ as a follower through 1 TOhm, which gives its systematic offset (vref - out), an
 
 | Corner | DC gain in the channel (dB) | Input error at vout = 0.9 V (uV) | Open-loop gain alone (dB) | Offset alone, vref - out (uV) |
 |---|---|---|---|---|
-| tt | 68.6 | -679 | 82.7 | -674 |
-| ss_cold | 67.2 | -657 | 81.8 | -652 |
-| ff_hot | 69.7 | -758 | 83.2 | -752 |
+| tt | 68.5 | -678 | 82.7 | -673 |
+| ss_cold | 67.2 | -660 | 81.8 | -654 |
+| ff_hot | 69.5 | -753 | 83.2 | -749 |

@@ -1,29 +1,30 @@
 # julep-therm datasheet
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.74 uW at 1.8 V with the divider excluded. Its gain holds within 0.8 % over 0 to 70 C and over 1.62 to 1.98 V at every process corner.
-It contains no logic: the trim code is a set of static pins, and the range guard is an analog comparator.
+It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.74 uW at 1.8 V with the divider excluded.
+A six-bit gain trim and a five-bit offset trim, both static pins, are set by one test at 27 C, after which a part reads its battery within about half a degree over 0 to 60 C at any die temperature from 0 to 70 C (see Mismatch and trim).
+It contains no logic: the trim codes are static pins, each gain pin drives one level of a switch tree directly, and the range guard is an analog comparator.
 
 The input stage is a wide-linear-range subthreshold OTA whose inputs drive the n-wells of two pfet_01v8 devices, with source and gate degeneration and a bump pair.
-Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier, with Rf (10.85 MOhm of res_high_po) in parallel with Cf (14.7 pF of cap_mim_m3_1).
+Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier. The feedback is a string of res_high_po (11.9 MOhm) from vout to the summing node with Cf (13.2 pF of cap_mim_m3_1) across it, and the op-amp's inverting input takes one of the string's 64 taps nearest the summing node.
 A subthreshold beta multiplier with a static start-up biases every block through cascoded legs, with a share of VEB over a resistor that holds the gain over temperature, a binary trim DAC adds a current at the summing node, and a range guard parks the output low when vin falls far below the span.
 
 ## Block diagram
 
 ```
-                              ┌────── jt_feedback (Rf ∥ Cf) ──────┐
-                              │                                   │
- vin ─► well ┌──────────┐ out │ sum  inn ┌───────────┐            │
-             │  jt_ota  ├─────●─────────►│ jt_opamp  ├────────────●──► vout (ADC, 2 pF)
- vref ► well └────┬─────┘     │    vref ►│           │
-                  │ ib   jt_trim ┘   inp └──┬──┬─────┘
-                  │         │ ib            │  │ enable
-                  │         │               │ ┌┴─────────┐
-                  │         │               │ │ jt_range │◄── vin, vref
-                  │         │            ib │ └────┬─────┘
-              ┌───┴─────────┴───────────────┴──────┴───┐
-              │                 jt_bias                │
-              └────────────────────────────────────────┘
+                              ┌──── jt_feedback (string ∥ Cf) ────┐
+                              │   taps ─► switch tree ◄─ gain_trim│
+ vin ─► well ┌──────────┐ out │ sum      │ tap  ┌───────────┐     │
+             │  jt_ota  ├─────●          └─────►│ jt_opamp  ├─────●──► vout (ADC, 2 pF)
+ vref ► well └────┬─────┘     │           vref ►│           │
+                  │ ib   jt_trim ┘          inp └──┬──┬─────┘
+                  │         │ ib                   │  │ enable
+                  │         │                      │ ┌┴─────────┐
+                  │         │                      │ │ jt_range │◄── vin, vref
+                  │         │                   ib │ └────┬─────┘
+              ┌───┴─────────┴──────────────────────┴──────┴───┐
+              │                    jt_bias                    │
+              └───────────────────────────────────────────────┘
 ```
 
 | Block | Cell | Netlist in the figures below |
@@ -32,7 +33,7 @@ A subthreshold beta multiplier with a static start-up biases every block through
 | Beta-multiplier bias with cascoded legs, VEB / Rc share and static start-up | jt_bias | schematic, estimated wire loads |
 | Trim DAC, 5 bits a side | jt_trim | schematic, estimated wire loads |
 | Two-stage Miller op-amp | jt_opamp | schematic, estimated wire loads |
-| Rf and Cf | jt_feedback | schematic, estimated wire loads |
+| Feedback string with 64 taps, its switch tree and Cf | jt_feedback | schematic, estimated wire loads |
 | Range guard | jt_range | schematic, estimated wire loads |
 
 ![jt_ota layout](jt_ota_layout.png)
@@ -50,8 +51,10 @@ The OTA core (jt_ota, 56,502 um2) is drawn by layout/jt_ota.py with the input ha
 | vout | analog output | to the monitor ADC, at most 2 pF |
 | trim_up4 .. trim_up0 | static digital input | raise vout, binary weighted, MSB first; tie to vdd or vss |
 | trim_dn4 .. trim_dn0 | static digital input | lower vout, binary weighted, MSB first; tie to vdd or vss |
+| gain_trim5 .. gain_trim0 | static digital input | gain code, two's complement, MSB first; all low is the untrimmed gain; tie to vdd or vss |
 
-Only one of the two trim groups should be non-zero. The code is the signed value of the up group less the down group, from -31 to +31.
+Only one of the two offset trim groups should be non-zero. The offset code is the signed value of the up group less the down group, from -31 to +31.
+The gain code runs from -32 (gain_trim5 alone high) to +31 (gain_trim5 low, the rest high), 0.314 % of the gain a step.
 
 ## Operating conditions
 
@@ -171,6 +174,36 @@ Its noise integrates to 2.6 to 3.0 % under the channel's .noise figure. Below 1 
 The even-order term is the project's handle on the bump ratio.
 The design skews the bump pair five units to one, and the fitted term sits at -0.27 to -0.92 % at the corners.
 The planted bump-ratio fault (tests/faults/bump_swapped.patch) wires the pair to the wrong sides in the schematic and the layout alike and moves it to -12.8 % at tt, outside the own row's band of -2 to +0.5 %.
+
+## Gain trim
+
+The op-amp holds one tap of the feedback string at vref, and the OTA and trim currents enter the string at the summing node and flow through all of it to vout.
+The gain is therefore gm times the resistance from the selected tap to vout, and the tap switches carry only the op-amp's input current, so their resistance enters neither the gain nor the INL.
+The string is 97 unit segments of res_high_po (0.35 um by 100 um), then 64 segments of 33 um (0.334 units) up to the summing node, with a tap after each. Code k selects tap k + 32, so code zero leaves 97 units and 33 segments below its tap, the untrimmed Rf.
+A binary tree of single lvt switches takes the tap to the op-amp: at each pair of inputs an nFET passes the upper one with its pin high and a pFET the lower one with its pin low, and the top pair is wired the other way round, which makes the pins count in two's complement.
+
+| Code | Pins gain_trim5..0 | Tap | Gain against code zero (tt) |
+|---|---|---|---|
+| -32 | 100000 | tap0 | -10.04 % |
+| -1 | 111111 | tap31 | -0.31 % (one step) |
+| 0 | 000000 | tap32 | 0 (0.992 V/V) |
+| +1 | 000001 | tap33 | +0.31 % (one step) |
+| +31 | 011111 | summing node | +9.74 % |
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Gain at code +31 against code zero | +9.74 % | +9.75 % | +9.73 % | channel, gain_trim bench |
+| Gain at code -32 against code zero | -10.04 % | -10.05 % | -10.03 % | channel, gain_trim bench |
+| Mean step | 0.314 % | 0.315 % | 0.314 % | channel, gain_trim bench |
+| Each pin's change of gain against its weight, worst | 0.018 steps | 0.020 steps | 0.017 steps | channel, gain_trim bench |
+| Step between neighbouring codes, least / greatest | 0.311 / 0.312 % | 0.305 / 0.317 % | 0.311 / 0.312 % | feedback network, gain_taps bench |
+| Range at 0 and 70 C against 27 C, worst | -0.21 % | -0.23 % | -0.19 % | feedback network, gain_taps bench |
+| -3 dB bandwidth at codes -32 / 0 / +31 | 1.00 / 1.01 / 1.02 kHz | 0.83 / 0.83 / 0.84 kHz | 1.25 / 1.27 / 1.27 kHz | channel, ac bench |
+| Phase margin, worst of three inputs, at codes 0 / +31 / -32 | 65.8 / 73.8 / 62.5 deg | 65.4 / 72.5 / 62.3 deg | 66.6 / 75.4 / 63.1 deg | channel, loop bench |
+
+The figures come from `signoff run signoff/julep_therm.toml` in the CI run of this release. The gain_trim bench reads the whole channel at vin = 0.70 and 1.10 V at code zero, each pin alone and both end codes, and the gain_taps bench reads the tap voltages of jt_feedback alone at every code and at 0, 27 and 70 C, whose ratios are the gain's.
+Cf spans the whole string, so the 1 kHz pole does not move with the code. Up to 63 tap segments lie between Cf's node and the op-amp input, and the op-amp's Cc is 1.2 pF to keep the loop's margin at the lowest code.
+At ff_hot the switch tree's junctions take about 46 pA from the string (model bench), which moves vout by about 0.45 mV between 27 and 70 C of die. The model and the population carry it.
 
 ## Mismatch and trim
 
@@ -315,16 +348,18 @@ The figures come from the sensor_fault bench in `signoff run signoff/julep_therm
 
 An open NTC reads below the coldest valid reading, and at ff_hot the range guard trips and parks vout near vss. A shorted NTC reads above the hottest valid reading. Either can be flagged by the firmware with fixed thresholds at 0.58 V and 1.22 V, the span's edges widened by the function row's 70 mV.
 
-### Trim procedure
+### Test at 27 C
 
-1. Apply vin = vref (or hold the battery divider at a known temperature and compute its vin) with the trim pins at code zero.
-2. Read vout, and take the input-referred offset as vout - vin at unit gain.
-3. Set the code to the nearest integer of offset / step, where a step is 1.85 to 1.90 mV at the three corners (the model's trim LSB times Rf over the gain). A positive offset needs the down group, a negative one the up group.
-4. Read vout again. The residual should be within one step, which the trim_residual row holds on the transistors for every sample of the population.
+Both codes are set once, at 27 C, with the battery divider replaced by a forced vin.
 
-The trim range is 57 to 60 mV each way, about ten times the untrimmed offset sigma.
-Trim at 27 C. The step then moves under 1.3 % from 0 to 70 C (trim_drift row), and the code holds over the die's range.
-The trim removes the offset only. For a battery reading within 1 C at every part, the firmware must also correct the gain, whose sigma over mismatch is 2.4 %, for example from a second reading with the battery divider replaced by a known ratio of vntc.
+1. With both codes at zero, force vin = 0.70 V and 1.10 V, read vout at each, and take the slope G0 = (vout(1.10) - vout(0.70)) / 0.40.
+2. Set the gain code to round((1 / G0 - 1) / 0.00314), limited to -32 to +31. 0.00314 is the nominal step. A test cannot know a part's own segments, and needs no more: the segments match to far better than a step.
+3. With that gain code set, force vin = vref and set the offset code that brings vout nearest vref. The offset step is 1.9 to 2.1 mV at the input, so the search ends within one step.
+4. Store both codes in the charger's one-time memory or tie the pins.
+
+The offset step referred to the input is Itrim / gm, which does not depend on the string, so the gain code does not move the offset step and the order above need not be repeated.
+The model in model/ does exactly this for every mismatch sample of the population, from the block runs of that sample, and the transistors then read the sample at both codes (see Mismatch and trim).
+Trim at 27 C. Both steps hold within 1.4 % from 0 to 70 C (trim_drift and gain_trim_drift rows), so the codes hold over the die's range.
 
 ## What this release does not cover
 
