@@ -14,30 +14,42 @@ TEMPERATURES = (0, 27, 70)  # C
 REFERENCE_TEMPERATURE = 27
 
 
+def plot_code(plot):
+    """The one whole code that a plot carries."""
+    code_values = np.unique(np.real(np.asarray(plot["code"])))
+    if code_values.size != 1 or code_values[0] != round(code_values[0]):
+        raise linearity.CurveError(f"plot {plot.name!r} does not carry one whole code")
+    return int(round(code_values[0]))
+
+
+def by_code(pairs, codes, where=""):
+    """{code: value} from (code, value) pairs, every code of codes exactly once and a positive value at zero."""
+    values = {}
+    for code, value in pairs:
+        if code in values:
+            raise linearity.CurveError(f"code {code} appears twice{where}")
+        values[code] = value
+    missing = sorted(set(codes) - set(values))
+    extra = sorted(set(values) - set(codes))
+    if missing or extra:
+        raise linearity.CurveError(f"codes missing {missing} or unexpected {extra}{where}")
+    if values[0] <= 0:
+        raise linearity.CurveError(f"value at code zero is {values[0]:.4g}{where}")
+    return values
+
+
 def values_by_code(plots, name, celsius, codes):
     """One value a code, from the plots that ran at celsius; every code exactly once."""
-    values = {}
+    pairs = []
     for plot in plots:
         temperature = np.real(np.asarray(plot["celsius"]))
         if not np.all(np.abs(temperature - celsius) <= 0.01):
             continue
-        code_values = np.unique(np.real(np.asarray(plot["code"])))
-        if code_values.size != 1 or code_values[0] != round(code_values[0]):
-            raise linearity.CurveError(f"plot {plot.name!r} does not carry one whole code")
-        code = int(round(code_values[0]))
-        if code in values:
-            raise linearity.CurveError(f"code {code} appears twice at {celsius:g} C")
         value = np.real(np.asarray(plot[name]))
         if value.size != 1 or not np.isfinite(value[0]):
             raise linearity.CurveError(f"plot {plot.name!r} does not hold one finite {name}")
-        values[code] = float(value[0])
-    missing = sorted(set(codes) - set(values))
-    extra = sorted(set(values) - set(codes))
-    if missing or extra:
-        raise linearity.CurveError(f"at {celsius:g} C codes missing {missing} or unexpected {extra}")
-    if values[0] <= 0:
-        raise linearity.CurveError(f"{name} at code zero is {values[0]:.4g} at {celsius:g} C")
-    return values
+        pairs.append((plot_code(plot), float(value[0])))
+    return by_code(pairs, codes, f" at {celsius:g} C")
 
 
 def steps_percent(gains):

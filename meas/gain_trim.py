@@ -3,7 +3,7 @@
 import numpy as np
 
 from meas import linearity, post
-from meas.gain_taps import range_percent
+from meas.gain_taps import by_code, plot_code, range_percent
 from meas.rawfile import read_raw
 
 CODES = (0, 1, 2, 4, 8, 16, -32, 31)
@@ -12,24 +12,12 @@ PIN_CODES = {0: 1, 1: 2, 2: 4, 3: 8, 4: 16, 5: -32}  # gain pin alone, and the c
 
 def gains_by_code(plots, celsius, codes):
     """Gain from the two points of each plot, keyed by its code; every code exactly once."""
-    gains = {}
+    pairs = []
     for plot in plots:
         post.check_temperature(plot["celsius"], celsius, f"plot {plot.name!r}")
-        code_values = np.unique(np.real(np.asarray(plot["code"])))
-        if code_values.size != 1 or code_values[0] != round(code_values[0]):
-            raise linearity.CurveError(f"plot {plot.name!r} does not carry one whole code")
-        code = int(round(code_values[0]))
-        if code in gains:
-            raise linearity.CurveError(f"code {code} appears twice")
         vd, vout = linearity.ordered(plot["vd"], plot["vout"], least=2)
-        gains[code] = float((vout[-1] - vout[0]) / (vd[-1] - vd[0]))
-    missing = sorted(set(codes) - set(gains))
-    extra = sorted(set(gains) - set(codes))
-    if missing or extra:
-        raise linearity.CurveError(f"codes missing {missing} or unexpected {extra}")
-    if gains[0] <= 0:
-        raise linearity.CurveError(f"gain at code zero is {gains[0]:.4g}")
-    return gains
+        pairs.append((plot_code(plot), float((vout[-1] - vout[0]) / (vd[-1] - vd[0]))))
+    return by_code(pairs, codes)
 
 
 def pin_errors(gains):

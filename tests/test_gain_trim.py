@@ -183,7 +183,7 @@ def test_taps_post_script_fails_without_a_temperature(tmp_path):
     write_taps(tmp_path / "gain_taps.raw", scales=((0, 0.98), (27, 1.0)))
     result = run_post("meas.gain_taps", tmp_path)
     assert result.returncode != 0
-    assert "at 70 C codes missing" in result.stderr
+    assert "codes missing" in result.stderr and "at 70 C" in result.stderr
     assert "range_drift_pct" not in result.stdout
 
 
