@@ -1,7 +1,6 @@
 * julep-therm pnp: vertical PNP of each input device, from the kit's card at the device's emitter-base bias
 .include ../cells/julep_therm.spice
 .include sensor.sp
-.include nodeset.sp
 
 * The default gmin would put about 1 pA across each junction, as much as the figure itself.
 .option gmin=1e-15
@@ -27,9 +26,10 @@ vsense_b emitter_b emitter_b_in 0
 xreplica_b collector_b 0 emitter_b_in sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 .control
-* vin cannot pass vntc (1.8 V), the divider's rail
+* vin cannot pass vntc (1.8 V), the divider's rail. With 10 mV steps the replica currents, a few
+* fA, came out as +-5 nA from one point to the next at ss_cold. 20 mV steps solve each point cleanly.
 save v(vin) v(vref) v(xdut.xota.source_a) v(xdut.xota.source_b) i(vsense_a) i(vsense_b)
-dc vdivider 0 1.8 0.01
+dc vdivider 0 1.8 0.02
 let vin = v(vin)
 let veb_a = v(xdut.xota.source_a) - v(vref)
 let veb_b = v(xdut.xota.source_b) - v(vin)

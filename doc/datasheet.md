@@ -136,11 +136,13 @@ Every parameter comes from block runs of the same corner and sample (model/block
 The blocks sit in one harness in the channel top's instance order, so that a mismatch seed draws the same devices as in the channel.
 
 - OTA: Iota = IB (sinh 2x / (1 + w/2 + cosh 2x) + e x^2) + IB r(x), x = (vd - vos) / VL, with r a fifth-order polynomial of what the law misses, and go (vsum - vheld) for the output conductance. IB is nine times the measured bias current into the OTA (the tail mirror ratio), and VL, w, vos and e are fitted to a DC sweep of the OTA with its output held at vref and its bias from jt_bias. Over +-250 mV the law cannot tell IB from VL and w, which is why IB is measured rather than fitted.
-- Trim: the current at code zero and the step of each of the ten bits, from eleven operating points.
-- Op-amp: gain A and input offset, from the op-amp following its own output through a level shift with Rf as its load.
-- Feedback: Rf and Cf, from the feedback block's admittance at 1 kHz.
-- Channel: vsum = vref + vos_amp - (vout - vref) / A and vout = vsum + Rf (Iota + Itrim), solved together, where Iota and Itrim are the currents that the OTA and the trim block sink from the summing node.
-- Noise: the input-referred density is (SI,ota + 4kT/Rf) / gm^2 + en^2 |1/Rf + go + j w Cf|^2 / gm^2, where SI,ota is a white (shot) level plus a 1/f term fitted to the OTA's .noise, and en^2 a white level plus a 1/f term fitted to the op-amp's.
+- Trim: the current at code zero and the step of each of the ten bits.
+- Op-amp: gain A and input offset, from the op-amp following its own output through a level shift with the feedback string as its load.
+- Feedback: the string's resistance from the op-amp sweep, its division at the selected tap at codes -32, 0 and +31 (codes between are interpolated, since the segments match to far better than a step), Cf from the string's admittance at 1 kHz, and the current that the switch tree's junctions take from the string.
+- Channel: the op-amp holds the tap at vtap = vref + vos_amp - (vout - vref) / A, and vout = vtap + R(tap to vout) (Iota + Itrim), solved together with the summing node at vtap - R(tap to a) (Iota + Itrim), where the OTA's output conductance acts.
+- Noise: the input-referred density is the OTA's shot and flicker noise, the string's thermal noise and the op-amp's input noise referred through the feedback's admittance, each source fitted to its own .noise run.
+
+The harness's blocks share one DC sweep of the divider. The op-amp's output level follows it through a level shift, and each trim bit and both end gain codes are set at a point of their own, with every code at zero at the point where vin = vref. This gives the OTA law, the op-amp, the taps and the trim bits from 11 or 26 points instead of separate runs.
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -266,46 +268,45 @@ Below about vin = 0.41 V the junction takes the whole tail current and the OTA f
 ## gm R tracking
 
 With the bump law, gm = 4 IB / ((4 + w) VL) = IB g / (3 UT), where g is the share of the tail current that the OTA turns into transconductance.
-The tail current is nine times the bias current into the OTA, and jt_bias makes that current from two parts: 92 % of UT ln(8) / Rb at tt, which cancels UT, and 8 % of VEB / Rc from the kit's vertical PNP.
-Rf, Rb and Rc are built from one unit segment of res_high_po (0.35 um by 100 um), 108 in Rf, 39 in Rb and 260 in Rc, so every resistor ratio holds over process and temperature.
+The tail current is nine times the bias current into the OTA, and jt_bias makes that current from two parts: about 90 % of UT ln(8) / Rb at tt, which cancels UT, and 10 % of VEB / Rc from the kit's vertical PNP.
+Rb, Rc and the feedback string are built from one width of res_high_po (0.35 um): 39 unit segments of 100 um in Rb, 260 in Rc, and in the string 97 units and 64 tap segments of 33 um, so every resistor ratio holds over process and temperature.
 g rises about 5 % from 0 to 70 C through the kappa terms of the input and degeneration devices (doc/gain_drift.md), and the VEB share, which falls about 0.45 %/K, takes that rise out of IB g.
 Every bias leg is cascoded, and the OTA's tail and output mirrors are L = 4 um fingers, so that no copy follows vdd.
 
-The gain then splits into three terms, each taken with the other two conditions fixed:
+The untrimmed gain then splits into three terms, each taken with the other two conditions fixed:
 
 | Term | Conditions | Gain | Change |
 |---|---|---|---|
-| Process | 27 C, 1.8 V; tt, ss and ff process with their passives | 0.990 / 0.998 / 0.982 | -0.8 to +0.8 % about tt |
-| Die temperature | 0 to 70 C at 1.8 V, tt process | 0.988 to 0.993 | -0.22 to +0.26 % about 27 C |
-| Die temperature | 0 to 70 C at 1.8 V, ss process | 0.994 to 1.001 | -0.36 to +0.30 % |
-| Die temperature | 0 to 70 C at 1.8 V, ff process | 0.982 to 0.990 | -0.07 to +0.74 % |
-| Supply | 1.62 to 1.98 V at 27 C, tt process | 0.986 to 0.994 | -0.45 to +0.38 % about 1.8 V |
-| Supply | 1.62 to 1.98 V at each locked corner's temperature | | -0.75 to +0.49 % |
+| Process | 27 C, 1.8 V; tt, ss and ff process with their passives | 0.991 / 0.998 / 0.983 | -0.8 to +0.7 % about tt |
+| Die temperature | 0 to 70 C at 1.8 V, tt process | 0.989 to 0.993 | -0.21 to +0.26 % about 27 C |
+| Die temperature | 0 to 70 C at 1.8 V, ss process | 0.995 to 1.001 | -0.36 to +0.31 % |
+| Die temperature | 0 to 70 C at 1.8 V, ff process | 0.982 to 0.990 | -0.06 to +0.73 % |
+| Supply | 1.62 to 1.98 V at 27 C, tt process | 0.986 to 0.994 | -0.45 to +0.39 % about 1.8 V |
+| Temperature and supply | the nine pairs of 0, 27, 70 C and 1.62, 1.8, 1.98 V at each locked corner's process | | -0.53 to +1.04 % about 27 C and 1.8 V |
 
-The first five rows come from the gain_temperature record bench (`make datasheet`, nine temperatures at 1.8 V and three supplies at 27 C, five-point transfers on the extracted core), the last from the gain_drift bench in `signoff run signoff/julep_therm.toml`, whose own rows hold the drift within 1.5 % over temperature and 1 % over supply at every locked corner.
-The release before this one moved +12 % over 0 to 70 C and +10 % over the supply range at tt, and 0.895 to 1.115 V/V over the locked corners (doc/gain_drift_before.md).
+The die-temperature rows come from the gain_temperature record bench (`make datasheet`, nine temperatures at 1.8 V, five-point transfers on the extracted core), the others from the gain_drift bench in `signoff run signoff/julep_therm.toml`, whose own rows hold the drift within 1.5 % over temperature, 1 % over supply and 1.5 % over the nine pairs at every locked corner.
+At the fs crossing, which no row holds, the gain rises +3.8 % from 27 to 70 C (doc/failures/gain-drift-fs-crossing.md), and every other crossing stays within 1.34 % over the nine pairs (`signoff sim crossings/julep_therm.toml gain_drift --corner C`).
 
 ![Gain against die temperature](datasheet_gain_temperature.png)
 
-Gain against die temperature at 1.8 V for each process corner, from the gain_temperature bench. The curves turn up by about 0.5 % between 50 and 70 C, where the VEB share, which is straighter than the rise of g, falls behind it.
+Gain against die temperature at 1.8 V for each process corner, from the gain_temperature bench. The curves turn up between 50 and 70 C, by about 0.7 % at ff, where the source-degeneration diode falls toward 3 UT and degenerates less.
 
-A charger that trims the offset once at 27 C keeps that trim over the die's range, because the trim current is made 60 % PTAT and 40 % VEB / Rc, which holds the full-scale step within 1.3 % of its 27 C value from 0 to 70 C (trim bench).
-Die temperature then moves a part's worst battery reading by 0.21 C on average and 0.65 C at most (`make population`, 300 samples).
-What one offset trim cannot remove is each part's own gain error: over 20 mismatch samples at tt the gain's sigma is 2.4 %, and the worst battery-temperature error over 0 to 60 C after one trim at 27 C is 1.9 C at tt and 2.1 C at ss_cold (population bench, see Mismatch and trim).
+The gain trim then sets each part's own gain at 27 C, and both trims hold their steps within 1.4 % over 0 to 70 C, because the trim current is made about 54 % PTAT and 46 % VEB / Rc and the gain trim is a ratio of one resistor type.
+What is left after the test is each part's curvature over the battery range and the gain's drift with die temperature (see Mismatch and trim).
 
 ## Supply rejection
 
-The psrr bench (`signoff sim signoff/julep_therm.toml psrr --corner X`) drives the supply with an AC source and refers the vout response to the signal gain of a second run from the divider.
+The psrr bench (`signoff sim signoff/julep_therm.toml psrr --corner X`, run by `make datasheet` at tt and by hand at ss_cold and ff_hot on this release's cells) drives the supply with an AC source and refers the vout response to the signal gain of a second run from the divider.
 
 | Corner | 1 Hz | 1 kHz | 1 MHz | Least rejection |
 |---|---|---|---|---|
-| tt | 44.7 dB | 26.9 dB | -27.6 dB | 0 dB at 50 kHz |
-| ss_cold | 43.5 dB | 23.6 dB | -27.5 dB | 0 dB at 40 kHz |
-| ff_hot | 45.2 dB | 30.7 dB | -28.1 dB | 0 dB at 67 kHz |
+| tt | 42.9 dB | 23.5 dB | -29.5 dB | 0 dB at 30 kHz |
+| ss_cold | 41.8 dB | 20.1 dB | -29.6 dB | 0 dB at 25 kHz |
+| ff_hot | 43.5 dB | 27.4 dB | -29.8 dB | 0 dB at 40 kHz |
 
-The DC figure is set by the drain conductance of the OTA's output mirror pFET (xmirror_out) into Rf. At L = 4 um that pFET has 0.52 nS at tt against 3.9 nS at L = 20 um in the previous release, which lifted the DC rejection from 27.5 to 44.7 dB.
-Above the loop's crossover the op-amp's driver acts as a diode from vdd to vout, and the supply gain stays within 3 dB of 0 dB from about 20 to 110 kHz at tt before the 2 pF load rolls it off.
-The full supply range now moves vout by 2.0 to 2.4 mV at DC, but switching ripple between 10 and 150 kHz reaches the ADC with 11 dB or less of rejection.
+The DC figure is set by the drain conductance of the OTA's output mirror pFET (xmirror_out) into the string.
+Above the loop's crossover the op-amp's driver acts as a diode from vdd to vout, and the supply gain stays within 3 dB of 0 dB from about 13 to 80 kHz at tt (11 to 63 kHz at ss_cold, 18 to 100 kHz at ff_hot) before the 2 pF load rolls it off. The larger Cc of this release moved that band down from 20 to 110 kHz at tt.
+The full supply range moves vout by about 2.5 mV at DC, but switching ripple between 10 and 150 kHz reaches the ADC with little rejection.
 The charger should filter the always-on supply there, or sample the ADC away from the switching edges. No row of the specification covers PSRR.
 
 ## Application notes
@@ -332,7 +333,7 @@ Another NTC needs the three resistors chosen again to the same rule.
 The inputs are n-wells and draw only junction leakage and the parasitic PNP current (a few pA over the span).
 The largest source resistance tested in the span is 5.24 kOhm, the network's own at 0 C, in the function and sensor_fault benches (6.11 kOhm with the NTC open), and the Thevenin benches use 4.125 kOhm.
 A source of 100 kOhm would add under 1 uV from the PNP current, but that is not simulated.
-The output drives the ADC's 2 pF sampling capacitor. The op-amp's 76 nA class-A sink into Cf and the load slews at about 4.5 V/ms, three times what a full-span 1 kHz sine needs. The ADC's sampling kickback is not simulated.
+The output drives the ADC's 2 pF sampling capacitor. The op-amp's 76 nA class-A sink into Cf and the load slews at about 5 V/ms, three times what a full-span 1 kHz sine needs. The ADC's sampling kickback is not simulated.
 
 ### Open and shorted thermistor
 
@@ -363,9 +364,9 @@ Trim at 27 C. Both steps hold within 1.4 % from 0 to 70 C (trim_drift and gain_t
 
 ## What this release does not cover
 
-- Only jt_ota is drawn. The other blocks are simulated from their schematics with estimated wire loads.
+- Only jt_ota is drawn. The other blocks, the feedback string's switch tree among them, are simulated from their schematics with estimated wire loads.
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.
 - ngspice has no periodic noise analysis, and the channel is not clocked, so every noise figure is a .noise result.
-- PSRR is printed and stated here and gates nothing. The mid-frequency peak through the op-amp's driver is not mended in this release.
-- The population rows, one trim at 27 C holding every sample to 1 C over the die's range, are not met (doc/failures/population-gain-mismatch.md). The gain's spread over mismatch needs a gain calibration.
-- jt_bias's Rc (260 segments, about 26 MOhm) adds to the resistor area of the plan. It is not drawn.
+- PSRR is printed and stated here and gates nothing. The mid-frequency band through the op-amp's driver is not mended in this release.
+- The gain rises +3.8 % from 27 to 70 C at the fs process crossing, which no row holds (doc/failures/gain-drift-fs-crossing.md).
+- The ADC's sampling kickback and supply ramps slower than 100 us are not simulated.
