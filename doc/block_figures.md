@@ -74,12 +74,12 @@ for comparison, by area (145 um2 against 11.56 um2). An arm carries about 62 nA 
 
 | Corner | Device | Largest VEB over the span (mV) | PNP over the span, by perimeter | by area | VEB at vin = 0 (mV) | PNP at vin = 0, by perimeter | Largest over 0 to 1.8 V |
 |---|---|---|---|---|---|---|---|
-| tt | vref device | -5 | 28.8 fA | 4.91 fA | -195 | 57.7 fA | 57.7 fA at vin = 0.00 V |
-| tt | vin device | 182 | 3.44 pA | 587 fA | 508 | 110 nA | 110 nA at vin = 0.00 V |
-| ss_cold | vref device | 83 | 16.2 uA | 2.76 uA | -409 | 107 nA | 16.4 uA at vin = 0.17 V |
-| ss_cold | vin device | 267 | 19 uA | 3.24 uA | 368 | 162 nA | 19.1 uA at vin = 0.40 V |
-| ff_hot | vref device | -131 | 1.4 pA | 239 fA | -325 | 1.45 pA | 1.46 pA at vin = 0.01 V |
-| ff_hot | vin device | 58 | 4.65 pA | 793 fA | 397 | 117 nA | 117 nA at vin = 0.00 V |
+| tt | vref device | -6 | 28.9 fA | 4.92 fA | -195 | 57.7 fA | 57.7 fA at vin = 0.00 V |
+| tt | vin device | 174 | 2.82 pA | 480 fA | 508 | 110 nA | 110 nA at vin = 0.00 V |
+| ss_cold | vref device | 82 | 27.3 fA | 4.66 fA | -119 | 10.7 fA | 50.1 fA at vin = 1.76 V |
+| ss_cold | vin device | 259 | 2.43 pA | 414 fA | 577 | 103 nA | 103 nA at vin = 0.00 V |
+| ff_hot | vref device | -131 | 1.4 pA | 239 fA | -325 | 1.45 pA | 1.45 pA at vin = 0.00 V |
+| ff_hot | vin device | 50 | 3.61 pA | 615 fA | 397 | 117 nA | 117 nA at vin = 0.00 V |
 
 Over the span the estimate stays in the picoampere range, under 1e-4 of an arm's current.
 With vin at vss the vin device's source sits 0.4 to 0.6 V above its well, and the card gives a PNP
