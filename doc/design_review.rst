@@ -593,9 +593,10 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
        each part's own gain.
      - population_die and population_die_corners, and the split printed by the population bench.
      - Worst error 0.17 to 0.48 C at tt, 0.21 to 0.53 C at ss_cold and 0.24 to 0.52 C at ff_hot: met.
-       Die share at most 0.32 / 0.28 / 0.40 C. The gain drift is the larger part in 19 of 20 samples
-       at tt and 10 of 10 at ff_hot, where the OTA's g rises above 50 C. It was not cut further (see
-       README, Open items).
+       Over the 300 samples of ``make population`` the worst is 0.58 C, and the die share is 0.22 /
+       0.22 / 0.34 C on average and 0.49 / 0.37 / 0.53 C at worst, so the 0.4 C aim is met on average
+       only. The gain drift is the larger part in 178 of 200 samples at tt and 50 of 50 at ff_hot,
+       where the OTA's g rises above 50 C. It was not cut further (see README, Open items).
    * - T3
      - The bias's own loop rang at 19 to 24 kHz with a Q of 4 to 6 (about 12 degrees of margin), and
        charge on drain_unit broke the 1 ms start-up rows.

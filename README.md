@@ -287,7 +287,7 @@ Both configurations end in SIGNOFF PASS. The release is not cut with `signoff ru
 
 ## Open items
 
-- The die-temperature share of the population's error, the largest change of a sample's reading between die 27 C and die 0 or 70 C, is 0.32 C at most at tt and 0.28 C at ss_cold, and 0.40 C at ff_hot (0.404 C on one of 10 samples). The gain drift is the larger part at tt and ff_hot. It comes from the OTA's g rising above 50 C at ff process, where the source-degeneration diode falls toward 3 UT, which a change of the bias cannot follow because ss process does not show it. A lower W/L for that diode needs headroom at ss_cold that the arm does not have (doc/failures/gain-drift-fs-crossing.md), so it is not mended in this release.
+- The die-temperature share of the population's error (the largest change of a sample's reading between die 27 C and die 0 or 70 C) was to come down to 0.4 C, and it does so on average but not at the worst sample: 0.22 / 0.22 / 0.34 C on average and 0.49 / 0.37 / 0.53 C at worst at tt, ss_cold and ff_hot over the 300 samples of `make population` (doc/population.md). The gain drift is the larger part (178 of 200 samples at tt, 50 of 50 at ff_hot). It comes from the OTA's g rising above 50 C at ff process, where the source-degeneration diode falls toward 3 UT, which a change of the bias cannot follow because ss process does not show it, and a lower W/L for that diode needs headroom at ss_cold that the arm does not have (doc/failures/gain-drift-fs-crossing.md). It is not mended in this release. The population rows it serves are met: no sample of the 300 reads its battery more than 0.58 C wrong.
 - The power stretch row (0.6 uW) is missed at 0.741 uW. It gates nothing.
 - The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner), a tap switch of the gain trim left open (fails gain_trim_step at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
 - Only jt_ota is drawn. The bias, trim, op-amp, feedback with its switch tree and range guard are simulated from their schematics with estimated wire loads.

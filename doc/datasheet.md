@@ -210,35 +210,36 @@ At ff_hot the switch tree's junctions take about 46 pA from the string (model be
 ## Mismatch and trim
 
 `make population` ran 200 fixed-seed samples at tt and 50 at each of ss_cold and ff_hot (doc/population.md). No sample failed a run.
-Each part is trimmed once at 27 C with its corner's process and supply, as a charger's test would do it, and then read on transistors over the battery range at die 0, 27 and 70 C with that code.
+Each part goes through the test at 27 C (see Application notes) with its corner's process and supply, run on the model fitted to that sample's block runs, and is then read on transistors over the battery range at die 0, 27 and 70 C with both codes.
 
 | Figure | tt (200) | ss_cold (50) | ff_hot (50) | Source |
 |---|---|---|---|---|
-| Offset before trim at 27 C, mean and sigma | +0.7 mV, 6.1 mV | -1.2 mV, 5.5 mV | +0.9 mV, 5.6 mV | extracted core, code zero |
-| Model's offset before trim against the transistors', worst sample | 0.026 mV | 0.024 mV | 0.021 mV | model |
-| Trim code picked by the model | -6 to +12 | -7 to +6 | -5 to +7 | model |
-| Offset after trim, sigma (worst) | 0.54 mV (1.01 mV) | 0.48 mV (0.95 mV) | 0.55 mV (0.93 mV) | extracted core |
-| Offset after trim in trim steps, worst | 0.56 | 0.52 | 0.47 | extracted core |
-| Worst battery-temperature error, untrimmed, mean (worst) | 1.4 C (3.8 C) | 1.2 C (2.8 C) | 1.3 C (3.3 C) | model |
-| Worst battery-temperature error, trimmed, at 27 C die, mean (worst) | 0.86 C (2.6 C) | 0.77 C (1.9 C) | 0.88 C (1.8 C) | extracted core |
-| The same at 0 / 70 C die, mean | 0.93 / 0.76 C | 0.88 / 0.68 C | 0.96 / 0.73 C | extracted core |
-| Worst over 0, 27 and 70 C die, mean (worst) | 0.94 C (2.7 C) | 0.88 C (2.1 C) | 0.99 C (1.9 C) | extracted core |
-| Samples over 1 C at any die temperature | 79 of 200 | 17 of 50 | 21 of 50 | extracted core |
-| Model against transistors, trimmed temperature error, worst | 0.004 C | 0.004 C | 0.003 C | model and extracted core |
+| Gain before trim, the test's slope, mean and sigma | 0.992, 2.0 % | 0.998, 2.2 % | 0.991, 2.1 % | model |
+| Gain code picked by the test | -20 to +27 | -21 to +17 | -19 to +19 | model |
+| Gain after trim, least and greatest | 0.9975 to 1.0007 | 0.9977 to 1.0007 | 0.9975 to 1.0005 | extracted core |
+| Offset before trim, mean and sigma | +0.02 mV, 6.4 mV | -1.9 mV, 5.7 mV | +0.13 mV, 5.9 mV | model |
+| Offset code picked by the test | -9 to +11 | -9 to +6 | -7 to +7 | model |
+| Offset after trim in trim steps, worst | 0.56 | 0.52 | 0.53 | extracted core |
+| Worst battery-temperature error, untrimmed, mean (worst) | 1.4 C (4.0 C) | 1.3 C (3.8 C) | 1.4 C (3.2 C) | model |
+| Worst battery-temperature error after the test, at 27 C die, mean (worst) | 0.29 C (0.52 C) | 0.31 C (0.48 C) | 0.31 C (0.51 C) | extracted core |
+| The same at 0 / 70 C die, mean | 0.31 / 0.18 C | 0.37 / 0.18 C | 0.37 / 0.26 C | extracted core |
+| Worst over 0, 27 and 70 C die, mean (worst) | 0.33 C (0.58 C) | 0.38 C (0.53 C) | 0.38 C (0.57 C) | extracted core |
+| Samples over 1 C at any die temperature | 0 of 200 | 0 of 50 | 0 of 50 | extracted core |
+| Die-temperature share, mean (worst) | 0.22 C (0.49 C) | 0.22 C (0.37 C) | 0.34 C (0.53 C) | extracted core |
+| of which offset drift, mean (worst) | 0.06 C (0.20 C) | 0.08 C (0.20 C) | 0.05 C (0.16 C) | extracted core |
+| of which gain drift, mean (worst) | 0.12 C (0.32 C) | 0.10 C (0.22 C) | 0.25 C (0.41 C) | extracted core |
+| Model against transistors, trimmed temperature error, worst | 0.015 C | 0.015 C | 0.011 C | model and extracted core |
 
-In CI the same bench runs 20 samples at tt and 10 at each extreme corner, with the own rows trim_residual (at most one trim step), model_temperature (at most 0.05 C) and population_die and population_die_corners (at most 1 C at every die temperature). The last two are not met and stand in signoff/pending.
+In CI the same bench runs 20 samples at tt and 10 at each extreme corner, with the own rows trim_residual (at most one trim step), model_temperature (at most 0.05 C) and population_die and population_die_corners (at most 1 C at every die temperature), all met.
 
-The population bench runs one mismatch sample a run. It fits the model to the harness of that sample at 27 C, predicts the battery-temperature reading error over 0 to 60 C before trim, picks the code that nulls the model's offset, and then runs the whole channel on transistors at that code.
 The firmware is assumed to read vout as vin at unit gain about vref and to turn it into a temperature through the divider's inverse.
+The die-temperature share is the largest change of a sample's error from die 27 C to die 0 or 70 C, and the population splits it with a line fitted at each die temperature: the offset drift is the change of the line's offset and the gain drift the change of its slope, each in C of battery at its worst over 0 to 60 C.
+The gain drift is the larger part in 178 of 200 samples at tt and in all 50 at ff_hot, and it comes from the gain's rise above 50 C at ff process (see gm R tracking). At ss_cold the two parts are about even.
+What is left at die 27 C, 0.12 to 0.52 C, is mostly the transfer's curvature at the ends of the battery range, which a two-point gain trim leaves in place, and half an offset step.
 
 ![Offset before and after trim](datasheet_offset.png)
 
 ![Battery-temperature error](datasheet_temperature.png)
-
-A single trim code removes the offset, and it now holds over the die's range: die temperature moves a sample's worst error by 0.21 C on average and 0.65 C at most over the 300 samples, because the gain and the trim step hardly follow it.
-What is left is each sample's own gain error, which an offset trim cannot touch. Twelve mismatch samples of the transfer bench at tt put the gain's sigma at 2.4 %, most of it from the weak-inversion mirrors of jt_bias, and at 60 C a gain error of 1 % reads as 0.39 C.
-About 40 % of the parts therefore read more than 1 C wrong somewhere in 0 to 60 C, up to 2.7 C (doc/failures/population-gain-mismatch.md).
-For a battery reading within 1 C at every part, the firmware must correct the gain as well, for example from a second reading with the battery divider replaced by a known ratio of vntc.
 
 ## Design for 1.8 V headroom
 
