@@ -640,7 +640,7 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
        read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
      - tests/test_nodeset.py holds the guesses to the cells' nets, and the transfer and trim benches
        give the same figures with and without them. CI time.
-     - Transfer 35 s at tt with the same figures. .ci/run within CI_MINUTES minutes.
+     - Transfer 35 s at tt with the same figures. .ci/run took 15.1 minutes (111 CPU-minutes) on 8 cores.
    * - T8
      - The trim leg's CTAT device, one W = 14 um device, carried 4.5 CTAT units, not 3.5, because of
        the kit's narrow-width effect.
@@ -655,7 +655,7 @@ with the extracted jt_ota (C only) and the other blocks as schematics, unless a 
      - low
      - The model reads the string's loss from the harness and lumps it at the summing node.
      - model row at ff_hot.
-     - MODEL_ROW_RESULT
+     - 0.051 / 0.049 / 0.070 mV (locked limit 3 mV, own stretch 1 mV).
 
 Results of the earlier cases in this release, from the same run:
 

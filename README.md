@@ -68,9 +68,9 @@ The figures below are from the CI run (.ci/run on a clean clone) of this release
 | Power, stretch (uW) | 0.6 | extracted core | 0.741, missed | | |
 | Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.20 | 0.22 | 0.20 |
 | Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 3.8 | 2.3 | 3.8 |
-| Model against transistors over the input sweep (mV) | 3 | model | MODEL_TT | MODEL_SS | MODEL_FF |
-| Model against transistors, stretch, own row (mV) | 1 | model | MODEL_TT | MODEL_SS | MODEL_FF |
-| Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | EVEN_TT | EVEN_SS | EVEN_FF |
+| Model against transistors over the input sweep (mV) | 3 | model | 0.051 | 0.049 | 0.070 |
+| Model against transistors, stretch, own row (mV) | 1 | model | 0.051 | 0.049 | 0.070 |
+| Even-order term of the fitted OTA law at 250 mV, own row (%) | -2 to +0.5 | model | -0.57 | -0.93 | -0.27 |
 | Offset after the test's codes, 20 samples, own row (LSB) | 1 | model's codes, extracted core | 0.001 to 0.44 | | |
 | Model against transistors, battery-temperature error, 20 samples, own row (C) | 0.05 | model and extracted core | 0.0044 to 0.0087 | | |
 | Battery-temperature error after the test at 27 C, die 0 to 70 C, own rows (C) | 1 | model's codes, extracted core | 0.17 to 0.48 (20 samples) | 0.21 to 0.53 (10) | 0.24 to 0.52 (10) |
@@ -261,7 +261,7 @@ make check
 
 `make run` draws the OTA core (`make gds`), simulates the whole channel at typical with jt_ota extracted and the other blocks as schematics (power-up with the divider stepped, then the transfer sweep), and plots the transfer into doc/transfer_tt.png.
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core, and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took CI_MINUTES minutes and CI_CPU CPU-minutes (user and system) on a clean clone with an empty HOME and nothing else running.
+On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone with an empty HOME and nothing else running.
 Each DC point restarts its operating point under signoff, which cost about 900 Newton iterations of the whole channel, and the switch tree raised that cost. The DC benches therefore start from operating-point guesses (benches/nodeset.sp, `make nodeset`, with tighter tolerances that keep vout within 1 uV of a run without them), the model's harness shares one sweep between its blocks, and the gain trim's step at every code is read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
 Most of the time is the mismatch samples of the population, offset and function rows.
 Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias or jt_ota (a test fails until it has run).

@@ -74,31 +74,41 @@ The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and 
 
 | Parameter | Unit | Least | Typical (tt) | Greatest | Source |
 |---|---|---|---|---|---|
-| Gain, untrimmed (tt, ss_cold, ff_hot) | V/V | 0.9919 | 0.9919 | 0.9953 | extracted core |
-| INL over the input span (tt, ss_cold, ff_hot) | % of span | 0.2163 | 0.3285 | 0.4742 | extracted core |
+| Gain, untrimmed (tt, ss_cold, ff_hot) | V/V | 0.9923 | 0.9923 | 0.9957 | extracted core |
+| INL over the input span (tt, ss_cold, ff_hot) | % of span | 0.214 | 0.3255 | 0.4704 | extracted core |
 | Source-to-well forward bias of the input devices (tt, ss_cold, ff_hot) | mV | 58.53 | 181.7 | 267.2 | extracted core |
-| Input-referred offset sigma before trim, 50 samples (tt) | mV | 5.606 | 5.606 | 5.606 | extracted core |
-| Input-referred offset sigma before trim, 30 samples (ss_cold, ff_hot) | mV | 5.236 |  | 5.69 | extracted core |
-| Trim range, positive full scale (tt, ss_cold, ff_hot) | mV | 57.17 | 57.2 | 57.51 | extracted core |
-| Trim range, negative full scale (tt, ss_cold, ff_hot) | mV | 56.69 | 58.34 | 60.15 | extracted core |
-| -3 dB bandwidth, 2 pF load (tt, ss_cold, ff_hot) | kHz | 0.8184 | 0.9972 | 1.246 | extracted core |
-| Phase margin of the op-amp loop, worst of three inputs (tt, ss_cold, ff_hot) | deg | 64.33 | 65.39 | 66.67 | extracted core |
-| Input-referred noise, 0.1 Hz to 1 kHz (tt, ss_cold, ff_hot) | uV rms | 121 | 124.7 | 129.3 | extracted core |
-| Power, divider excluded (tt) | uW | 0.7392 | 0.7392 | 0.7392 | extracted core |
-| Start-up, t90 of the bias from a 100 us ramp (tt, ss_cold, ff_hot) | ms | 0.1644 | 0.21 | 0.2772 | extracted core |
-| Settled error, five divider steps from power-up (tt, ss_cold, ff_hot) | mV | 2.698 | 3.914 | 4.18 | extracted core |
-| Settled error with mismatch, 20 samples a corner (tt, ss_cold, ff_hot) | mV | 1.926 | 8.097 (median) | 19.79 | extracted core |
-| Model against transistors over the input sweep (tt, ss_cold, ff_hot) | mV | 0.008886 | 0.0245 | 0.02716 | model |
-| Even-order term of the fitted OTA law at 250 mV (tt, ss_cold, ff_hot) | % | -0.916 | -0.558 | -0.2677 | model |
-| Offset after trim at the model's code, 20 samples (tt) | LSB | 0.004792 | 0.2337 (median) | 0.4106 | model and extracted core |
-| Model against transistors, battery-temperature error, 20 samples (tt) | C | 0.002138 | 0.002459 (median) | 0.002955 | model and extracted core |
-| Gain at 0 and 70 C against 27 C, at the corner's process and supply (tt, ss_cold, ff_hot) | % | 0.1729 | 0.2629 | 0.6905 | extracted core |
-| Gain at 1.62 and 1.98 V against 1.8 V, at the corner's process and temperature (tt, ss_cold, ff_hot) | % | -0.7466 | -0.4467 | -0.3382 | extracted core |
-| Full-scale trim step at 0 and 70 C against 27 C (tt, ss_cold, ff_hot) | % | 0.6043 | 1.07 | 1.239 | extracted core |
-| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 20 samples (tt) | C | 0.1645 | 0.9115 (median) | 1.859 | model's code, extracted core |
-| Battery-temperature error, trimmed once at 27 C, die 0 to 70 C, 10 samples (ss_cold, ff_hot) | C | 0.3511 |  | 2.064 | model's code, extracted core |
-| vout with the NTC open (tt, ss_cold, ff_hot) | V | 0.01857 | 0.4733 | 0.4733 | extracted core |
-| vout with the NTC shorted (tt, ss_cold, ff_hot) | V | 1.401 | 1.405 | 1.411 | extracted core |
+| Input-referred offset sigma before trim, 50 samples (tt) | mV | 5.891 | 5.891 | 5.891 | extracted core |
+| Input-referred offset sigma before trim, 30 samples (ss_cold, ff_hot) | mV | 5.465 |  | 6.01 | extracted core |
+| Trim range, positive full scale (tt, ss_cold, ff_hot) | mV | 59.24 | 60.15 | 60.79 | extracted core |
+| Trim range, negative full scale (tt, ss_cold, ff_hot) | mV | 58.74 | 61.32 | 63.56 | extracted core |
+| -3 dB bandwidth, 2 pF load (tt, ss_cold, ff_hot) | kHz | 0.8325 | 1.015 | 1.268 | extracted core |
+| -3 dB bandwidth at gain code +31 (tt, ss_cold, ff_hot) | kHz | 0.8351 | 1.018 | 1.273 | extracted core |
+| -3 dB bandwidth at gain code -32 (tt, ss_cold, ff_hot) | kHz | 0.8255 | 1.005 | 1.254 | extracted core |
+| Phase margin of the op-amp loop, worst of three inputs and gain codes 0, +31, -32 (tt, ss_cold, ff_hot) | deg | 62.31 | 62.54 | 63.06 | extracted core |
+| Phase margin of the bias core's own loop (tt, ss_cold, ff_hot) | deg | 71.97 | 74.76 | 77.66 | extracted core |
+| Input-referred noise, 0.1 Hz to 1 kHz (tt, ss_cold, ff_hot) | uV rms | 121.1 | 124.8 | 129.4 | extracted core |
+| Power, divider excluded (tt) | uW | 0.7409 | 0.7409 | 0.7409 | extracted core |
+| Start-up, t90 of the bias from a 100 us ramp (tt, ss_cold, ff_hot) | ms | 0.197 | 0.1971 | 0.2171 | extracted core |
+| Settled error, five divider steps from power-up (tt, ss_cold, ff_hot) | mV | 2.319 | 3.789 | 3.8 | extracted core |
+| Settled error with mismatch, 20 samples a corner (tt, ss_cold, ff_hot) | mV | 0.8213 | 6.76 (median) | 18.61 | extracted core |
+| Model against transistors over the input sweep (tt, ss_cold, ff_hot) | mV | 0.04858 | 0.05093 | 0.06998 | model |
+| Even-order term of the fitted OTA law at 250 mV (tt, ss_cold, ff_hot) | % | -0.9264 | -0.5652 | -0.2701 | model |
+| Offset after trim at the model's code, 20 samples (tt) | LSB | 0.0006237 | 0.167 (median) | 0.441 | model and extracted core |
+| Model against transistors, battery-temperature error, 20 samples (tt) | C | 0.00443 | 0.006734 (median) | 0.00866 | model and extracted core |
+| Gain at 0 and 70 C against 27 C, at the corner's process and supply (tt, ss_cold, ff_hot) | % | 0.1648 | 0.2562 | 0.6845 | extracted core |
+| Gain at 1.62 and 1.98 V against 1.8 V, at the corner's process and temperature (tt, ss_cold, ff_hot) | % | -0.7519 | -0.4515 | -0.3457 | extracted core |
+| Gain over 0 to 70 C and 1.62 to 1.98 V against 27 C and 1.8 V, at the corner's process (tt, ss_cold, ff_hot) | % | 0.5938 | 0.5938 | 1.039 | extracted core |
+| Full-scale trim step at 0 and 70 C against 27 C (tt, ss_cold, ff_hot) | % | -0.3576 | 0.871 | 1.323 | extracted core |
+| Gain trim, code +31 against code zero (tt, ss_cold, ff_hot) | % | 9.729 | 9.735 | 9.745 | extracted core |
+| Gain trim, code -32 against code zero (tt, ss_cold, ff_hot) | % | -10.05 | -10.04 | -10.03 | extracted core |
+| Gain with one gain pin set, error against the pin's weight (tt, ss_cold, ff_hot) | steps | 0.01716 | 0.01795 | 0.01951 | extracted core |
+| Gain trim step, largest over the 63 steps (tt, ss_cold, ff_hot) | % of gain | 0.3117 | 0.3117 | 0.3168 | feedback network |
+| Gain trim step, smallest over the 63 steps (tt, ss_cold, ff_hot) | % of gain | 0.3052 | 0.3109 | 0.3109 | feedback network |
+| Gain trim range at 0 and 70 C against 27 C (tt, ss_cold, ff_hot) | % | -0.2288 | -0.2135 | -0.1862 | feedback network |
+| Battery-temperature error, both codes trimmed at 27 C, die 0 to 70 C, 20 samples (tt) | C | 0.1667 | 0.3062 (median) | 0.4789 | model's code, extracted core |
+| Battery-temperature error, both codes trimmed at 27 C, die 0 to 70 C, 10 samples (ss_cold, ff_hot) | C | 0.2072 |  | 0.5327 | model's code, extracted core |
+| vout with the NTC open (tt, ss_cold, ff_hot) | V | 0.01854 | 0.4732 | 0.4732 | extracted core |
+| vout with the NTC shorted (tt, ss_cold, ff_hot) | V | 1.401 | 1.405 | 1.412 | extracted core |
 
 The table is printed by `python3 -m tools.datasheet_table` from the values.csv of `signoff run signoff/julep_therm.toml` in the CI run of this release (.ci/run on a clean clone), which ran every row at tt, ss_cold and ff_hot.
 "Extracted core" is the whole channel in transistors with jt_ota from its layout, "model" is the Python model fitted from block runs at the same corner, and "model and extracted core" compares the two on one mismatch sample.
@@ -146,32 +156,37 @@ The harness's blocks share one DC sweep of the divider. The op-amp's output leve
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| OTA tail current IB, nine times the bias into the OTA | nA | 119.7 | 102.3 | 148.4 |
-| Linear range VL | V | 1.011 | 0.9454 | 1.185 |
-| Bump term w |  | 1.157 | 1.103 | 0.9141 |
-| OTA input offset vos, output held at vref | mV | 0.7758 | -0.6105 | 2.456 |
-| Even-order coefficient e |  | -0.01726 | -0.02652 | -0.0103 |
-| Even-order term at vd = 250 mV | % of Iota | -0.5558 | -0.9127 | -0.2666 |
-| Largest fifth-order residual over the span | % of Iota at 250 mV | 0.0349 | 0.03855 | 0.01465 |
-| OTA output conductance go | nS | 0.5216 | 0.5225 | 0.5529 |
-| Rf | MOhm | 10.85 | 11.8 | 9.8 |
-| Cf | pF | 14.68 | 16.48 | 12.98 |
-| Op-amp open-loop DC gain | dB | 68.39 | 67.11 | 69.42 |
-| Op-amp input offset | mV | 0.6815 | 0.6654 | 0.756 |
-| Trim current at code zero | pA | 9.053 | 9.005 | 10.75 |
-| Trim step, mean of both halves | pA | 171 | 155.7 | 193.2 |
-| gm Rf of the fitted law | V/V | 0.9964 | 1.001 | 0.9986 |
-| Largest model error over the channel's sweep | mV | 0.0245 | 0.02716 | 0.008886 |
-| Model noise, 0.1 Hz to 1 kHz | uV rms | 121.2 | 117.4 | 126 |
-| Channel .noise, 0.1 Hz to 1 kHz | uV rms | 124.7 | 121 | 129.3 |
-| g = 3 UT gm / IB | | 0.0596 | 0.0585 | 0.0609 |
-| 3 g ln(8) Rf/Rb, with Rf/Rb = 108/39 | V/V | 1.0288 | 1.0115 | 1.0525 |
+| OTA tail current IB, nine times the bias into the OTA | nA | 119.5 | 102.2 | 148.2 |
+| Linear range VL | V | 1.01 | 0.9439 | 1.184 |
+| Bump term w |  | 1.16 | 1.107 | 0.9164 |
+| OTA input offset vos, output held at vref | mV | 0.7571 | -0.5956 | 2.407 |
+| Even-order coefficient e |  | -0.01715 | -0.02636 | -0.01019 |
+| Even-order term at vd = 250 mV | % of Iota | -0.5531 | -0.9095 | -0.2644 |
+| Largest fifth-order residual over the span | % of Iota at 250 mV | 0.03493 | 0.03864 | 0.0147 |
+| OTA output conductance go | nS | 0.5089 | 0.5099 | 0.54 |
+| Rf at gain code zero, tap32 to vout | MOhm | 10.86 | 11.81 | 9.809 |
+| Whole string, summing node to vout | MOhm | 11.91 | 12.95 | 10.76 |
+| Current lost from the string to the switch tree's junctions | pA | 0.4176 | 0.03058 | 45.55 |
+| Cf | pF | 13.09 | 14.71 | 11.57 |
+| Op-amp open-loop DC gain | dB | 69.23 | 67.99 | 70.2 |
+| Op-amp input offset | mV | 0.6802 | 0.6636 | 0.7544 |
+| Trim current at code zero | pA | 0.06222 | 0.01399 | 1.759 |
+| Trim step, mean of both halves | pA | 178.9 | 160.9 | 202.9 |
+| gm Rf of the fitted law | V/V | 0.9964 | 1.001 | 0.9984 |
+| Model gain at gain code -32 against code zero | % | -10.01 | -10.01 | -10.01 |
+| Model gain at gain code +31 against code zero | % | 9.706 | 9.713 | 9.703 |
+| Model mean gain step | % | 0.3129 | 0.3131 | 0.3128 |
+| Largest model error over the channel's sweep | mV | 0.05093 | 0.04858 | 0.06998 |
+| Model noise, 0.1 Hz to 1 kHz | uV rms | 121.2 | 117.4 | 126.1 |
+| Channel .noise, 0.1 Hz to 1 kHz | uV rms | 124.8 | 121.1 | 129.4 |
+| g = 3 UT gm / IB | | 0.0596 | 0.0586 | 0.0609 |
+| 3 g ln(8) Rf/Rb, with Rf/Rb = 108/39 | V/V | 1.0294 | 1.0123 | 1.0528 |
 
 The table is printed by `python3 -m tools.datasheet_table` from the model bench's logs in the same run.
-The model meets the channel's transfer to 9 to 27 uV at every corner, against the locked 3 mV and the project's own stretch of 1 mV.
+The model meets the channel's transfer to 49 to 70 uV at every corner (CI run of this release), against the locked 3 mV and the project's own stretch of 1 mV.
 The fifth-order residual is under 0.04 % of the OTA current at the span's edge, so the law and its even term carry almost all of the shape.
-The trim block's current at code zero (9 to 11 pA, 0.1 mV at the output) is mostly ngspice's gmin across the pass devices' junctions, so the model carries it as the simulator gives it rather than as silicon would.
-Its noise integrates to 2.6 to 3.0 % under the channel's .noise figure. Below 1 Hz it reads about 7 % low in density, and where the difference comes from has not been traced.
+The trim block's current at code zero (0.01 to 1.8 pA with the model decks' gmin of 1e-15 S) is the pass devices' junction leakage as the kit models it, and the model carries it as the simulator gives it.
+Its noise integrates to 2.6 to 3.1 % under the channel's .noise figure. Below 1 Hz it reads about 7 % low in density, and where the difference comes from has not been traced.
 
 The even-order term is the project's handle on the bump ratio.
 The design skews the bump pair five units to one, and the fitted term sits at -0.27 to -0.92 % at the corners.
