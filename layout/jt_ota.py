@@ -264,6 +264,8 @@ core_left = core_targets[0]
 # the trunk across the row and drops a via onto every met1 column, ring side or gate pad of that
 # net that the track crosses. Source and drain tracks lie where every piece of the row has
 # diffusion, gate tracks over the gate pads.
+# Every track runs on past its last drop to the row's far ring side. A track that ended at its
+# last drop missed the gates to the right of it, and matched pieces differed in met2 over the gate.
 span = {net: [] for net in nets}
 
 
@@ -271,8 +273,8 @@ def via1(x, y):
     rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def track(net, yc, drops):
-    xs = [trunk_x[net]] + drops
+def track(net, yc, drops, row_end):
+    xs = [trunk_x[net], row_end] + drops
     rect("met2", min(xs) - 0.3, yc - TRACK / 2, max(xs) + 0.3, yc + TRACK / 2)
     for x in drops:
         via1(x, yc)
@@ -282,17 +284,18 @@ def track(net, yc, drops):
 
 for row in rows:
     targets = row["targets"] + [core_left]
+    row_end = max(t[1] for t in row["targets"])
     sd_nets = sorted({t[0] for t in targets if t[2] <= row["sd_zone"][0] and t[3] >= row["sd_zone"][1]})
     lo, hi = row["sd_zone"]
     step = min(2.0, (hi - lo) / max(1, len(sd_nets) - 1))
     for k, net in enumerate(sd_nets):
         yc = snap(lo + k * step)
-        track(net, yc, [t[1] for t in targets if t[0] == net and t[2] + 0.16 <= yc <= t[3] - 0.16])
+        track(net, yc, [t[1] for t in targets if t[0] == net and t[2] + 0.16 <= yc <= t[3] - 0.16], row_end)
     for k, net in enumerate(row["gate_nets"]):
         yc = snap(row["ytop"] + 0.74 + GATE_PITCH * k)
         drops = [snap((p[1] + p[2]) / 2) for p in row["pads"] if p[0] == net]
         drops += [t[1] for t in targets if t[0] == net and t[2] + 0.16 <= yc <= t[3] - 0.16]
-        track(net, yc, drops)
+        track(net, yc, drops, row_end)
 
 # TRUNKS AND LABELS
 for net in nets:
