@@ -32,9 +32,10 @@ optable:
 crossings:
 	$(PYTHON) -m tools.crossings
 
-# Noise by source, parasitic PNP and op-amp figures; writes doc/block_figures.md
-records:
-	$(PYTHON) -m tools.block_figures
+# Noise by source, parasitic PNP and op-amp figures; writes doc/block_figures.md.
+# JOBS=N runs the corners one after another with N simulations at once.
+records: gds
+	$(PYTHON) -m tools.block_figures $(if $(JOBS),--jobs $(JOBS))
 
 # Gain drift by block over temperature and supply, outside CI; writes doc/gain_drift.md
 drift: gds

@@ -16,6 +16,8 @@ cadc vout 0 2p
 * REPLICA PNPS
 * Each replica sees its input device's source-to-well bias as VEB and the well-to-substrate bias
 * as VCB. The p+ source is the emitter, the n-well the base and the substrate the collector.
+* The replicas are the kit's 3.4 um card. tools/block_figures.py scales their current to the
+* drawn source junction, which it reads from the extracted jt_ota that this run simulated.
 eemitter_a emitter_a 0 xdut.xota.source_a vref 1
 ecollector_a collector_a 0 0 vref 1
 vsense_a emitter_a emitter_a_in 0

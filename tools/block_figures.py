@@ -18,9 +18,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 OUT = Path("build/records")
 REPORT = Path("doc/block_figures.md")
 
-# source perimeter and area of one input device (two halves of w = 250 um), and the kit card's emitter
-INPUT_PERIMETER_UM = 2 * 500.58
-INPUT_AREA_UM2 = 2 * 72.5
+# emitter of the kit card
 CARD_PERIMETER_UM = 4 * 3.4
 CARD_AREA_UM2 = 3.4 * 3.4
 ARM_CURRENT = 62e-9
@@ -97,6 +95,40 @@ def extracted_roles(netlist):
     return roles
 
 
+def input_junctions(netlist):
+    """Source junction of each input device in the extracted jt_ota, as (area in um2, perimeter in um).
+
+    Magic shares a diffusion strip between the fingers on both sides of it, and names either end of
+    a finger its source, so the junction is the sum over the arm's fingers of the end on the source net.
+    """
+    lines = netlist.read_text().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "jt_ota"]), None)
+    if start is None:
+        raise linearity.CurveError(f"{netlist} has no jt_ota")
+    if start == 0 or "extracted" not in lines[start - 1]:
+        raise linearity.CurveError(f"the jt_ota in {netlist} is not the extracted one, so its junctions are not drawn")
+    junctions = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if len(words) < 6 or words[4] not in ("inp", "inn") or not words[5].endswith("pfet_01v8"):
+            continue
+        arm = "a" if words[4] == "inp" else "b"
+        size = dict(word.split("=") for word in words[6:] if "=" in word)
+        area, perimeter = junctions.get(arm, (0.0, 0.0))
+        for terminal, end in ((words[1], "d"), (words[3], "s")):
+            if terminal == f"source_{arm}":
+                area += float(size["a" + end])
+                perimeter += float(size["p" + end])
+        junctions[arm] = (area, perimeter)
+    if sorted(junctions) != ["a", "b"] or not all(area > 0 and perimeter > 0 for area, perimeter in junctions.values()):
+        raise linearity.CurveError(f"no source junction of both input devices in {netlist}: {junctions}")
+    return junctions
+
+
 def device_of(element, roles):
     words = element.split(".")
     if words[0] != "xdut":
@@ -110,20 +142,22 @@ def rms(part):
     return 1e6 * np.sqrt(part["white"] + part["flicker"])
 
 
-def pnp_rows(plot):
+def pnp_rows(plot, junctions):
     vin = plot["vin"]
     rows = {}
     inside = (vin >= SPAN[0] - 1e-9) & (vin <= SPAN[1] + 1e-9)
     for arm in ("a", "b"):
         card = np.abs(plot[f"ie_{arm}"])
         veb = plot[f"veb_{arm}"]
+        area, perimeter = junctions[arm]
+        by_perimeter = perimeter / CARD_PERIMETER_UM
         rows[arm] = {
             "span_veb": float(np.max(veb[inside])),
-            "span_perimeter": float(np.max(card[inside])) * INPUT_PERIMETER_UM / CARD_PERIMETER_UM,
-            "span_area": float(np.max(card[inside])) * INPUT_AREA_UM2 / CARD_AREA_UM2,
+            "span_perimeter": float(np.max(card[inside])) * by_perimeter,
+            "span_area": float(np.max(card[inside])) * area / CARD_AREA_UM2,
             "vss_veb": float(veb[np.argmin(vin)]),
-            "vss_perimeter": float(card[np.argmin(vin)]) * INPUT_PERIMETER_UM / CARD_PERIMETER_UM,
-            "worst_perimeter": float(np.max(card)) * INPUT_PERIMETER_UM / CARD_PERIMETER_UM,
+            "vss_perimeter": float(card[np.argmin(vin)]) * by_perimeter,
+            "worst_perimeter": float(np.max(card)) * by_perimeter,
             "worst_vin": float(vin[np.argmax(card)]),
         }
     return rows
@@ -147,7 +181,9 @@ def run_folder(bench, corner):
 
 
 def main():
-    command = ["signoff", "sim", CONFIG, *BENCHES, "-j", "3"]
+    # --jobs N runs the corners one after another with N simulations at once, for a shared machine
+    jobs = sys.argv[sys.argv.index("--jobs") + 1] if "--jobs" in sys.argv else None
+    command = ["signoff", "sim", CONFIG, *BENCHES, "-j", jobs or "3"]
     if "--report-only" in sys.argv:
         write_report(command)
         return
@@ -155,12 +191,15 @@ def main():
         shutil.rmtree(OUT)
     OUT.mkdir(parents=True)
 
-    # one output folder a corner, so the three corners run side by side
-    runs = {corner: subprocess.Popen(command + ["--corner", corner, "--out", str(OUT / corner)],
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            for corner in CORNERS}
-    for corner, process in runs.items():
-        output, _ = process.communicate()
+    # one output folder a corner, so the three corners can run side by side
+    runs = []
+    for corner in CORNERS:
+        process = subprocess.Popen(command + ["--corner", corner, "--out", str(OUT / corner)],
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        runs.append((corner, process, process.communicate()[0] if jobs else None))
+    for corner, process, output in runs:
+        if output is None:
+            output, _ = process.communicate()
         if process.returncode != 0:
             sys.exit(f"block_figures: signoff sim failed at {corner}\n{output}")
     write_report(command)
@@ -194,28 +233,48 @@ def write_report(command):
                              f"{1e6 * np.sqrt(part['flicker']):.1f} |")
     lines += top_lines
 
+    junctions = {corner: input_junctions(run_folder("pnp", corner) / "cells.spice") for corner in CORNERS}
+    if any(found != junctions[CORNERS[0]] for found in junctions.values()):
+        raise linearity.CurveError(f"the corners ran different extractions of jt_ota: {junctions}")
+    drawn = junctions[CORNERS[0]]
+    if drawn["a"] == drawn["b"]:
+        sizes = f"{drawn['a'][0]:.0f} um2 and {drawn['a'][1]:.0f} um for each device"
+    else:
+        sizes = (f"{drawn['a'][0]:.0f} um2 and {drawn['a'][1]:.0f} um for the vref device, "
+                 f"{drawn['b'][0]:.0f} um2 and {drawn['b'][1]:.0f} um for the vin device")
     lines += ["", "## Parasitic PNP of the input devices", "",
               "Each input device's p+ source, its n-well and the substrate form a vertical PNP. The pnp bench",
               "sweeps vin from 0 to 1.8 V and applies each device's source-to-well bias (VEB) and well-to-substrate",
-              "bias to a kit sky130_fd_pr__pnp_05v5_W3p40L3p40 card. The card's current is scaled to the input",
-              f"device by source perimeter ({INPUT_PERIMETER_UM:.0f} um against {CARD_PERIMETER_UM:.1f} um) and,",
-              f"for comparison, by area ({INPUT_AREA_UM2:.0f} um2 against {CARD_AREA_UM2:.2f} um2). An arm carries "
-              f"about {1e9 * ARM_CURRENT:.0f} nA at tt.", "",
+              "bias to a kit sky130_fd_pr__pnp_05v5_W3p40L3p40 card. The card's current is scaled to the drawn",
+              "source of each input device, which is read from the extracted jt_ota that the bench ran. Its area",
+              "and perimeter are summed over the source sides of the device's fingers, gate edges included:",
+              f"{sizes}, against {CARD_AREA_UM2:.2f} um2 and {CARD_PERIMETER_UM:.1f} um for the card's emitter.",
+              "The kit's card scales with perimeter, so the figures by area are for comparison only.",
+              f"An arm carries about {1e9 * ARM_CURRENT:.0f} nA at tt.", "",
               "| Corner | Device | Largest VEB over the span (mV) | PNP over the span, by perimeter | by area "
               "| VEB at vin = 0 (mV) | PNP at vin = 0, by perimeter | Largest over 0 to 1.8 V |",
               "|---|---|---|---|---|---|---|---|"]
+    span_worst, fold = 0.0, []
     for corner in CORNERS:
-        rows = pnp_rows(read_plot(run_folder("pnp", corner) / "pnp.raw"))
+        rows = pnp_rows(read_plot(run_folder("pnp", corner) / "pnp.raw"), junctions[corner])
         for arm, label in (("a", "vref device"), ("b", "vin device")):
             row = rows[arm]
+            span_worst = max(span_worst, row["span_perimeter"])
             lines.append(f"| {corner} | {label} | {1e3 * row['span_veb']:.0f} | {amps(row['span_perimeter'])} | "
                          f"{amps(row['span_area'])} | {1e3 * row['vss_veb']:.0f} | {amps(row['vss_perimeter'])} | "
                          f"{amps(row['worst_perimeter'])} at vin = {row['worst_vin']:.2f} V |")
+        fold.append((rows["b"]["vss_perimeter"], rows["b"]["vss_veb"]))
 
-    lines += ["", "Over the span the estimate stays in the picoampere range, under 1e-4 of an arm's current.",
-              "With vin at vss the vin device's source sits 0.4 to 0.6 V above its well, and the card gives a PNP",
-              "current of the order of the whole tail current, which then flows to the substrate. This is the",
-              "fold-back region, where the range guard holds vout at its low end, so it changes no reading."]
+    tail = 2 * ARM_CURRENT
+    currents, biases = [current for current, _ in fold], [bias for _, bias in fold]
+    lines += ["", f"Over the span the estimate stays at or under {amps(span_worst)}, which is "
+              f"{span_worst / ARM_CURRENT:.1e} of an arm's current.",
+              f"With vin at vss the vin device's source sits {1e3 * min(biases):.0f} to {1e3 * max(biases):.0f} mV "
+              "above its well, and the card gives",
+              f"a PNP current of {amps(min(currents))} to {amps(max(currents))}, {min(currents) / tail:.0%} to "
+              f"{max(currents) / tail:.0%} of the tail current (about {1e9 * tail:.0f} nA at tt),",
+              "which then flows to the substrate.",
+              "This is the fold-back region, where the range guard holds vout at its low end, so it changes no reading."]
     lines += ["", "## Op-amp gain and offset", "",
               "In the channel, the opamp_dc bench sweeps vin over the span and reads vref - v(tap), the op-amp's",
               "input error, against vout. Its slope is the loaded DC gain, and the error where vout = 0.9 V is the",

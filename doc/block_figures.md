@@ -2,7 +2,7 @@
 
 # Block figures
 
-These figures come from `signoff sim signoff/julep_therm.toml noise_split pnp opamp_dc -j 3 --corner CORNER --out build/records/CORNER` at tt, ss_cold and ff_hot,
+These figures come from `signoff sim signoff/julep_therm.toml noise_split pnp opamp_dc -j 2 --corner CORNER --out build/records/CORNER` at tt, ss_cold and ff_hot,
 on the netlists that signoff/julep_therm.toml names (the extracted OTA core where its layout key is set).
 
 ## Noise by source
@@ -68,23 +68,27 @@ The largest devices, with the extracted OTA's fingers grouped by model and nets:
 
 Each input device's p+ source, its n-well and the substrate form a vertical PNP. The pnp bench
 sweeps vin from 0 to 1.8 V and applies each device's source-to-well bias (VEB) and well-to-substrate
-bias to a kit sky130_fd_pr__pnp_05v5_W3p40L3p40 card. The card's current is scaled to the input
-device by source perimeter (1001 um against 13.6 um) and,
-for comparison, by area (145 um2 against 11.56 um2). An arm carries about 62 nA at tt.
+bias to a kit sky130_fd_pr__pnp_05v5_W3p40L3p40 card. The card's current is scaled to the drawn
+source of each input device, which is read from the extracted jt_ota that the bench ran. Its area
+and perimeter are summed over the source sides of the device's fingers, gate edges included:
+108 um2 and 609 um for each device, against 11.56 um2 and 13.6 um for the card's emitter.
+The kit's card scales with perimeter, so the figures by area are for comparison only.
+An arm carries about 62 nA at tt.
 
 | Corner | Device | Largest VEB over the span (mV) | PNP over the span, by perimeter | by area | VEB at vin = 0 (mV) | PNP at vin = 0, by perimeter | Largest over 0 to 1.8 V |
 |---|---|---|---|---|---|---|---|
-| tt | vref device | -6 | 28.9 fA | 4.92 fA | -195 | 57.7 fA | 57.7 fA at vin = 0.00 V |
-| tt | vin device | 174 | 2.82 pA | 480 fA | 508 | 110 nA | 110 nA at vin = 0.00 V |
-| ss_cold | vref device | 82 | 27.3 fA | 4.66 fA | -119 | 10.7 fA | 50.1 fA at vin = 1.76 V |
-| ss_cold | vin device | 259 | 2.43 pA | 414 fA | 577 | 103 nA | 103 nA at vin = 0.00 V |
-| ff_hot | vref device | -131 | 1.4 pA | 239 fA | -325 | 1.45 pA | 1.45 pA at vin = 0.00 V |
-| ff_hot | vin device | 50 | 3.61 pA | 615 fA | 397 | 117 nA | 117 nA at vin = 0.00 V |
+| tt | vref device | -6 | 17.5 fA | 3.66 fA | -195 | 35.1 fA | 35.1 fA at vin = 0.00 V |
+| tt | vin device | 174 | 1.71 pA | 357 fA | 508 | 66.7 nA | 66.7 nA at vin = 0.00 V |
+| ss_cold | vref device | 82 | 16.6 fA | 3.47 fA | -119 | 6.52 fA | 30.4 fA at vin = 1.76 V |
+| ss_cold | vin device | 259 | 1.48 pA | 308 fA | 577 | 62.8 nA | 62.8 nA at vin = 0.00 V |
+| ff_hot | vref device | -131 | 852 fA | 178 fA | -325 | 884 fA | 884 fA at vin = 0.00 V |
+| ff_hot | vin device | 50 | 2.2 pA | 458 fA | 397 | 71.2 nA | 71.2 nA at vin = 0.00 V |
 
-Over the span the estimate stays in the picoampere range, under 1e-4 of an arm's current.
-With vin at vss the vin device's source sits 0.4 to 0.6 V above its well, and the card gives a PNP
-current of the order of the whole tail current, which then flows to the substrate. This is the
-fold-back region, where the range guard holds vout at its low end, so it changes no reading.
+Over the span the estimate stays at or under 2.2 pA, which is 3.5e-05 of an arm's current.
+With vin at vss the vin device's source sits 397 to 577 mV above its well, and the card gives
+a PNP current of 62.8 nA to 71.2 nA, 51% to 57% of the tail current (about 124 nA at tt),
+which then flows to the substrate.
+This is the fold-back region, where the range guard holds vout at its low end, so it changes no reading.
 
 ## Op-amp gain and offset
 
