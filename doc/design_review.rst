@@ -225,7 +225,7 @@ names another run.
      - ``make records`` runs the noise_split, pnp and opamp_dc benches at the locked corners.
      - doc/block_figures.md.
      - The OTA gives 114 to 119 uV of the 119 to 126 uV, led by the output copies. The PNP estimate
-       is 2.7 to 5.7 pA over the span. The op-amp has 67 to 70 dB in the channel and 82 to 83 dB
+       is 1.5 to 2.2 pA over the span (vin device). The op-amp has 67 to 70 dB in the channel and 82 to 83 dB
        alone, with 0.65 to 0.76 mV of systematic offset.
 
 Model and datasheet release

@@ -110,7 +110,8 @@ The ten lvt units of the gate-degeneration, bump, sink and copy devices form one
 The tail and output mirrors are interdigitated with dummies, the source-degeneration pair shares one n-well tied to tail, and p-tap guard rings to vss surround each group and the core.
 Every finger is 7 um wide or more, because the kit's pfet_01v8 models change bin at 7 um and a narrower finger carries up to twice the subthreshold current per um (doc/failures/ota-layout-finger-model-bin.md).
 The tail mirror and the output mirror are drawn as fingers of L = 4 um, five to a device, because the kit's pfet_01v8 cards from L = 8 um up give these weak-inversion mirrors nine times the drain conductance, which moved the gain with supply and temperature (doc/failures/ota-tail-mirror-drain-conductance.md).
-The cell is 56,502 um2 with 3,079 fF of extracted wiring capacitance (`signoff run signoff/jt_ota.toml`, summed from its extracted netlist), about 0.84 pF of it between vdd and vss.
+The cell is 56,502 um2 with 3,266 fF of extracted wiring capacitance (`signoff run signoff/jt_ota.toml`, summed from its extracted netlist), about 0.84 pF of it between vdd and vss.
+Every met2 track runs across the whole width of its row, so the devices of each matched group have the same metal over their gates (tools/gate_cover.py, held by tests/test_gate_cover.py).
 The floorplan is loose, with about 17,000 um2 of gate area.
 The picture is made by tools/plot_layout.py from build/gds/jt_ota.gds.
 
@@ -264,7 +265,7 @@ make check
 On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone with an empty HOME and nothing else running.
 Each DC point restarts its operating point under signoff, which cost about 900 Newton iterations of the whole channel, and the switch tree raised that cost. The DC benches therefore start from operating-point guesses (benches/nodeset.sp, `make nodeset`, with tighter tolerances that keep vout within 1 uV of a run without them), the model's harness shares one sweep between its blocks, and the gain trim's step at every code is read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
 Most of the time is the mismatch samples of the population, offset and function rows.
-Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias or jt_ota (a test fails until it has run).
+Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` (`JOBS=N` sets how many corners run at once) and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias or jt_ota (a test fails until it has run).
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
 
 | Folder | Contents |

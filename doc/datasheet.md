@@ -274,11 +274,11 @@ The worst is at vin = 0.65 V.
 
 | Corner | Largest forward bias over the span | Parasitic PNP current, vin device, by perimeter |
 |---|---|---|
-| tt | 182 mV | 2.8 pA |
-| ss_cold | 267 mV | 2.4 pA |
-| ff_hot | 59 mV | 3.6 pA |
+| tt | 182 mV | 1.7 pA |
+| ss_cold | 267 mV | 1.5 pA |
+| ff_hot | 59 mV | 2.2 pA |
 
-The forward bias comes from the transfer bench in `signoff run signoff/julep_therm.toml`. The PNP (p+ source, n-well, substrate) current is estimated from the kit's pnp_05v5 card scaled by source perimeter, in doc/block_figures.md (`make records` on this release's cells), whose 20 mV steps sample the bias up to 9 mV short of the transfer bench's worst. Against an arm current of about 62 nA it is below 1e-4 over the span.
+The forward bias comes from the transfer bench in `signoff run signoff/julep_therm.toml`. The PNP (p+ source, n-well, substrate) current is estimated from the kit's pnp_05v5 card scaled by the drawn source perimeter from the extraction (609 um a device), in doc/block_figures.md (`make records` on this release's cells), whose 20 mV steps sample the bias up to 9 mV short of the transfer bench's worst. Against an arm current of about 62 nA it is below 1e-4 over the span.
 Below about vin = 0.41 V the junction takes the whole tail current and the OTA folds back, which is why the range guard parks the output there.
 
 ## gm R tracking
