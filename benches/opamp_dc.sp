@@ -14,11 +14,11 @@ cadc vout 0 2p
 * OP-AMP ALONE
 * A second bias core feeds a second op-amp. Its inn follows out through 1 TOhm for the
 * operating point, and the AC source drives inn through 1 F, so the loop is open above 1e-12 Hz.
-xbias_alone vdd 0 ota_leg amp_leg trim_leg range_leg jt_bias
+xbias_alone vdd 0 ota_leg amp_leg trim_leg range_leg ready_alone jt_bias
 vota_leg vdd ota_leg 0
 vtrim_leg vdd trim_leg 0
 vrange_leg vdd range_leg 0
-xalone vdd 0 vref inn_alone amp_leg out_alone vdd jt_opamp
+xalone vdd 0 vref inn_alone amp_leg out_alone vdd vdd jt_opamp
 rfollow out_alone inn_alone 1e12
 cinput inn_alone drive 1
 vdrive drive 0 dc 0 ac 1

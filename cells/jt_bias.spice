@@ -1,4 +1,4 @@
-.subckt jt_bias vdd vss ib_ota ib_amp ib_trim ib_range
+.subckt jt_bias vdd vss ib_ota ib_amp ib_trim ib_range ready
 
 * PMOS MIRROR
 * Each side is three long devices in series. This keeps the pair in moderate
@@ -430,17 +430,51 @@ xout_range_cascode ib_range drain_unit range_low vss sky130_fd_pr__nfet_01v8_lvt
 
 * START-UP
 * A dead core leaves gate_p near vdd and drain_unit low, which turns the detector on. It lifts
-* start, and the injector passes current from gate_p into gate_n until drain_unit rises and
-* the sense device pulls start back to vss. Running, drain_unit sits within 0.45 V of gate_p
-* and the detector passes under 0.1 pA. The detector watches drain_unit, not gate_n, because
-* the cascodes take their gate from drain_unit. After a brown-out gate_n kept its charge, the
-* unit held drain_unit low, and a detector on gate_n saw a live core for up to 2 ms.
+* start until drain_unit rises and the sense device pulls start back to vss. Running, drain_unit
+* sits within 0.45 V of gate_p and the detector passes under 0.1 pA. The detector watches
+* drain_unit, not gate_n, because the cascodes take their gate from drain_unit. After a brown-out
+* gate_n kept its charge, the unit held drain_unit low, and a detector on gate_n saw a live core
+* for up to 2 ms.
+* start can rise no higher than gate_p, which a slow ramp leaves 0.6 to 0.9 V below vdd at
+* ss_cold. That was too little for the injector, and on a 100 ms ramp the core crept at 1 nA until
+* after the ramp. An inverter with an lvt input trips at about 0.4 V, so the kick that drives the
+* injector swings to vdd whatever gate_p does.
 * The injector ends on gate_n, not on vss, so its kick fades as the two gates meet. Pulling
-* gate_p to vss overshot the bias 30 to 90 times and made the op-amp loop ring.
+* gate_p to vss overshot the bias 30 to 90 times and made the op-amp loop ring. With its gates at
+* vdd it is drawn at L = 16 um, which still overshoots about 4 times for some 20 us.
 xdetect start drain_unit gate_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, normal Vt
 xsense start drain_unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; normal Vt, lets go near 0.5 V
-xinjector gate_p start injector_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two long devices, normal Vt
-xinjector_bottom injector_mid start gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkick_bar_p start_bar start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up
+xkick_bar_n start_bar start vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, trips near 0.4 V
+xkick_p kick start_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkick_n kick start_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinjector gate_p kick injector_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two long devices, normal Vt
+xinjector_bottom injector_mid kick gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BIAS READY
+* ready holds the op-amp's output at vss until the bias runs. The kick empties the timer, and a
+* copy of about 0.28 Iref (3.9 nA at tt) then charges it, so ready rises some 0.2 ms after the
+* kick ends and a creeping core gives a late ready. With the timer at vdd the copy carries
+* nothing. On a slow ramp the core runs from about 1 V but its mirror has no headroom, and the
+* bias reached only 76 % of its current at 1.14 V at ss_cold. The headroom device therefore keeps
+* hold high until gate_p is some 0.2 V above vss, against a keeper that ready switches off.
+xready_copy0 ready_mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 in series
+xready_copy1 ready_mid2 gate_p ready_mid1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_copy2 ready_mid3 gate_p ready_mid2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_copy3 ready_mid4 gate_p ready_mid3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_copy4 timer gate_p ready_mid4 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_reset timer kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.47 pF, bottom plate on vss
+xhold_p hold timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, the timer crosses slowly
+xhold_n hold timer hold_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xheadroom hold_low gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkeep0 keep_mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 4 in series, about 0.35 Iref
+xkeep1 keep_mid2 gate_p keep_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep2 keep_mid3 gate_p keep_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep3 keep_mid4 gate_p keep_mid3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_switch hold ready keep_mid4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_p ready hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_n ready hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
 cwire_gate_n gate_n vss 2f ; estimated wire load
@@ -448,6 +482,9 @@ cwire_gate_p gate_p vss 2f ; estimated wire load
 cwire_drain_unit drain_unit vss 2f ; estimated wire load
 cwire_source_r source_r vss 2f ; estimated wire load
 cwire_start start vss 2f ; estimated wire load
+cwire_hold hold vss 2f ; estimated wire load
+cwire_kick kick vss 2f ; estimated wire load
+cwire_ready ready vss 5f ; estimated wire load, runs to the op-amp
 cwire_ctat_base ctat_base vss 2f ; estimated wire load
 cwire_ctat_top ctat_top vss 2f ; estimated wire load
 cwire_pair_out pair_out vss 2f ; estimated wire load

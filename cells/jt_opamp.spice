@@ -1,4 +1,4 @@
-.subckt jt_opamp vdd vss inp inn ib out enable
+.subckt jt_opamp vdd vss inp inn ib out enable ready
 
 * BIAS
 * Current ratios are set by repeating unit devices. Scaling W at these narrow widths
@@ -56,6 +56,14 @@ xpark_source4 park ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 xpark_source5 park ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpark_source6 park ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpark_switch first enable park vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* HOLD
+* While ready is low the bias may be dead, so nothing above can park the output. The switch holds
+* the driver off and the pull-down takes vout to vss with no bias at all.
+xhold_inv_p not_ready ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_inv_n not_ready ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_first first ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_out out not_ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
 xrz01 first zero_1 vss sky130_fd_pr__res_high_po_0p35 l=100 $ 2.2 Mohm, zero near the second pole
