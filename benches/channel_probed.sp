@@ -14,7 +14,7 @@ xota vdd vss vref vin ib_ota ota_out jt_ota
 vsense_out ota_out sum dc 0
 xtrim vdd vss ib_trim trim_up4 trim_up3 trim_up2 trim_up1 trim_up0
 + trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0 sum jt_trim
-xamp vdd vss vref tap ib_amp amp_out amp_enable jt_opamp
+xamp vdd vss vref tap ib_amp amp_out amp_enable vdd jt_opamp
 vloop_v break amp_out dc 0 ac {loop_series}
 vloop_a break vout dc 0
 iloop vss break dc 0 ac {loop_shunt}

@@ -18,7 +18,7 @@ xbias_alone vdd 0 ota_leg amp_leg trim_leg range_leg jt_bias
 vota_leg vdd ota_leg 0
 vtrim_leg vdd trim_leg 0
 vrange_leg vdd range_leg 0
-xalone vdd 0 vref inn_alone amp_leg out_alone vdd jt_opamp
+xalone vdd 0 vref inn_alone amp_leg out_alone vdd vdd jt_opamp
 rfollow out_alone inn_alone 1e12
 cinput inn_alone drive 1
 vdrive drive 0 dc 0 ac 1

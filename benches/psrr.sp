@@ -15,13 +15,13 @@ cadc vout 0 2p
 save v(vout)
 
 * supply to vout
-ac dec 40 1 1meg
+ac dec 40 1 10meg
 let supply = v(vout)
 
 * divider to vout, same operating point
 alter vsupply acmag = 0
 alter vdivider acmag = 1
-ac dec 40 1 1meg
+ac dec 40 1 10meg
 let signal = v(vout)
 let supply = ac1.supply
 let supply_db = db(supply)

@@ -89,7 +89,7 @@ HARNESS = """
 xbias vdd vss ib_bias ib_amp ib_trim ib_range jt_bias
 xota vdd vss vref vin ib_ota ota_out jt_ota
 xtrim vdd vss ib_trim up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 trim_out jt_trim
-xamp vdd vss vref amp_inn ib_amp amp_out amp_enable jt_opamp
+xamp vdd vss vref amp_inn ib_amp amp_out amp_enable vdd jt_opamp
 xfeedback fb_a amp_out fb_tap vdd vss gain5 gain4 gain3 gain2 gain1 gain0 jt_feedback
 xrange vdd vss vin vref ib_range amp_enable jt_range
 .ends
