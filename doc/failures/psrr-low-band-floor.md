@@ -21,5 +21,5 @@ No op-amp can reject a current that enters the summing node, so with an ideal op
 
 Attempts in the op-amp: the class-A nFET driver alone (31.2 dB at 1 kHz, tt) and the same with the output reservoir and the pull-up boost (31.2 dB). Neither moves the band, as the table predicts.
 
-What would reach the row: the tap tree's pFET wells on a supply that carries no ripple, or nFET-only switches, and a cascode or a filtered gate on the OTA's output mirror, each to under 0.005 at 1 kHz.
-Both are outside jt_opamp, so the row stays in signoff/pending with its figure.
+The third attempt, in jt_feedback, is in the note "The tap switches' wells carried the supply into the string".
+What is left after it is the OTA's output mirror, 0.0127 at 1 kHz alone (37.9 dB), which no change outside the OTA can remove. It needs a cascode or a filtered gate on the output mirror of the drawn core, with its layout, which this release does not do. After the three attempts the row stays in signoff/pending with its figure and this analysis, and carries out_of_reach for this release.
