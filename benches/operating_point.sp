@@ -2,6 +2,10 @@
 .include ../cells/julep_therm.spice
 .include sensor.sp
 
+* The last guesses seed the operating point. Without them ngspice found a second state at ss_cold,
+* with the op-amp's output near vss, and fitted guesses from it slowed every DC point tenfold.
+.include nodeset.sp
+
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}
 rreference reference vref 1k

@@ -82,14 +82,16 @@ def _preamble(setting, title):
 # draws the same devices as the channel deck of the same seed. Each block is wired as its
 # own testbench: the OTA and trim outputs are held at vcm, the op-amp follows its output
 # through vshift with the feedback string and the ADC load on it, the string's far end (a) is
-# held at vcm, and its selected tap is left open so that it reads the string's division.
+# held at vcm, and its selected tap is left open so that it reads the string's division. The
+# op-amp's ready is tied high: the harness fits the running op-amp, and with ready on jt_bias's
+# timer the DC solver found held states at ss_cold.
 HARNESS = """
 .subckt jt_blocks vdd vss vin vref ib_bias ib_ota ota_out trim_out amp_inn amp_out amp_enable fb_a fb_tap
 + up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 gain5 gain4 gain3 gain2 gain1 gain0
 xbias vdd vss ib_bias ib_amp ib_trim ib_range bias_ready jt_bias
 xota vdd vss vref vin ib_ota ota_out jt_ota
 xtrim vdd vss ib_trim up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 trim_out jt_trim
-xamp vdd vss vref amp_inn ib_amp amp_out amp_enable bias_ready jt_opamp
+xamp vdd vss vref amp_inn ib_amp amp_out amp_enable vdd jt_opamp
 xfeedback fb_a amp_out fb_tap vdd vss gain5 gain4 gain3 gain2 gain1 gain0 jt_feedback
 xrange vdd vss vin vref ib_range amp_enable jt_range
 .ends
@@ -318,7 +320,10 @@ def channel_deck(setting, sweeps, code=0, gain_code=0, with_noise=False, celsius
                     "let density = inoise_spectrum",
                     "write channel_noise.raw density"]
     control += ["echo channel_done", ".endc", ".end"]
-    return (_preamble(setting, "julep-therm model: channel") + channel_top() + "\n" + body
+    # The channel's DC guesses keep the solver out of a second state at ss_cold, in which it left
+    # the op-amp's output near vss.
+    guesses = f".include {ROOT / 'benches' / 'nodeset.sp'}\n"
+    return (_preamble(setting, "julep-therm model: channel") + channel_top() + "\n" + guesses + body
             + "\n".join(control) + "\n")
 
 

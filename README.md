@@ -210,7 +210,7 @@ The offset step referred to the input is Itrim / gm, which does not depend on th
 Below the span, the vin device's source rises above its well until the source-to-well junction (and in silicon the vertical PNP to the substrate) takes the whole tail current, at about vin = 0.41 V.
 Both arms then starve, the OTA's output current falls back to zero, and without a guard vout climbed back to 0.898 V at vin = 0, the reading of a battery near 29 C.
 The range guard (jt_range) prevents that fold-back from reading inside the span.
-A detector nFET with its gate on vref and its source on vin trips against a 7 nA leg of jt_bias when vin falls below 0.43 V at tt (0.39 to 0.48 V over the locked and crossing corners, from the guard_cross bench in `signoff run` and `make crossings`), and parks the op-amp: a 21 nA pull-up turns its output driver off, and the class-A sinks take vout to within a few tens of millivolts of vss.
+A detector nFET with its gate on vref and its source on vin trips against a 7 nA leg of jt_bias when vin falls below 0.43 V at tt (0.39 to 0.48 V over the locked and crossing corners, from the guard_cross bench in `signoff run` and `make crossings`), and parks the op-amp: a 21 nA pull-up on the driver's gate turns the nFET output driver fully on, which takes vout to within a few tens of millivolts of vss.
 Two pull-up units that drop to one once tripped give about 25 mV of hysteresis, so the guard trips and releases once as vin crosses.
 Over the span the guard is off and touches neither the summing node nor vout.
 Above the span the transfer saturates monotonically and needs no guard.
@@ -220,11 +220,14 @@ During power-up at ff_hot with vin near the bottom of the span, the guard can pa
 ## Start-up
 
 The beta multiplier has a static start-up.
-A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it turns on an injector that passes current from gate_p into gate_n.
-A normal-threshold sense device on drain_unit turns the injector off once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA (operating points of a scratch copy of the cell with a zero-volt source on the detector, at ss 0 C, tt 27 C and ff 70 C, at 1.62 and 1.98 V).
+A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. A normal-threshold sense device on drain_unit pulls start back to vss once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA.
+start can rise no higher than gate_p, and on a slow supply ramp at ss_cold gate_p sits 0.6 to 0.9 V below vdd, which left the injector off and let the core creep at 1 nA until after a 100 ms ramp. start therefore drives an inverter with an lvt input that trips near 0.4 V, and a second inverter gives the kick, which swings to vdd and drives the injector from gate_p into gate_n (doc/failures/bias-slow-ramp-start.md).
 The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
-The core starts within 0.21 ms of release with the supply already up, within 0.22 ms of a 100 us supply ramp, and within 0.7 ms of the supply's return after 100 us at 0 V. The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop (72 to 78 degrees of phase margin from the bias_loop bench) without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
-The start-up, held-off and brown-out benches use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md).
+The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
+
+The output is held at vss until the bias runs. The kick empties a 1.47 pF timer, which a copy of about 0.28 of the core current charges, so ready rises about 0.2 ms after the kick ends, and later if the core creeps. A headroom device on gate_p keeps ready low while the mirror has no headroom, because on a slow ramp the core runs from about 1 V but reached only 76 % of its current at 1.14 V at ss_cold. While ready is low the op-amp ties its bias pin to vdd and a switch holds vout at vss, with no bias needed, so the monitor reads below the span (like an open NTC) rather than a battery temperature. The same ready is meant for the JEITA windows.
+
+The start-up, held-off and brown-out benches and the three ramp benches (1, 10 and 100 ms from 0 V) use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md). The ramp rows ask for the bias within 90 % of its current no later than 1 ms after the ramp ends, and for vout to enter the span (vref +- 0.275 V) only after that.
 
 ## Model
 

@@ -346,7 +346,15 @@ Another NTC needs the three resistors chosen again to the same rule.
 
 ### Source impedance and load
 
-The inputs are n-wells and draw only junction leakage and the parasitic PNP current (a few pA over the span).
+The inputs are n-wells. Over the span vin draws only junction leakage and the parasitic PNP current. Below the span the vin device's source-to-well junction conducts, and the pin sources the current into the divider:
+
+| Corner | Largest pin current over the span | At vin = 0.47 V (NTC open) | Largest below the span (vin = 0) |
+|---|---|---|---|
+| tt | 19 pA | 7.0 nA out of the pin | 120 nA |
+| ss_cold | 7 pA | 2.2 nA out of the pin | 70 nA |
+| ff_hot | 122 pA | 10.2 nA out of the pin | 146 nA |
+
+The figures come from the vin_current bench (`signoff sim signoff/julep_therm.toml vin_current --corner X`, vin forced from 0 to 1.2 V in 50 mV steps with gmin at 1e-15 S, run by hand on this release's cells). With the NTC open, 10 nA into the network's 6.1 kOhm moves vin by about 0.06 mV, and the open-NTC rows simulate the whole network with it.
 The largest source resistance tested in the span is 5.24 kOhm, the network's own at 0 C, in the function and sensor_fault benches (6.11 kOhm with the NTC open), and the Thevenin benches use 4.125 kOhm.
 A source of 100 kOhm would add under 1 uV from the PNP current, but that is not simulated.
 The output drives the ADC's 2 pF sampling capacitor. The op-amp's 76 nA class-A sink into Cf and the load slews at about 5 V/ms, three times what a full-span 1 kHz sine needs. The ADC's sampling kickback is not simulated.
