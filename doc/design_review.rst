@@ -682,3 +682,65 @@ Results of the earlier cases in this release, from the same run:
    * - E1, E2, E3
      - Gain over the nine pairs of temperature and supply within -0.53 to +1.04 % of 27 C and 1.8 V
        (gain_drift_box). Trim step within 1.32 % of its 27 C value.
+
+Supply events and ADC release
+-----------------------------
+
+The cases below were found by running the model and datasheet release with jt_ota extracted, as the
+charger's supply and monitor ADC would use it. Results come from ``signoff sim`` runs of the named
+benches at the locked corners on this release's cells, and from the op-amp's own signoff run where
+stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - P1
+     - On a 100 ms ramp at ss_cold the core crept at 1 nA and reached 90 % 1.0 ms after the ramp,
+       and vout read 0.9 to 1.19 V, a battery temperature, with no bias.
+     - high
+     - A kick stage (inverter with an lvt input after start) drives the injector to vdd whatever
+       gate_p does. A bias-ready timer with a headroom check holds the op-amp's output at vss,
+       without bias, until the bias runs (doc/failures/bias-slow-ramp-start.md).
+     - ramp_1ms, ramp_10ms and ramp_100ms rows (t90 and parked) at every corner, hold row,
+       startup_held and brownout rows, the start-up fault.
+     - The bias settles before the ramp ends at every corner. vout enters the span 0.12 to 14.7 ms
+       after the bias settles. Held-off start 0.14 to 0.31 ms, brown-out 0.51 to 0.82 ms. After a
+       brown-out ready can rise early (README, Open items).
+   * - P2
+     - A 2 pF sampling capacitor reset to a rail kicked vout by hundreds of millivolts and vout took
+       up to 259 us to recover within 0.44 mV.
+     - medium
+     - nFET output driver, 4.4 pF reservoir and a pull-up boost, with no more supply current.
+     - kickback_recovery row (100 us) at every corner.
+     - 54 / 68 / 41 us worst at tt / ss_cold / ff_hot (op-amp signoff run), 51 us at tt on this
+       release's cells. Acquisition time of 100 us stated in the datasheet.
+   * - P3
+     - Supply rejection near 0 dB from 11 to 100 kHz: the pFET driver was a diode from vdd to vout.
+     - high
+     - nFET driver behind an lvt pFET input pair; tap switch wells on the summing node.
+     - psrr_low and psrr_high rows at every corner.
+     - psrr_high met (28.6 dB at tt). psrr_low 37.4 dB at tt, pending with out_of_reach after three
+       attempts: the OTA's output mirror is the remaining path.
+   * - P4
+     - met2 covered the gates of the matched devices unequally (arm a 34.9 against arm b 44.5 um2),
+       and the PNP record used the schematic's junctions.
+     - low
+     - Every met2 track runs over its whole row; the PNP record reads the drawn junctions from the
+       extraction (108 um2, 609 um).
+     - tools/gate_cover.py with tests/test_gate_cover.py, signoff run signoff/jt_ota.toml,
+       ``make records``.
+     - 44.8 um2 on each arm, every matched group equal. DRC and LVS clean, 56,502 um2. PNP 1.5 to
+       2.2 pA over the span.
+   * - P5
+     - The vin pin current was not stated.
+     - low
+     - vin_current bench, stated in the datasheet.
+     - vin_current bench by hand at three corners.
+     - 7 to 122 pA over the span, 2.2 to 10.2 nA at 0.47 V, up to 146 nA at vin = 0.

@@ -1,7 +1,7 @@
 # julep-therm
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.74 uW at 1.8 V.
+It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.73 uW at 1.8 V.
 A six-bit gain trim and a five-bit offset trim, both static pins, let one test at 27 C set each part's gain and offset, after which every one of the 40 mismatch samples in CI reads its battery within 0.54 C over 0 to 60 C at die 0, 27 and 70 C.
 
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
@@ -78,6 +78,12 @@ The figures below are from the CI run (.ci/run on a clean clone) of this release
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.19 | 0.31 | 0.09 |
 | Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.16 | 0.17 | 0.21 |
 | Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.42 | 0.69 | 0.22 |
+| Start-up on a 1 / 10 / 100 ms supply ramp, t90 after the ramp's end, own rows (ms) | 1.0 | extracted core | -0.18 / -3.75 / -37.1 | -0.04 / -2.44 / -27.1 | -0.32 / -4.16 / -46.0 |
+| vout first in the span after the bias settles, 1 / 10 / 100 ms ramps, own rows (ms) | 0 or more | extracted core | 0.25 / 1.24 / 10.0 | 0.43 / 1.45 / 14.7 | 0.12 / 0.20 / 5.0 |
+| Supply rejection, vdd to vout, 1 Hz to 1 kHz, own row (dB) | 40 or more | extracted core | 37.4, pending | | |
+| Supply rejection, vdd to vout, 1 kHz to 10 MHz, own row (dB) | 20 or more | extracted core | 28.6 | | |
+| ADC kickback, recovery to 0.44 mV, own row (us) | 100 | extracted core | 51 | 68 | 41 |
+| Output held without bias, own row (V) | 0.1 | op-amp | 0.000005 | | |
 | Settled bias against UT ln 8 / Rb, own row | 0.7 to 1.3 | extracted core | 0.97 | 0.99 | 0.95 |
 | Below the span, margin under the reading at 0.65 V, own row (mV) | 30 or more | extracted core | 49.3 | 49.9 | 49.1 |
 | Above the span, margin over the reading at 1.15 V, own row (mV) | 30 or more | extracted core | 47.7 | 47.3 | 48.4 |
@@ -292,9 +298,10 @@ Both configurations end in SIGNOFF PASS. The release is not cut with `signoff ru
 ## Open items
 
 - The die-temperature share of the population's error (the largest change of a sample's reading between die 27 C and die 0 or 70 C) was to come down to 0.4 C, and it does so on average but not at the worst sample: 0.22 / 0.22 / 0.34 C on average and 0.49 / 0.37 / 0.53 C at worst at tt, ss_cold and ff_hot over the 300 samples of `make population` (doc/population.md). The gain drift is the larger part (178 of 200 samples at tt, 50 of 50 at ff_hot). It comes from the OTA's g rising above 50 C at ff process, where the source-degeneration diode falls toward 3 UT, which a change of the bias cannot follow because ss process does not show it, and a lower W/L for that diode needs headroom at ss_cold that the arm does not have (doc/failures/gain-drift-fs-crossing.md). It is not mended in this release. The population rows it serves are met: no sample of the 300 reads its battery more than 0.58 C wrong.
-- The power stretch row (0.6 uW) is missed at 0.741 uW. It gates nothing.
+- The power stretch row (0.6 uW) is missed at 0.727 uW. It gates nothing.
 - The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner), a tap switch of the gain trim left open (fails gain_trim_step at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
 - Only jt_ota is drawn. The bias, trim, op-amp, feedback with its switch tree and range guard are simulated from their schematics with estimated wire loads.
-- The supply rejection is 44 to 45 dB at DC but near 0 dB between about 20 and 150 kHz, where the op-amp's driver passes vdd to vout (psrr bench, doc/datasheet.md). No row covers it.
+- psrr_low (40 dB from 1 Hz to 1 kHz) is pending at 37.4 dB at tt, with out_of_reach after three recorded attempts (the op-amp's nFET driver, its reservoir and boost, the tap switches' wells on the summing node). The rest of the supply path is the drawn OTA's output mirror, which needs a cascode and new layout. The band above 1 kHz is met (psrr_high).
+- After a 100 us brown-out at ss_cold the ready timer keeps about 0.55 V, because the core restarts without a kick, so ready can rise while the bias is at about 75 % and vout enters the span some 0.07 ms before the bias settles (scratch copy of the brownout bench). No row covers it. The JEITA windows, which reuse ready, need the timer cleared on a brown-out.
 - At ff_hot the switch tree's junctions take about 46 pA from the string, which moves vout by about 0.45 mV (0.05 C) between a trim at 27 C and a reading at 70 C. The model carries it (model bench's string_leak_pa).
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.

@@ -1,7 +1,7 @@
 # julep-therm datasheet
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
-It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.74 uW at 1.8 V with the divider excluded.
+It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.73 uW at 1.8 V with the divider excluded.
 A six-bit gain trim and a five-bit offset trim, both static pins, are set by one test at 27 C, after which a part reads its battery within about half a degree over 0 to 60 C at any die temperature from 0 to 70 C (see Mismatch and trim).
 It contains no logic: the trim codes are static pins, each gain pin drives one level of a switch tree directly, and the range guard is an analog comparator.
 
@@ -312,18 +312,15 @@ What is left after the test is each part's curvature over the battery range and 
 
 ## Supply rejection
 
-The psrr bench (`signoff sim signoff/julep_therm.toml psrr --corner X`, run by `make datasheet` at tt and by hand at ss_cold and ff_hot on this release's cells) drives the supply with an AC source and refers the vout response to the signal gain of a second run from the divider.
+The psrr bench drives vdd with an AC source, from 1 Hz to 10 MHz, and refers vout to it (output-referred, what the ADC sees), with the signal-referred figure printed as well.
 
-| Corner | 1 Hz | 1 kHz | 1 MHz | Least rejection |
-|---|---|---|---|---|
-| tt | 42.9 dB | 23.5 dB | -29.5 dB | 0 dB at 30 kHz |
-| ss_cold | 41.8 dB | 20.1 dB | -29.6 dB | 0 dB at 25 kHz |
-| ff_hot | 43.5 dB | 27.4 dB | -29.8 dB | 0 dB at 40 kHz |
+| Corner | 1 Hz | 1 kHz | Least, 1 kHz to 10 MHz |
+|---|---|---|---|
+| tt | 45.0 dB | 37.4 dB | 28.6 dB (at 5.6 kHz) |
 
-The DC figure is set by the drain conductance of the OTA's output mirror pFET (xmirror_out) into the string.
-Above the loop's crossover the op-amp's driver acts as a diode from vdd to vout, and the supply gain stays within 3 dB of 0 dB from about 13 to 80 kHz at tt (11 to 63 kHz at ss_cold, 18 to 100 kHz at ff_hot) before the 2 pF load rolls it off. The larger Cc of this release moved that band down from 20 to 110 kHz at tt.
-The full supply range moves vout by about 2.5 mV at DC, but switching ripple between 10 and 150 kHz reaches the ADC with little rejection.
-The charger should filter the always-on supply there, or sample the ADC away from the switching edges. No row of the specification covers PSRR.
+The tt figures come from `signoff sim signoff/julep_therm.toml psrr --corner tt` on this release's cells. Before the tap switches' wells moved to the summing node the op-amp branch's signoff run gave 43.1 / 42.4 / 43.6 dB at 1 Hz, 31.2 / 30.9 / 31.7 dB at 1 kHz and at least 25.5 dB above 1 kHz at tt / ss_cold / ff_hot.
+So 20 mV of ripple on vdd reaches vout as about 0.27 mV at 1 kHz and at most 0.75 mV anywhere up to 10 MHz at tt.
+The op-amp drives vout with an nFET from vss, so above the loop's crossover the supply reaches vout only through its class-A pull-up, whose gates follow vdd. What remains below 1 kHz is the OTA's output mirror, whose drain conductance and capacitance carry the supply into the summing node, which the loop cannot reject (doc/failures/psrr-low-band-floor.md).
 
 ## Application notes
 
@@ -357,7 +354,15 @@ The inputs are n-wells. Over the span vin draws only junction leakage and the pa
 The figures come from the vin_current bench (`signoff sim signoff/julep_therm.toml vin_current --corner X`, vin forced from 0 to 1.2 V in 50 mV steps with gmin at 1e-15 S, run by hand on this release's cells). With the NTC open, 10 nA into the network's 6.1 kOhm moves vin by about 0.06 mV, and the open-NTC rows simulate the whole network with it.
 The largest source resistance tested in the span is 5.24 kOhm, the network's own at 0 C, in the function and sensor_fault benches (6.11 kOhm with the NTC open), and the Thevenin benches use 4.125 kOhm.
 A source of 100 kOhm would add under 1 uV from the PNP current, but that is not simulated.
-The output drives the ADC's 2 pF sampling capacitor. The op-amp's 76 nA class-A sink into Cf and the load slews at about 5 V/ms, three times what a full-span 1 kHz sine needs. The ADC's sampling kickback is not simulated.
+The output drives the ADC's 2 pF sampling capacitor. The op-amp's output is an nFET driver with a 68 nA class-A pull-up, a 4.4 pF reservoir and a pull-up boost that switches on 0.3 to 0.5 uA when a kick cuts the driver's current.
+
+### ADC acquisition
+
+The kickback bench resets a 2 pF sampling capacitor to vss or vdd and connects it to vout through 1 kOhm for 2 us, at 0 C and 60 C of battery. A single sample converts up to about 270 mV wrong, and vout recovers within 0.44 mV in 26 to 68 us over the locked corners (41 to 68 us at worst per corner, 45 to 57 us at six crossings; op-amp branch's signoff run and its crossing runs). The ADC must leave at least 100 us from the start of one sample to the start of the next, the own row's limit.
+
+### Power-up and slow supply ramps
+
+vout is held at vss until the bias is ready, so the monitor reads below the span, as for an open NTC, never a battery temperature. On supply ramps of 1, 10 and 100 ms from 0 V the bias settles before the ramp ends at every locked corner, and vout enters the span 0.12 to 14.7 ms after the bias settles (ramp benches at tt, ss_cold and ff_hot on this release's cells). ready needs the bias mirror's headroom, so on a slow ramp vout is released only once the supply is some 0.2 V above the mirror's gate-source voltage, about 1.4 V at tt and 1.6 V at ss_cold.
 
 ### Open and shorted thermistor
 
@@ -391,6 +396,6 @@ Trim at 27 C. Both steps hold within 1.4 % from 0 to 70 C (trim_drift and gain_t
 - Only jt_ota is drawn. The other blocks, the feedback string's switch tree among them, are simulated from their schematics with estimated wire loads.
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.
 - ngspice has no periodic noise analysis, and the channel is not clocked, so every noise figure is a .noise result.
-- PSRR is printed and stated here and gates nothing. The mid-frequency band through the op-amp's driver is not mended in this release.
+- Supply rejection from 1 Hz to 1 kHz is 37.4 dB at tt against the 40 dB own row, which stays pending: the OTA's output mirror in the drawn core carries the supply into the summing node.
 - The gain rises +3.8 % from 27 to 70 C at the fs process crossing, which no row holds (doc/failures/gain-drift-fs-crossing.md).
 - The ADC's sampling kickback and supply ramps slower than 100 us are not simulated.
