@@ -8,6 +8,7 @@ import pytest
 
 from meas import kickback
 from meas.linearity import CurveError
+from raw_writer import write_plots
 
 ROOT = Path(__file__).parent.parent
 TIME = np.linspace(0, 300e-6, 6001)
@@ -23,24 +24,6 @@ def sample(settled=1.14, kick=-0.3, precharge=0.0, tau=TAU):
     held = np.where(TIME < kickback.SAMPLE_START, precharge, vout)
     held[TIME > kickback.SAMPLE_END] = np.interp(kickback.SAMPLE_END, TIME, vout)
     return vout, held
-
-
-def write_plots(path, cases):
-    """Several real plots in ngspice's ASCII form, one after the other."""
-    text = []
-    for columns in cases:
-        names = list(columns)
-        points = len(columns[names[0]])
-        text += ["Title: * test case", "Plotname: Transient Analysis", "Flags: real",
-                 f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-        text += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-        text.append("Values:")
-        for point in range(points):
-            values = [f"{columns[name][point]:.15e}" for name in names]
-            text.append(f" {point}\t{values[0]}")
-            text += [f"\t{value}" for value in values[1:]]
-            text.append("")
-    path.write_text("\n".join(text) + "\n")
 
 
 def bench_cases(tau=TAU):
