@@ -15,7 +15,10 @@ cadc vout 0 2p
 save v(vin) v(vout) v(xdut.xrange.flag)
 let top = @vsupply[dc]
 let half = top / 2
-dc vdivider 0 $&top 0.01
+* 18 mV steps, under the 20 mV that the post script takes and landing on vdd at every corner.
+* Outside the span most points find no Newton path from the last one and fall back to gmin stepping
+* or a power-up transient, so at ss_cold the 10 mV sweep took about 15 minutes alone.
+dc vdivider 0 $&top 0.018
 let vin = v(vin)
 let vout = v(vout)
 write wide_input.raw vin vout
