@@ -744,3 +744,16 @@ stated.
      - vin_current bench, stated in the datasheet.
      - vin_current bench by hand at three corners.
      - 7 to 122 pA over the span, 2.2 to 10.2 nA at 0.47 V, up to 146 nA at vin = 0.
+   * - P6
+     - With the bias-ready timer joined to the op-amp's hold, DC points that found no Newton path
+       fell back to gmin stepping, which passes through the held state, and then to a 10 us
+       power-up transient that returned the held output: offset samples of 206 and -13,680 mV,
+       population readings of vin = 0.
+     - high
+     - DC guesses for the op-amp's nets (``make nodeset``); a 3 ms fallback transient in the
+       sign-off's start-up file (doc/failures/dc-fallback-held-output.md).
+     - The offset, population, gain_trim, wide_input and model rows through CI.
+     - Offset at ss_cold 5.90 mV over 30 samples in 34 s (signoff sim). Not solved: the CI run on a
+       clean clone of 6fc45b4 failed gain_trim_down and gain_trim_pins at ss_cold, model_temperature
+       at one tt sample and one ss_cold population sample, all at fallback points, and took 26.8
+       minutes. Listed in signoff/pending.
