@@ -35,7 +35,7 @@ Every resistor is built from one res_high_po width (0.35 um): Rb is 39 unit segm
 The channel's figures come from `signoff run signoff/julep_therm.toml`, which simulates the OTA core (jt_ota) from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, with drawn junction areas and estimated wire loads.
 The model rows come from the Python model (model/), which the model, model_ota and population benches fit to block runs of the same corner and sample in that same run.
 The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault.
-signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ended SIGNOFF FAIL in its last CI run, on four rows whose DC points fell back to a wrong state (Open items); signoff/pending lists them with their figures, beside psrr_low and the later work that is not built yet.
+signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ends in SIGNOFF OPEN in the last CI run (clean clone of f824db6): four rows whose DC points fell back to a wrong state are missed (Open items), and signoff/pending lists them with their figures, beside psrr_low and the later work that is not built yet.
 Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt and 10 at ss_cold and ff_hot for the population).
 The figures below are from the CI run (.ci/run on a clean clone) of the gain release, and for the rows added with the supply events (ramps, supply rejection, kickback, hold) from `signoff sim` runs of those benches on this release's cells. The other rows were not refreshed for this release's bias and op-amp: its own `signoff sim` runs gave 0.727 uW of power and a brown-out t90 of 0.51 / 0.82 ms at tt / ss_cold. The last CI run of this release's cells failed (Open items), and its values were not copied here.
 
@@ -271,7 +271,7 @@ make check
 
 `make run` draws the OTA core (`make gds`), simulates the whole channel at typical with jt_ota extracted and the other blocks as schematics (power-up with the divider stepped, then the transfer sweep), and plots the transfer into doc/transfer_tt.png.
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core, and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone of the gain release with an empty HOME and nothing else running. With the bias-ready timer it took 26.8 minutes on a clean clone of 6fc45b4 and failed (Open items): DC points far from the guesses fall back to gmin stepping and a power-up transient, and the wide_input sweep at ss_cold alone took about 15 minutes (doc/failures/dc-fallback-held-output.md). The wide_input sweep now steps by 18 mV and runs first; that change has not been through a whole CI run.
+On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone of the gain release with an empty HOME and nothing else running. With the bias-ready timer it took 26.8 minutes on a clean clone of 6fc45b4 and failed (Open items): DC points far from the guesses fall back to gmin stepping and a power-up transient, and the wide_input sweep at ss_cold alone took about 15 minutes (doc/failures/dc-fallback-held-output.md). With the wide_input sweep at 18 mV steps and run first, .ci/run took 18.6 minutes on a clean clone of f824db6 with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending.
 Each DC point restarts its operating point under signoff, which cost about 900 Newton iterations of the whole channel, and the switch tree raised that cost. The DC benches therefore start from operating-point guesses (benches/nodeset.sp, `make nodeset`, with tighter tolerances that keep vout within 1 uV of a run without them), the model's harness shares one sweep between its blocks, and the gain trim's step at every code is read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
 Most of the time is the mismatch samples of the population, offset and function rows.
 Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` (`JOBS=N` sets how many corners run at once) and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias or jt_ota (a test fails until it has run).
@@ -297,7 +297,7 @@ signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml does not in t
 
 ## Open items
 
-- The last CI run (clean clone of 6fc45b4, 26.8 minutes) ended SIGNOFF FAIL for julep_therm, on rows whose DC points fell back to ngspice's gmin stepping or power-up transient and landed in a wrong state: gain_trim_down -8.31 % and gain_trim_pins 8.72 steps at ss_cold (the code-zero point at vd = +0.2 V read about 8 mV low), model_temperature 0.288 C at tt sample 16 (one point about 2.7 mV off), and population ss_cold sample 9, whose fallback transient stopped with time step too small. They are in signoff/pending with their figures. The fallbacks come with the bias-ready timer, which only about 4 nA fills, so gmin stepping passes through the held state (doc/failures/dc-fallback-held-output.md). The same run is over the 20-minute aim.
+- CI runs on clean clones of 6fc45b4 (26.8 minutes, SIGNOFF FAIL) and f824db6 (18.6 minutes, SIGNOFF OPEN once the rows were listed as pending) missed the same rows whose DC points fell back to ngspice's gmin stepping or power-up transient and landed in a wrong state: gain_trim_down -8.31 % and gain_trim_pins 8.72 steps at ss_cold (the code-zero point at vd = +0.2 V read about 8 mV low), model_temperature 0.288 C at tt sample 16 (one point about 2.7 mV off), and population ss_cold sample 9, whose fallback transient stopped with time step too small. They are in signoff/pending with their figures. The fallbacks come with the bias-ready timer, which only about 4 nA fills, so gmin stepping passes through the held state (doc/failures/dc-fallback-held-output.md). The first of the two runs was over the 20-minute aim because of the wide_input sweep at ss_cold.
 - The die-temperature share of the population's error (the largest change of a sample's reading between die 27 C and die 0 or 70 C) was to come down to 0.4 C, and it does so on average but not at the worst sample: 0.22 / 0.22 / 0.34 C on average and 0.49 / 0.37 / 0.53 C at worst at tt, ss_cold and ff_hot over the 300 samples of `make population` (doc/population.md). The gain drift is the larger part (178 of 200 samples at tt, 50 of 50 at ff_hot). It comes from the OTA's g rising above 50 C at ff process, where the source-degeneration diode falls toward 3 UT, which a change of the bias cannot follow because ss process does not show it, and a lower W/L for that diode needs headroom at ss_cold that the arm does not have (doc/failures/gain-drift-fs-crossing.md). It is not mended in this release. The population rows it serves are met: no sample of the 300 reads its battery more than 0.58 C wrong.
 - The power stretch row (0.6 uW) is missed at 0.727 uW. It gates nothing.
 - The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner), a tap switch of the gain trim left open (fails gain_trim_step at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
