@@ -24,8 +24,7 @@ CELLS = {"xbias": "jt_bias", "xota": "jt_ota", "xamp": "jt_opamp"}
 
 # The range guard's flag, and the op-amp's net that the flag switches, are left to the solver, so
 # that a guess never picks the guard's state.
-LEFT_FREE = {"amp_enable"}
-LEFT_FREE_INNER = {"xamp": {"park"}}
+LEFT_FREE = {"amp_enable", "xamp.park"}
 
 # Nets between the two devices of a stack follow their neighbours. Every guess costs time in each
 # iteration that ngspice holds it, so these are left out.
@@ -51,7 +50,7 @@ def channel_nets():
     for line in body:
         words = [word for word in line.split() if "=" not in word]
         nets.update(words[1:-1])
-    return sorted(nets - set(ports) - LEFT_FREE)
+    return sorted(nets - set(ports))
 
 
 def inner_nets(cell):
@@ -71,9 +70,8 @@ def inner_nets(cell):
 def node_names():
     names = [f"{INSTANCE}.{net}" for net in channel_nets()]
     for instance, cell in CELLS.items():
-        names += [f"{INSTANCE}.{instance}.{net}" for net in inner_nets(cell)
-                  if net not in LEFT_FREE_INNER.get(instance, set())]
-    return names
+        names += [f"{INSTANCE}.{instance}.{net}" for net in inner_nets(cell)]
+    return [name for name in names if name.removeprefix(f"{INSTANCE}.") not in LEFT_FREE]
 
 
 def operating_point(corner):
