@@ -55,6 +55,24 @@ def settling_after(time, current, nominal, since):
     return settled - since, final
 
 
+def supply_return(time, supply, fraction=0.999):
+    """End of the supply's last return: the first point after the last one under fraction of its final value."""
+    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+    if time.shape != supply.shape or time.ndim != 1 or time.size < 3:
+        raise linearity.CurveError("time and supply differ in shape or hold too few points")
+    if not np.all(np.isfinite(supply)):
+        raise linearity.CurveError("supply holds values that are not finite")
+    final = supply[-1]
+    if final <= 0:
+        raise linearity.CurveError(f"supply ends at {final:.3g} V, not on")
+    low = np.flatnonzero(supply < fraction * final)
+    if low.size == 0:
+        raise linearity.CurveError("the supply never falls, so there is no return to count from")
+    if low[-1] + 1 >= time.size - 1:
+        raise linearity.CurveError("the supply is back only at the end of the run")
+    return float(time[low[-1] + 1])
+
+
 def peak_above(time, signal, reference, since):
     """Largest signal - reference from since on, and when it happened."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
@@ -80,12 +98,18 @@ def main():
     parser.add_argument("--segments", type=int, required=True, help="unit segments in Rb")
     parser.add_argument("--raw", default="startup.raw", help="raw file in the run folder")
     parser.add_argument("--since", type=float, default=0.0, help="time the settling is counted from, in s")
+    parser.add_argument("--since-return", action="store_true",
+                        help="count the settling from the end of the supply's last return ramp")
     parser.add_argument("--overshoot-from", type=float, help="also print vout above the supply from this time on, in s")
     arguments = parser.parse_args()
     plot = read_plot(post.run_folder() / arguments.raw)
     segment = float(np.median(plot["rseg"]))
     nominal = nominal_current(segment, arguments.segments, post.corner_temperature())
-    t90, final = settling_after(plot["time"], plot["ibias"], nominal, arguments.since)
+    since = arguments.since
+    if arguments.since_return:
+        since = supply_return(plot["time"], plot["supply"])
+        post.figure("return_ms", 1e3 * since)
+    t90, final = settling_after(plot["time"], plot["ibias"], nominal, since)
     post.figure("t90_ms", 1e3 * t90)
     post.figure("ib_final_na", 1e9 * final)
     post.figure("ib_nominal_na", 1e9 * nominal)

@@ -154,3 +154,57 @@ def test_post_script_fails_without_the_supply_vector(tmp_path):
     result = run_post(tmp_path, "--raw", "brownout.raw", "--since", "0.6e-3", "--overshoot-from", "0.601e-3")
     assert result.returncode != 0
     assert "vout_above_vdd_mv" not in result.stdout
+
+
+# SUPPLY RETURN
+
+def dropout_supply(time, low=0.51e-3, rise=1.51e-3, back=1.61e-3, level=1.62):
+    """10 us fall from 0.5 ms, 0 V from low to rise, and a linear return ramp to back."""
+    fall = np.clip((time - 0.5e-3) / (low - 0.5e-3), 0, 1)
+    ramp = np.clip((time - rise) / (back - rise), 0, 1)
+    return level * np.where(time < rise, 1 - fall, ramp)
+
+
+def test_supply_return_is_the_end_of_the_ramp():
+    time = np.linspace(0, 4.61e-3, 2306)
+    since = startup.supply_return(time, dropout_supply(time))
+    assert since == pytest.approx(1.61e-3, abs=2.1e-6)
+
+
+def test_supply_return_takes_the_last_of_two_dips():
+    time = np.linspace(0, 4.61e-3, 2306)
+    supply = dropout_supply(time)
+    supply[(time > 2.5e-3) & (time < 2.6e-3)] = 1.0
+    assert startup.supply_return(time, supply) == pytest.approx(2.6e-3, abs=2.1e-6)
+
+
+def test_supply_that_never_falls_or_returns_at_the_last_point_fails():
+    time = np.linspace(0, 4e-3, 2001)
+    with pytest.raises(linearity.CurveError, match="never falls"):
+        startup.supply_return(time, np.full_like(time, 1.62))
+    with pytest.raises(linearity.CurveError, match="only at the end"):
+        startup.supply_return(time, np.where(time < time[-1], 0.0, 1.62))
+    with pytest.raises(linearity.CurveError, match="not on"):
+        startup.supply_return(time, np.zeros_like(time))
+
+
+def test_supply_return_rejects_values_that_are_not_finite():
+    time = np.linspace(0, 4.61e-3, 2306)
+    supply = dropout_supply(time)
+    supply[100] = np.nan
+    with pytest.raises(linearity.CurveError, match="not finite"):
+        startup.supply_return(time, supply)
+
+
+def test_post_script_counts_from_the_supply_return(tmp_path):
+    time = np.linspace(0, 4.61e-3, 2306)
+    segment = np.full_like(time, 3.9e6 / 39)
+    nominal = startup.nominal_current(3.9e6 / 39, 39, 27.0)
+    ibias = nominal * recovery(time, 1.61e-3) / FINAL
+    write_raw(tmp_path / "dropout.raw", {"time": time, "ibias": ibias, "rseg": segment,
+                                         "supply": dropout_supply(time)})
+    result = run_post(tmp_path, "--raw", "dropout.raw", "--since-return")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["return_ms"] == pytest.approx(1.61, abs=2.1e-3)
+    assert values["t90_ms"] == pytest.approx(1e3 * TAU * np.log(10), abs=4e-3)
