@@ -444,6 +444,14 @@ xout_range_cascode ib_range drain_unit range_low vss sky130_fd_pr__nfet_01v8_lvt
 * vdd it is drawn at L = 16 um, which still overshoots about 4 times for some 20 us.
 xdetect start drain_unit gate_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, normal Vt
 xsense start drain_unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; normal Vt, lets go near 0.5 V
+* In a dead core nothing else empties drain_unit: a dropout of the supply would leave it at 0.3 to
+* 0.45 V, where the sense device holds start low against the detector and the kick does not fire.
+* The clear device empties it while the supply is down: with vdd at 0 V its gate is low and its
+* source is drain_unit, so it takes drain_unit to about 0.12 V within 0.1 ms and 0.07 V within
+* 0.3 ms at ss_cold. With vdd up its gate is 0.8 V or more above drain_unit, and it passes
+* nothing. Its well is on drain_unit, not vdd, because a well on vdd would leak into drain_unit and
+* lift a dead core's drain_unit to where the sense device keeps the kick off.
+xclear vss vdd drain_unit drain_unit sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, shortest length, own well on drain_unit
 xkick_bar_p start_bar start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up
 xkick_bar_n start_bar start vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, trips near 0.4 V
 xkick_p kick start_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

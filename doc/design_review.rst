@@ -710,9 +710,9 @@ stated.
        without bias, until the bias runs (doc/failures/bias-slow-ramp-start.md).
      - ramp_1ms, ramp_10ms and ramp_100ms rows (t90 and parked) at every corner, hold row,
        startup_held and brownout rows, the start-up fault.
-     - The bias settles before the ramp ends at every corner. vout enters the span 0.12 to 14.7 ms
-       after the bias settles. Held-off start 0.14 to 0.31 ms, brown-out 0.51 to 0.82 ms. After a
-       brown-out ready can rise early (README, Open items).
+     - The bias settles before the ramp ends at every corner. vout enters the span 0.11 to 14.7 ms
+       after the bias settles. Held-off start 0.06 to 0.31 ms, brown-out 0.30 to 0.54 ms with P7's
+       clear device. After a brown-out ready can rise early (README, Open items).
    * - P2
      - A 2 pF sampling capacitor reset to a rail kicked vout by hundreds of millivolts and vout took
        up to 259 us to recover within 0.44 mV.
@@ -757,3 +757,9 @@ stated.
        clean clone of 6fc45b4 failed gain_trim_down and gain_trim_pins at ss_cold, model_temperature
        at one tt sample and one ss_cold population sample, all at fallback points, and took 26.8
        minutes. Listed in signoff/pending.
+   * - P7
+     - Dropouts of 0.1 to 3 ms left drain_unit near 0.45 V; no kick, bias off at ss_cold.
+     - high
+     - Clear pFET empties drain_unit while vdd is down (doc/failures/bias-dropout-no-restart.md).
+     - dropout row, every corner.
+     - 0.24 to 0.54 ms.
