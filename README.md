@@ -234,7 +234,7 @@ A dropout of the supply leaves a dead core with drain_unit partly charged, and n
 The dropout row holds the bias within 90 % of its current no later than 1 ms after the end of the return, for dips to 0 V with a 10 us fall, 0.1 to 3 ms at 0 V and a 100 us return ramp, and the brownout row for 100 us at 0 V with 1 us edges, at every locked corner. Dips that stop above 0 V, other times at 0 V and slower returns were not simulated.
 The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
 
-The output is held at vss until the bias runs. The kick empties a 1.47 pF timer, which a copy of about 0.28 of the core current charges, so ready rises about 0.2 ms after the kick ends, and later if the core creeps. A headroom device on gate_p keeps ready low while the mirror has no headroom, because on a slow ramp the core runs from about 1 V but reached only 76 % of its current at 1.14 V at ss_cold. While ready is low the op-amp ties its bias pin to vdd and a switch holds vout at vss, with no bias needed, so the monitor reads below the span (like an open NTC) rather than a battery temperature. The same ready is meant for the JEITA windows.
+The output is held at vss until the bias runs. The kick empties a 1.47 pF timer, which a copy of about 0.28 of the core current charges, so ready rises about 0.2 ms after the kick ends, and later if the core creeps. A headroom device on gate_p keeps ready low while the mirror has no headroom, because on a slow ramp the core runs from about 1 V but reached only 76 % of its current at 1.14 V at ss_cold. While ready is low the op-amp ties its bias pin to vdd and a switch holds vout at vss, with no bias needed, so the monitor reads below the span, as for an open NTC. After ready, vout passes through the span and overshoots before it settles, and with a negative offset code it reads up to the untrimmed offset high for several milliseconds more (the trim DAC's source legs take their gate bias from one LSB, and on a 100 us power-up that gate settles several milliseconds after ready), so the firmware must not take the first readings after power-up as a battery temperature. The same ready is meant for the JEITA windows.
 
 The start-up, held-off and brown-out benches and the three ramp benches (1, 10 and 100 ms from 0 V) use gear integration, because trapezoidal integration rang on their edges (doc/failures/vout-above-vdd-after-dip.md). The ramp rows ask for the bias within 90 % of its current no later than 1 ms after the ramp ends, and for vout to enter the span (vref +- 0.275 V) only after that.
 

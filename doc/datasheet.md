@@ -2,7 +2,7 @@
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
 It takes the midpoint of an NTC divider (vin) and a 0.9 V reference (vref), and gives the chip's monitor ADC vref + (vin - vref) at unity gain through a 1 kHz pole, for 0.73 uW at 1.8 V with the divider excluded.
-A six-bit gain trim and a five-bit offset trim, both static pins, are set by one test at 27 C, after which a part reads its battery within about half a degree over 0 to 60 C at any die temperature from 0 to 70 C (see Mismatch and trim).
+A six-bit gain trim and a five-bit offset trim, both static pins, are set by one test at 27 C, after which a part reads its battery within about half a degree over 0 to 60 C at any die temperature from 0 to 70 C, at the locked process corners and at the supply of the test (see Mismatch and trim). At the fs process crossing it reads a 60 C battery about 1.5 C high at 70 C of die.
 It contains no logic: the trim codes are static pins, each gain pin drives one level of a switch tree directly, and the range guard is an analog comparator.
 
 The input stage is a wide-linear-range subthreshold OTA whose inputs drive the n-wells of two pfet_01v8 devices, with source and gate degeneration and a bump pair.
@@ -358,11 +358,11 @@ The output drives the ADC's 2 pF sampling capacitor. The op-amp's output is an n
 
 ### ADC acquisition
 
-The kickback bench resets a 2 pF sampling capacitor to vss or vdd and connects it to vout through 1 kOhm for 2 us, at 0 C and 60 C of battery. A single sample converts up to about 270 mV wrong, and vout recovers within 0.44 mV in 26 to 68 us over the locked corners (41 to 68 us at worst per corner, 45 to 57 us at six crossings; op-amp branch's signoff run and its crossing runs). The ADC must leave at least 100 us from the start of one sample to the start of the next, the own row's limit.
+The kickback bench resets a 2 pF sampling capacitor to vss or vdd and connects it to vout through 1 kOhm for 2 us, at 0 C and 60 C of battery. A single sample converts up to about 270 mV wrong, and vout recovers within 0.44 mV in 26 to 68 us over the locked corners (41 to 68 us at worst per corner, 45 to 57 us at six crossings; op-amp branch's signoff run and its crossing runs). The ADC must leave at least 100 us from the start of one sample to the start of the next, the own row's limit. A conversion is right only when the sampling switch stays closed until vout has settled again, which takes tens of microseconds. A 2 us acquisition from a capacitor reset to a rail converts up to about 270 mV wrong every time.
 
 ### Power-up and slow supply ramps
 
-vout is held at vss until the bias is ready, so the monitor reads below the span, as for an open NTC, never a battery temperature. On supply ramps of 1, 10 and 100 ms from 0 V the bias settles before the ramp ends at every locked corner, and vout enters the span 0.11 to 14.7 ms after the bias settles (ramp benches at tt, ss_cold and ff_hot on this release's cells). ready needs the bias mirror's headroom, so on a slow ramp vout is released only once the supply is some 0.2 V above the mirror's gate-source voltage, about 1.4 V at tt and 1.6 V at ss_cold.
+While ready is low the monitor reads below the span, as for an open NTC. After ready, vout passes through the span and overshoots before it settles, and with a negative offset code it reads up to the untrimmed offset high for several milliseconds more, because the trim DAC's source legs take their gate bias from one LSB and that gate settles several milliseconds after ready on a 100 us power-up; so the firmware must not take the first readings after power-up as a battery temperature. A code of zero or a positive code does not show the trim's part of this. On supply ramps of 1, 10 and 100 ms from 0 V the bias settles before the ramp ends at every locked corner, and vout enters the span 0.11 to 14.7 ms after the bias settles (ramp benches at tt, ss_cold and ff_hot on this release's cells). ready needs the bias mirror's headroom, so on a slow ramp vout is released only once the supply is some 0.2 V above the mirror's gate-source voltage, about 1.4 V at tt and 1.6 V at ss_cold.
 
 ### Supply dropouts
 
@@ -396,6 +396,7 @@ Both codes are set once, at 27 C, with the battery divider replaced by a forced 
 The offset step referred to the input is Itrim / gm, which does not depend on the string, so the gain code does not move the offset step and the order above need not be repeated.
 The model in model/ does exactly this for every mismatch sample of the population, from the block runs of that sample, and the transistors then read the sample at both codes (see Mismatch and trim).
 Trim at 27 C. Both steps hold within 1.4 % from 0 to 70 C (trim_drift and gain_trim_drift rows), so the codes hold over the die's range.
+Run the test at the part's own supply, because a later change of supply moves the gain as Electrical characteristics give (gain at 1.62 and 1.98 V against 1.8 V, down to -0.75 % at ss_cold).
 
 ## What this release does not cover
 
