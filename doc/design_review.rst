@@ -711,8 +711,8 @@ stated.
      - ramp_1ms, ramp_10ms and ramp_100ms rows (t90 and parked) at every corner, hold row,
        startup_held and brownout rows, the start-up fault.
      - The bias settles before the ramp ends at every corner. vout enters the span 0.11 to 14.7 ms
-       after the bias settles. Held-off start 0.06 to 0.31 ms, brown-out 0.30 to 0.54 ms with P7's
-       clear device. After a brown-out ready can rise early (README, Open items).
+       after the bias settles. Held-off start 0.16 to 0.36 ms with P7's live
+       device. After a brown-out ready can rise early (README, Open items).
    * - P2
      - A 2 pF sampling capacitor reset to a rail kicked vout by hundreds of millivolts and vout took
        up to 259 us to recover within 0.44 mV.
@@ -760,6 +760,6 @@ stated.
    * - P7
      - Dropouts of 0.1 to 3 ms left drain_unit near 0.45 V; no kick, bias off at ss_cold.
      - high
-     - Clear pFET empties drain_unit while vdd is down (doc/failures/bias-dropout-no-restart.md).
+     - Live device on gate_n under the sense device (doc/failures/bias-dropout-no-restart.md).
      - dropout row, every corner.
-     - 0.24 to 0.54 ms.
+     - 0.04 to 0.28 ms.

@@ -76,9 +76,9 @@ The figures below are from the CI run (.ci/run on a clean clone) of the gain rel
 | Battery-temperature error after the test at 27 C, die 0 to 70 C, own rows (C) | 1 | model's codes, extracted core | 0.17 to 0.48 (20 samples) | 0.21 to 0.53 (10) | 0.24 to 0.52 (10) |
 | Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 18.6 | 17.1 | 18.6 |
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.19 | 0.31 | 0.09 |
-| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.31 | 0.06 | 0.28 |
+| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.36 | 0.16 | 0.29 |
 | Brown-out, t90 from the supply's return after 100 us at 0 V with 1 us edges, own row (ms) | 1.0 | extracted core | 0.42 | 0.54 | 0.30 |
-| Dropout, t90 from the end of a 100 us return ramp after a 10 us fall and 0.1 / 0.3 / 1 / 3 ms at 0 V, own row (ms) | 1.0 | extracted core | 0.39 / 0.39 / 0.39 / 0.39 | 0.52 / 0.54 / 0.54 / 0.54 | 0.26 / 0.26 / 0.25 / 0.24 |
+| Dropout, t90 from the end of a 100 us return ramp after a 10 us fall and 0.1 / 0.3 / 1 / 3 ms at 0 V, own row (ms) | 1.0 | extracted core | 0.25 / 0.24 / 0.23 / 0.28 | 0.27 / 0.17 / 0.04 / 0.06 | 0.26 / 0.22 / 0.25 / 0.24 |
 | Start-up on a 1 / 10 / 100 ms supply ramp, t90 after the ramp's end, own rows (ms) | 1.0 | extracted core | -0.18 / -3.75 / -37.1 | -0.04 / -2.44 / -27.1 | -0.33 / -4.05 / -45.9 |
 | vout first in the span after the bias settles, 1 / 10 / 100 ms ramps, own rows (ms) | 0 or more | extracted core | 0.25 / 1.19 / 10.1 | 0.36 / 1.38 / 14.7 | 0.11 / 0.11 / 5.0 |
 | Supply rejection, vdd to vout, 1 Hz to 1 kHz, own row (dB) | 40 or more | extracted core | 37.4, pending | | |
@@ -227,10 +227,10 @@ During power-up at ff_hot with vin near the bottom of the span, the guard can pa
 ## Start-up
 
 The beta multiplier has a static start-up.
-A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. A normal-threshold sense device on drain_unit pulls start back to vss once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA.
+A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. A normal-threshold sense device on drain_unit, in series with a live device on gate_n (an lvt nFET that is a 1/20 copy of the unit), pulls start back to vss once drain_unit passes about 0.5 V and gate_n carries the core's current. Running, the detector sees at most 0.45 V and passes under 0.1 pA.
 start can rise no higher than gate_p, and on a slow supply ramp at ss_cold gate_p sits 0.6 to 0.9 V below vdd, which left the injector off and let the core creep at 1 nA until after a 100 ms ramp. start therefore drives an inverter with an lvt input that trips near 0.4 V, and a second inverter gives the kick, which swings to vdd and drives the injector from gate_p into gate_n (doc/failures/bias-slow-ramp-start.md).
 The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
-A dropout of the supply leaves a dead core with drain_unit partly charged, and nothing in the core empties it: at 0.45 V on the return the sense device held start low against the detector, the kick did not fire, and at ss_cold the bias stayed off for over 3 ms after 0.3 and 1 ms at 0 V. A clear device, an lvt pFET from drain_unit to vss with its gate on vdd and its well on drain_unit, conducts only while the supply is down and takes drain_unit to about 0.12 V within 0.1 ms at 0 V at ss_cold (0.01 V after 3 ms), so the kick fires on the return and empties the timer; with the supply up it is off by 0.8 V or more (doc/failures/bias-dropout-no-restart.md).
+The live device is there for supply dropouts. A dropout leaves a core that is nearly off with drain_unit partly charged (0.3 to 0.45 V), and nothing in the core empties it; with the sense device alone start stayed low there, the kick did not fire, and at ss_cold the bias stayed off for over 3 ms after 0.3 and 1 ms at 0 V. With gate_n low the live device passes too little, start rises, and the kick fires and empties the timer (doc/failures/bias-dropout-no-restart.md).
 The dropout row holds the bias within 90 % of its current no later than 1 ms after the end of the return, for dips to 0 V with a 10 us fall, 0.1 to 3 ms at 0 V and a 100 us return ramp, and the brownout row for 100 us at 0 V with 1 us edges, at every locked corner. Dips that stop above 0 V, other times at 0 V and slower returns were not simulated.
 The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
 

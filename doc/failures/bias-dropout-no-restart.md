@@ -17,33 +17,30 @@ The start-up recognised a dead core only by a low drain_unit, and the partly cha
 
 ## Attempts
 
-1. A second device in series with the sense device, its gate on gate_n, so that start is pulled low only when gate_n is up as well (a detector of low core current).
-   In scratch runs at ss_cold the bias settled 0.16 to 0.20 ms after the return from 0.3, 1 and 3 ms at 0 V, but after 0.1 ms gate_n kept 0.21 V, start rose only to 0.43 V, under the trip of the kick inverter at ss_cold, and the bias took 1.26 ms. Dropped.
-2. A clear pFET, lvt, W = 2 um, L = 0.5 um, gate on vdd, source on drain_unit, well on vdd.
-   Every dropout run passed (0.39 to 0.55 ms), but the well's junction leaks from vdd into drain_unit: in the held-off start at ss_cold the operating point put drain_unit at 0.66 V instead of 0.40 V, start stayed low, and the core started through the follower alone, without the kick. With the kick playing no part there, the start-up fault (injector left open) would not have failed startup_held at ss_cold; that was not run. Dropped.
-   A second such device on gate_n did nothing that the first did not: gate_n rose to 0.21 V during the dip at ss_cold, too little to turn it on.
-3. The same device with its well on drain_unit. At W = 2 um, L = 0.5 um it took drain_unit only to 0.20 V in 0.1 ms at ss_cold, the kick did not fire and the core crept back in 0.76 ms; at W = 8 um, L = 0.5 um drain_unit was still at 0.16 V after 0.3 ms and the bias took 1.22 ms. At the shortest length, L = 0.35 um, W = 4 um took drain_unit to 0.113 V in 0.1 ms and W = 8 um to 0.118 V, no lower. Kept at W = 4 um, L = 0.35 um (below).
+1. A live device in series with the sense device, gate on gate_n, at W = 4 um, L = 4 um (a 1/5 copy of the unit). In scratch runs at ss_cold the bias settled 0.16 to 0.20 ms after the return from 0.3, 1 and 3 ms at 0 V, but after 0.1 ms gate_n kept 0.21 V, the live device was strong enough to hold start at 0.43 V, under the trip of the kick inverter at ss_cold, and the bias took 1.26 ms. Widening the kick inverter's nFET from 2 to 8 um did not help (1.28 ms).
+2. A clear pFET that conducts only while the supply is down: lvt, gate on vdd, source on drain_unit, drain on vss.
+   - With its well on vdd (W = 2 um, L = 0.5 um) every dropout run passed (0.39 to 0.55 ms), but the well's junction leaks from vdd into drain_unit: in the held-off start at ss_cold the operating point put drain_unit at 0.66 V instead of 0.40 V, and the core started through the follower without the kick, so the start-up fault (injector left open) could not have been seen there.
+   - With its well on drain_unit, W = 2 and 8 um at L = 0.5 um left drain_unit at 0.20 and 0.16 V (0.76 ms after 0.1 ms at 0 V, 1.22 ms after 0.3 ms), and W = 4 um at L = 0.35 um passed every dropout run (0.24 to 0.54 ms).
+   That last device was committed, and the CI run on a clean clone failed: with its well on drain_unit, Newton, gmin stepping and source stepping all failed at nearly every DC point of the mismatch decks, which fell back to the 3 ms power-up transient. The run took 50.6 minutes and 348 CPU-minutes, user and system (the run before it, 18.6 minutes), and rows that read a DC point missed (population_die 2.55 C at one tt sample, gain_trim_up 0.75 % at ss_cold). A scratch operating point of one population deck failed the same way with the device's source on a net of its own, which points to the well on drain_unit rather than the path. Dropped.
+3. The live device of attempt 1 at W = 1 um, L = 4 um, a 1/20 copy of the unit (below). At W = 0.42 um, L = 8 um it also passed (0.33 and 0.25 ms after 0.1 and 1 ms at ss_cold); the 1/20 copy was the faster of the two.
 
 ## Fix
 
-xclear, an lvt pFET of W = 4 um, L = 0.35 um (the shortest) from drain_unit to vss, with its gate on vdd and its well on drain_unit.
-With the supply at 0 V it takes drain_unit to 0.12, 0.07, 0.04 and 0.01 V at the end of 0.1, 0.3, 1 and 3 ms at 0 V at ss_cold, and to under 2 mV at tt and ff_hot (scratch copies of the dropout deck), so the detector sees a dead core on the return and the kick fires during the return ramp, which also empties the timer.
-After 0.1 ms at ss_cold that is close to where the kick stops firing, somewhere between 0.12 V (fired) and 0.16 V (did not, attempt 3); a kick that does not fire leaves the core to creep back, which took 0.76 ms in attempt 3.
-With the supply up its gate is 0.8 V or more above drain_unit and it passes nothing.
+xsense_live, an lvt nFET of W = 1 um, L = 4 um with its gate on gate_n, in series under the sense device.
+start is pulled low only when drain_unit is up and gate_n carries the core's current, so the detector of a dead core now also sees a core that is nearly off with drain_unit partly charged.
+Running, start sits at vss and the live device carries nothing.
+The DC guesses (make nodeset) were written again for the new net.
 
 Results (`signoff sim` at each locked corner, after the fix):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dropout, 0.1 / 0.3 / 1 / 3 ms at 0 V, t90 from the end of the return (ms) | 0.39 / 0.39 / 0.39 / 0.39 | 0.52 / 0.54 / 0.54 / 0.54 | 0.26 / 0.26 / 0.25 / 0.24 |
-| brownout, 100 us at 0 V, 1 us edges, t90 from the return (ms) | 0.42 | 0.54 | 0.30 |
-| startup, 100 us ramp from 0 V (ms) | 0.26 (0.26 before) | 0.27 (0.27) | 0.26 (0.25) |
-| startup_held (ms) | 0.31 (0.31 before) | 0.06 (0.15) | 0.28 (0.28) |
-
-The held-off start at ss_cold is faster because the operating point now puts drain_unit lower, so the kick is stronger.
-With the start-up fault planted (injector left open) startup_held reads 3 ms, the whole run, at every corner (signoff sim in a patched copy).
-The ramp rows hold at every corner: t90 after the ramp's end -0.18 / -3.75 / -37.1 ms at tt, -0.04 / -2.44 / -27.1 ms at ss_cold and -0.33 / -4.05 / -45.9 ms at ff_hot for the 1 / 10 / 100 ms ramps, and vout first in the span 0.11 to 14.7 ms after the bias settles (signoff sim of the three ramp benches).
+| dropout, 0.1 / 0.3 / 1 / 3 ms at 0 V, t90 from the end of the return (ms) | 0.25 / 0.24 / 0.23 / 0.28 | 0.27 / 0.17 / 0.04 / 0.06 | 0.26 / 0.22 / 0.25 / 0.24 |
+| startup_held (ms) | 0.36 (0.31 before) | 0.16 (0.15) | 0.29 (0.28) |
 
 ## Simulation
 
-At ff_hot with 2 or 10 us as the largest step, ngspice slowed to steps of about 15 ns some 2 ms into the 3 ms dip, where a node of the trim block crosses 0 V, and runs had not ended after 4 to 12 minutes. The dropout deck steps at most 20 us; at tt and ss_cold with 1 ms at 0 V its t90 came out within 2 us of the 2 us run's. The bench has a 5-minute limit, so a stalled run fails.
+At ff_hot with 2 or 10 us as the largest step, ngspice slowed to steps of about 15 ns some 2 ms into the 3 ms dip, where a node of the trim block crosses 0 V, and runs had not ended after 4 to 12 minutes. The dropout deck steps at most 20 us; at tt and ss_cold with 1 ms at 0 V its t90 came out within 2 us of the 2 us run's (clear device of attempt 2). The bench has a 5-minute limit, so a stalled run fails.
+
+Each device added to a cell shifts the mismatch draws of the devices after it, so a mismatch sample of these cells is not the same part as the sample of the same number before.
+Newton now gets up to 1000 iterations at an operating point and each DC sweep point before ngspice falls back (signoff/julep_therm.toml): on these cells the population's channel deck of ss_cold sample 10 converged at every point in 2.3 minutes, where its operating point had fallen back to the power-up transient with the default limits.
