@@ -43,4 +43,5 @@ Results (`signoff sim` at each locked corner, after the fix):
 At ff_hot with 2 or 10 us as the largest step, ngspice slowed to steps of about 15 ns some 2 ms into the 3 ms dip, where a node of the trim block crosses 0 V, and runs had not ended after 4 to 12 minutes. The dropout deck steps at most 20 us; at tt and ss_cold with 1 ms at 0 V its t90 came out within 2 us of the 2 us run's (clear device of attempt 2). The bench has a 5-minute limit, so a stalled run fails.
 
 Each device added to a cell shifts the mismatch draws of the devices after it, so a mismatch sample of these cells is not the same part as the sample of the same number before.
-Newton now gets up to 1000 iterations at an operating point and each DC sweep point before ngspice falls back (signoff/julep_therm.toml): on these cells the population's channel deck of ss_cold sample 10 converged at every point in 2.3 minutes, where its operating point had fallen back to the power-up transient with the default limits.
+Newton now gets up to 200 iterations at an operating point before ngspice falls back (signoff/julep_therm.toml): on these cells the population's channel deck of ss_cold sample 10 needed between 100 and 150 and, with the default 100, its operating point fell back to the power-up transient; with 200 the deck ran with no fallback.
+A CI run with 1000 iterations for the sweep points too was stopped after 47 minutes, still in the population: every point that needs gmin stepping first spent the whole limit.
