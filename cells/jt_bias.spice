@@ -430,13 +430,8 @@ xout_range_cascode ib_range drain_unit range_low vss sky130_fd_pr__nfet_01v8_lvt
 
 * START-UP
 * A dead core leaves gate_p near vdd and drain_unit low, which turns the detector on. It lifts
-* start until the core runs, when the sense device and the live device in series pull start back
-* to vss. Running, drain_unit sits within 0.45 V of gate_p and the detector passes under 0.1 pA.
-* The sense device needs drain_unit up, the live device needs the core's current on gate_n: it is
-* a 1/20 copy of the unit, so it can sink about 0.5 nA at ss_cold when the core runs. A supply
-* dropout leaves drain_unit partly charged (0.3 to 0.45 V) with the core nearly off, where the
-* sense device alone would hold start low and leave the core to creep back over milliseconds.
-* With gate_n low the live device passes too little, start rises and the kick fires. The detector watches
+* start until drain_unit rises and the sense device pulls start back to vss. Running, drain_unit
+* sits within 0.45 V of gate_p and the detector passes under 0.1 pA. The detector watches
 * drain_unit, not gate_n, because the cascodes take their gate from drain_unit. After a brown-out
 * gate_n kept its charge, the unit held drain_unit low, and a detector on gate_n saw a live core
 * for up to 2 ms.
@@ -448,8 +443,7 @@ xout_range_cascode ib_range drain_unit range_low vss sky130_fd_pr__nfet_01v8_lvt
 * gate_p to vss overshot the bias 30 to 90 times and made the op-amp loop ring. With its gates at
 * vdd it is drawn at L = 16 um, which still overshoots about 4 times for some 20 us.
 xdetect start drain_unit gate_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, normal Vt
-xsense start drain_unit sense_live vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; normal Vt, lets go near 0.5 V
-xsense_live sense_live gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a 1/20 copy of the unit, weak on purpose
+xsense start drain_unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; normal Vt, lets go near 0.5 V
 xkick_bar_p start_bar start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up
 xkick_bar_n start_bar start vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, trips near 0.4 V
 xkick_p kick start_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -710,9 +710,9 @@ stated.
        without bias, until the bias runs (doc/failures/bias-slow-ramp-start.md).
      - ramp_1ms, ramp_10ms and ramp_100ms rows (t90 and parked) at every corner, hold row,
        startup_held and brownout rows, the start-up fault.
-     - The bias settles before the ramp ends at every corner. vout enters the span 0.11 to 14.7 ms
-       after the bias settles. Held-off start 0.16 to 0.36 ms with P7's live
-       device. After a brown-out ready can rise early (README, Open items).
+     - The bias settles before the ramp ends at every corner. vout enters the span 0.12 to 14.7 ms
+       after the bias settles. Held-off start 0.14 to 0.31 ms, brown-out 0.51 to 0.82 ms. After a
+       brown-out ready can rise early (README, Open items).
    * - P2
      - A 2 pF sampling capacitor reset to a rail kicked vout by hundreds of millivolts and vout took
        up to 259 us to recover within 0.44 mV.
@@ -760,6 +760,6 @@ stated.
    * - P7
      - Dropouts of 0.1 to 3 ms left drain_unit near 0.45 V; no kick, bias off at ss_cold.
      - high
-     - Live device on gate_n under the sense device (doc/failures/bias-dropout-no-restart.md).
-     - dropout row, every corner.
-     - 0.04 to 0.28 ms.
+     - Not mended; a live device on gate_n passed the benches, failed CI on DC points.
+     - dropout row, pending.
+     - ss_cold: over 3 ms.

@@ -37,7 +37,7 @@ The model rows come from the Python model (model/), which the model, model_ota a
 The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault.
 signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ends in SIGNOFF OPEN in the last CI run (clean clone of f824db6): four rows whose DC points fell back to a wrong state are missed (Open items), and signoff/pending lists them with their figures, beside psrr_low and the later work that is not built yet.
 Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt and 10 at ss_cold and ff_hot for the population).
-The figures below are from the CI run (.ci/run on a clean clone) of the gain release, and for the rows added with the supply events (ramps, supply rejection, kickback, hold) from `signoff sim` runs of those benches on this release's cells. The start-up, held-off start, brown-out, dropout and ramp rows are from `signoff sim` runs of the startup, startup_held, brownout, dropout and three ramp benches at the three corners on the cells with the clear device (Start-up). The other rows were not refreshed for this release's bias and op-amp: its own `signoff sim` run gave 0.727 uW of power. The last CI run of this release's cells failed (Open items), and its values were not copied here.
+The figures below are from the CI run (.ci/run on a clean clone) of the gain release, and for the rows added with the supply events (ramps, supply rejection, kickback, hold) from `signoff sim` runs of those benches on this release's cells. The other rows were not refreshed for this release's bias and op-amp: its own `signoff sim` runs gave 0.727 uW of power and a brown-out t90 of 0.51 / 0.82 ms at tt / ss_cold. The last CI run of this release's cells failed (Open items), and its values were not copied here.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The figures below are from the CI run (.ci/run on a clean clone) of the gain rel
 | Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 125 | 121 | 129 |
 | Power, divider excluded (uW) | 1.0 | extracted core | 0.741 | | |
 | Power, stretch (uW) | 0.6 | extracted core | 0.741, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.26 | 0.27 | 0.26 |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.20 | 0.22 | 0.20 |
 | Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 3.8 | 2.3 | 3.8 |
 | Model against transistors over the input sweep (mV) | 3 | model | 0.051 | 0.049 | 0.070 |
 | Model against transistors, stretch, own row (mV) | 1 | model | 0.051 | 0.049 | 0.070 |
@@ -76,11 +76,10 @@ The figures below are from the CI run (.ci/run on a clean clone) of the gain rel
 | Battery-temperature error after the test at 27 C, die 0 to 70 C, own rows (C) | 1 | model's codes, extracted core | 0.17 to 0.48 (20 samples) | 0.21 to 0.53 (10) | 0.24 to 0.52 (10) |
 | Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 18.6 | 17.1 | 18.6 |
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.19 | 0.31 | 0.09 |
-| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.36 | 0.16 | 0.29 |
-| Brown-out, t90 from the supply's return after 100 us at 0 V with 1 us edges, own row (ms) | 1.0 | extracted core | 0.42 | 0.54 | 0.30 |
-| Dropout, t90 from the end of a 100 us return ramp after a 10 us fall and 0.1 / 0.3 / 1 / 3 ms at 0 V, own row (ms) | 1.0 | extracted core | 0.25 / 0.24 / 0.23 / 0.28 | 0.27 / 0.17 / 0.04 / 0.06 | 0.26 / 0.22 / 0.25 / 0.24 |
-| Start-up on a 1 / 10 / 100 ms supply ramp, t90 after the ramp's end, own rows (ms) | 1.0 | extracted core | -0.18 / -3.75 / -37.1 | -0.04 / -2.44 / -27.1 | -0.33 / -4.05 / -45.9 |
-| vout first in the span after the bias settles, 1 / 10 / 100 ms ramps, own rows (ms) | 0 or more | extracted core | 0.25 / 1.19 / 10.1 | 0.36 / 1.38 / 14.7 | 0.11 / 0.11 / 5.0 |
+| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.16 | 0.17 | 0.21 |
+| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.42 | 0.69 | 0.22 |
+| Start-up on a 1 / 10 / 100 ms supply ramp, t90 after the ramp's end, own rows (ms) | 1.0 | extracted core | -0.18 / -3.75 / -37.1 | -0.04 / -2.44 / -27.1 | -0.32 / -4.16 / -46.0 |
+| vout first in the span after the bias settles, 1 / 10 / 100 ms ramps, own rows (ms) | 0 or more | extracted core | 0.25 / 1.24 / 10.0 | 0.43 / 1.45 / 14.7 | 0.12 / 0.20 / 5.0 |
 | Supply rejection, vdd to vout, 1 Hz to 1 kHz, own row (dB) | 40 or more | extracted core | 37.4, pending | | |
 | Supply rejection, vdd to vout, 1 kHz to 10 MHz, own row (dB) | 20 or more | extracted core | 28.6 | | |
 | ADC kickback, recovery to 0.44 mV, own row (us) | 100 | extracted core | 51 | 68 | 41 |
@@ -227,11 +226,9 @@ During power-up at ff_hot with vin near the bottom of the span, the guard can pa
 ## Start-up
 
 The beta multiplier has a static start-up.
-A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. A normal-threshold sense device on drain_unit, in series with a live device on gate_n (an lvt nFET that is a 1/20 copy of the unit), pulls start back to vss once drain_unit passes about 0.5 V and gate_n carries the core's current. Running, the detector sees at most 0.45 V and passes under 0.1 pA.
+A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. A normal-threshold sense device on drain_unit pulls start back to vss once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA.
 start can rise no higher than gate_p, and on a slow supply ramp at ss_cold gate_p sits 0.6 to 0.9 V below vdd, which left the injector off and let the core creep at 1 nA until after a 100 ms ramp. start therefore drives an inverter with an lvt input that trips near 0.4 V, and a second inverter gives the kick, which swings to vdd and drives the injector from gate_p into gate_n (doc/failures/bias-slow-ramp-start.md).
 The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
-The live device is there for supply dropouts. A dropout leaves a core that is nearly off with drain_unit partly charged (0.3 to 0.45 V), and nothing in the core empties it; with the sense device alone start stayed low there, the kick did not fire, and at ss_cold the bias stayed off for over 3 ms after 0.3 and 1 ms at 0 V. With gate_n low the live device passes too little, start rises, and the kick fires and empties the timer (doc/failures/bias-dropout-no-restart.md).
-The dropout row holds the bias within 90 % of its current no later than 1 ms after the end of the return, for dips to 0 V with a 10 us fall, 0.1 to 3 ms at 0 V and a 100 us return ramp, and the brownout row for 100 us at 0 V with 1 us edges, at every locked corner. Dips that stop above 0 V, other times at 0 V and slower returns were not simulated.
 The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
 
 The output is held at vss until the bias runs. The kick empties a 1.47 pF timer, which a copy of about 0.28 of the core current charges, so ready rises about 0.2 ms after the kick ends, and later if the core creeps. A headroom device on gate_p keeps ready low while the mirror has no headroom, because on a slow ramp the core runs from about 1 V but reached only 76 % of its current at 1.14 V at ss_cold. While ready is low the op-amp ties its bias pin to vdd and a switch holds vout at vss, with no bias needed, so the monitor reads below the span, as for an open NTC. After ready, vout passes through the span and overshoots before it settles, and with a negative offset code it reads up to the untrimmed offset high for several milliseconds more (the trim DAC's source legs take their gate bias from one LSB, and on a 100 us power-up that gate settles several milliseconds after ready), so the firmware must not take the first readings after power-up as a battery temperature. The same ready is meant for the JEITA windows.
@@ -306,6 +303,7 @@ signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml does not in t
 - The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner), a tap switch of the gain trim left open (fails gain_trim_step at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
 - Only jt_ota is drawn. The bias, trim, op-amp, feedback with its switch tree and range guard are simulated from their schematics with estimated wire loads.
 - psrr_low (40 dB from 1 Hz to 1 kHz) is pending at 37.4 dB at tt, with out_of_reach after three recorded attempts (the op-amp's nFET driver, its reservoir and boost, the tap switches' wells on the summing node). The rest of the supply path is the drawn OTA's output mirror, which needs a cascode and new layout. The band above 1 kHz is met (psrr_high).
-- After a brown-out or a dropout ready still rises before the bias settles. The kick now fires on the supply's return and empties the timer, but the bias overshoots after the kick and fills the timer early: in 14 of 15 scratch copies of the brownout (three corners) and dropout (three corners, four dips) decks with vout saved, vout entered the span 0.02 to 0.08 ms before the bias was within 10 % of its current, with the bias at 67 to 83 %. No row covers it. The JEITA windows, which reuse ready, need ready to follow the bias more closely.
+- The dropout row (bias within 90 % no later than 1 ms after a 100 us return ramp, after a 10 us fall and 0.1, 0.3, 1 or 3 ms at 0 V) is missed at ss_cold and listed in signoff/pending: after 0.3 and 1 ms at 0 V the bias is still under 0.7 nA 3 ms after the return, and after 0.1 and 3 ms it takes 1.29 and 1.26 ms (tt 0.30 to 0.97 ms, ff_hot 0.24 to 0.27 ms; `signoff sim signoff/julep_therm.toml dropout`). A dropout leaves drain_unit partly charged with the core nearly off, where the sense device holds start low and the kick does not fire. A live device on gate_n in series with the sense device mended every dropout run (0.04 to 0.28 ms), but its CI run failed on DC points elsewhere, so the cells are unchanged (doc/failures/bias-dropout-no-restart.md).
+- After a 100 us brown-out at ss_cold the ready timer keeps about 0.55 V, because the core restarts without a kick, so ready can rise while the bias is at about 75 % and vout enters the span some 0.07 ms before the bias settles (scratch copy of the brownout bench). No row covers it. The JEITA windows, which reuse ready, need the timer cleared on a brown-out.
 - At ff_hot the switch tree's junctions take about 46 pA from the string, which moves vout by about 0.45 mV (0.05 C) between a trim at 27 C and a reading at 70 C. The model carries it (model bench's string_leak_pa).
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.

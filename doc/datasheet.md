@@ -362,13 +362,7 @@ The kickback bench resets a 2 pF sampling capacitor to vss or vdd and connects i
 
 ### Power-up and slow supply ramps
 
-While ready is low the monitor reads below the span, as for an open NTC. After ready, vout passes through the span and overshoots before it settles, and with a negative offset code it reads up to the untrimmed offset high for several milliseconds more, because the trim DAC's source legs take their gate bias from one LSB and that gate settles several milliseconds after ready on a 100 us power-up; so the firmware must not take the first readings after power-up as a battery temperature. A code of zero or a positive code does not show the trim's part of this. On supply ramps of 1, 10 and 100 ms from 0 V the bias settles before the ramp ends at every locked corner, and vout enters the span 0.11 to 14.7 ms after the bias settles (ramp benches at tt, ss_cold and ff_hot on this release's cells). ready needs the bias mirror's headroom, so on a slow ramp vout is released only once the supply is some 0.2 V above the mirror's gate-source voltage, about 1.4 V at tt and 1.6 V at ss_cold.
-
-### Supply dropouts
-
-After the supply falls to 0 V and comes back, the bias is within 90 % of its current 0.24 to 0.54 ms after the end of the return at the locked corners: for a 10 us fall, 0.1, 0.3, 1 or 3 ms at 0 V and a 100 us return ramp (0.39 ms at tt, 0.52 to 0.54 ms at ss_cold, 0.24 to 0.26 ms at ff_hot), and for 100 us at 0 V with 1 us edges (0.42, 0.54 and 0.30 ms). The figures come from `signoff sim signoff/julep_therm.toml dropout|brownout` at tt, ss_cold and ff_hot on this release's cells; the own rows' limit is 1 ms. A clear device empties the bias core while the supply is at 0 V, so its start-up fires on the return. Dips that stop above 0 V, other times at 0 V and slower returns were not simulated.
-
-ready rises before the bias settles after a dropout: in 14 of the 15 runs above vout entered the span 0.02 to 0.08 ms before the bias was within 10 %, with the bias at 67 to 83 % of its current (scratch copies of the same decks with vout saved). The firmware must not take the first readings after the supply returns as a battery temperature; how long vout then takes to settle to a given accuracy was not measured.
+While ready is low the monitor reads below the span, as for an open NTC. After ready, vout passes through the span and overshoots before it settles, and with a negative offset code it reads up to the untrimmed offset high for several milliseconds more, because the trim DAC's source legs take their gate bias from one LSB and that gate settles several milliseconds after ready on a 100 us power-up; so the firmware must not take the first readings after power-up as a battery temperature. A code of zero or a positive code does not show the trim's part of this. On supply ramps of 1, 10 and 100 ms from 0 V the bias settles before the ramp ends at every locked corner, and vout enters the span 0.12 to 14.7 ms after the bias settles (ramp benches at tt, ss_cold and ff_hot on this release's cells). ready needs the bias mirror's headroom, so on a slow ramp vout is released only once the supply is some 0.2 V above the mirror's gate-source voltage, about 1.4 V at tt and 1.6 V at ss_cold.
 
 ### Open and shorted thermistor
 

@@ -24,24 +24,15 @@ The start-up recognised a dead core only by a low drain_unit, and the partly cha
    That last device was committed, and the CI run on a clean clone failed: with its well on drain_unit, Newton, gmin stepping and source stepping all failed at nearly every DC point of the mismatch decks, which fell back to the 3 ms power-up transient. The run took 50.6 minutes and 348 CPU-minutes, user and system (the run before it, 18.6 minutes), and rows that read a DC point missed (population_die 2.55 C at one tt sample, gain_trim_up 0.75 % at ss_cold). A scratch operating point of one population deck failed the same way with the device's source on a net of its own, which points to the well on drain_unit rather than the path. Dropped.
 3. The live device of attempt 1 at W = 1 um, L = 4 um, a 1/20 copy of the unit (below). At W = 0.42 um, L = 8 um it also passed (0.33 and 0.25 ms after 0.1 and 1 ms at ss_cold); the 1/20 copy was the faster of the two.
 
-## Fix
+## Not mended
 
-xsense_live, an lvt nFET of W = 1 um, L = 4 um with its gate on gate_n, in series under the sense device.
-start is pulled low only when drain_unit is up and gate_n carries the core's current, so the detector of a dead core now also sees a core that is nearly off with drain_unit partly charged.
-Running, start sits at vss and the live device carries nothing.
-The DC guesses (make nodeset) were written again for the new net.
-
-Results (`signoff sim` at each locked corner, after the fix):
-
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| dropout, 0.1 / 0.3 / 1 / 3 ms at 0 V, t90 from the end of the return (ms) | 0.25 / 0.24 / 0.23 / 0.28 | 0.27 / 0.17 / 0.04 / 0.06 | 0.26 / 0.22 / 0.25 / 0.24 |
-| startup_held (ms) | 0.36 (0.31 before) | 0.16 (0.15) | 0.29 (0.28) |
+The live device of attempt 3 (xsense_live, an lvt nFET of W = 1 um, L = 4 um with its gate on gate_n, in series under the sense device) mended every dropout run: `signoff sim` gave 0.23 to 0.28 ms at tt, 0.04 to 0.27 ms at ss_cold and 0.22 to 0.26 ms at ff_hot over 0.1, 0.3, 1 and 3 ms at 0 V, and startup_held 0.36 / 0.16 / 0.29 ms.
+The CI run of those cells on a clean clone (3678c30, with Newton given 200 iterations at an operating point) failed: wide_input at ss_cold did not finish in 30 minutes, the bias loop's operating point at ss_cold fell back to a transient, one population deck at tt sample 8 stopped with an ngspice error, and gain_trim_up read 6.23 % at ss_cold against 9. The channel's DC points are fragile (doc/failures/dc-fallback-held-output.md), and any device added to jt_bias also moves every later mismatch draw, so no change to the start-up could be carried through CI in the time there was.
+The cells are therefore left as they were, the dropout row stays in signoff/pending with the figures above the Cause, and the live device of attempt 3 is the repair to take up next, together with the DC guesses and Newton limits that let its CI run pass.
 
 ## Simulation
 
 At ff_hot with 2 or 10 us as the largest step, ngspice slowed to steps of about 15 ns some 2 ms into the 3 ms dip, where a node of the trim block crosses 0 V, and runs had not ended after 4 to 12 minutes. The dropout deck steps at most 20 us; at tt and ss_cold with 1 ms at 0 V its t90 came out within 2 us of the 2 us run's (clear device of attempt 2). The bench has a 5-minute limit, so a stalled run fails.
 
 Each device added to a cell shifts the mismatch draws of the devices after it, so a mismatch sample of these cells is not the same part as the sample of the same number before.
-Newton now gets up to 200 iterations at an operating point before ngspice falls back (signoff/julep_therm.toml): on these cells the population's channel deck of ss_cold sample 10 needed between 100 and 150 and, with the default 100, its operating point fell back to the power-up transient; with 200 the deck ran with no fallback.
-A CI run with 1000 iterations for the sweep points too was stopped after 47 minutes, still in the population: every point that needs gmin stepping first spent the whole limit.
+With the live device, the population's channel deck of ss_cold sample 10 needed 100 to 150 Newton iterations at its operating point: at ngspice's default 100 it fell back to the power-up transient, at 200 it ran with no fallback (scratch runs). A CI run with 1000 iterations at every sweep point as well was stopped after 47 minutes, still in the population, because every point that needs gmin stepping first spent the whole limit. Neither limit is set in signoff/julep_therm.toml now.
