@@ -1,6 +1,7 @@
 * julep-therm gain trim: vout at vin = 0.70 and 1.10 V at code zero, each gain pin alone, and both end codes
 .include ../cells/julep_therm.spice
 .include sensor.sp
+.include nodeset.sp
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}

@@ -11,13 +11,18 @@ xsource source vin jt_ntc_thevenin
 xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
+* Newton iterations a sweep point may take before ngspice starts that point again with gmin
+* stepping. At ss_cold the sweep took 27 minutes alone with the default 50 (signoff sim) and
+* 11.6 minutes with 500, which spared the 3 ms power-up transients (a scratch copy of this deck).
+.option itl2=500
+
 .control
 save v(vin) v(vout) v(xdut.xrange.flag)
 let top = @vsupply[dc]
 let half = top / 2
 * 18 mV steps, under the 20 mV that the post script takes and landing on vdd at every corner.
 * Outside the span most points find no Newton path from the last one and fall back to gmin stepping
-* or a power-up transient, so at ss_cold the 10 mV sweep took about 15 minutes alone.
+* or a power-up transient; the iteration limit above keeps the transients out.
 dc vdivider 0 $&top 0.018
 let vin = v(vin)
 let vout = v(vout)

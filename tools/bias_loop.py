@@ -116,6 +116,7 @@ def deck(setting, bias_text, channel_text):
         f".include {setting.header}",
         f".include {setting.netlist}",
         f".include {ROOT / 'benches' / 'sensor.sp'}",
+        f".include {ROOT / 'benches' / 'nodeset.sp'}",
         "",
         bias_text,
         channel_text,
