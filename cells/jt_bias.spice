@@ -430,14 +430,14 @@ xout_range_cascode ib_range drain_unit range_low vss sky130_fd_pr__nfet_01v8_lvt
 
 * START-UP
 * A dead core leaves gate_p near vdd and drain_unit low, which turns the detector on. It lifts
-* start until the core carries current and the sense device, a 1/20 copy of the unit on gate_n,
-* pulls start back to vss (about 0.5 nA of pull in a running core). Running, drain_unit sits
-* within 0.45 V of gate_p and the detector passes under 0.1 pA. The detector watches drain_unit,
-* not gate_n, because the cascodes take their gate from drain_unit. After a brown-out gate_n kept
-* its charge, the unit held drain_unit low, and a detector on gate_n saw a live core for up to 2 ms.
-* The sense device watches the core's current rather than drain_unit: a supply dropout of 0.1 to
-* 3 ms left drain_unit at 0.3 to 0.45 V with the core nearly off, a sense device on drain_unit
-* then held start at 0.02 V, and the kick never fired.
+* start until drain_unit rises and the core carries current: the sense device on drain_unit pulls
+* start back to vss through a live device, a 1/20 copy of the unit on gate_n (about 0.5 nA of pull
+* in a running core). Running, drain_unit sits within 0.45 V of gate_p and the detector passes
+* under 0.1 pA. The detector watches drain_unit, not gate_n, because the cascodes take their gate
+* from drain_unit. After a brown-out gate_n kept its charge, the unit held drain_unit low, and a
+* detector on gate_n saw a live core for up to 2 ms. The live device is there because a supply
+* dropout of 0.1 to 3 ms left drain_unit at 0.3 to 0.45 V with the core nearly off, where the
+* sense device alone held start at 0.02 V and the kick never fired.
 * start can rise no higher than gate_p, which a slow ramp leaves 0.6 to 0.9 V below vdd at
 * ss_cold. That was too little for the injector, and on a 100 ms ramp the core crept at 1 nA until
 * after the ramp. An inverter with an lvt input trips at about 0.4 V, so the kick that drives the
@@ -446,7 +446,8 @@ xout_range_cascode ib_range drain_unit range_low vss sky130_fd_pr__nfet_01v8_lvt
 * gate_p to vss overshot the bias 30 to 90 times and made the op-amp loop ring. With its gates at
 * vdd it is drawn at L = 16 um, which still overshoots about 4 times for some 20 us.
 xdetect start drain_unit gate_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, normal Vt
-xsense start gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/20 copy of the unit
+xsense start drain_unit sense_live vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; normal Vt, lets go near 0.5 V
+xsense_live sense_live gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/20 copy of the unit
 xkick_bar_p start_bar start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up
 xkick_bar_n start_bar start vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, trips near 0.4 V
 xkick_p kick start_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

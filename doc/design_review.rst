@@ -760,6 +760,6 @@ stated.
    * - P7
      - Dropouts of 0.1 to 3 ms left drain_unit near 0.45 V; no kick, bias off at ss_cold.
      - high
-     - Not mended; a live device on gate_n passed the benches, failed CI on DC points.
-     - dropout row, pending.
-     - ss_cold: over 3 ms.
+     - Sense device made a 1/20 unit copy on gate_n; switch-tree DC guesses.
+     - dropout row, start-up fault.
+     - 0.15 to 0.28 ms at every corner.

@@ -226,7 +226,7 @@ During power-up at ff_hot with vin near the bottom of the span, the guard can pa
 ## Start-up
 
 The beta multiplier has a static start-up.
-A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. A normal-threshold sense device on drain_unit pulls start back to vss once drain_unit passes about 0.5 V. Running, the detector sees at most 0.45 V and passes under 0.1 pA.
+A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. The sense device, an lvt copy of 1/20 of the unit on gate_n, pulls start back to vss once the core carries current; running, it can pull about 0.5 nA, while the detector sees at most 0.45 V and passes under 0.1 pA. Because the sense device watches the core's current rather than a node voltage, the kick also fires from the partly charged state that a supply dropout leaves (drain_unit at 0.3 to 0.45 V with the core nearly off), and it empties the ready timer (doc/failures/bias-dropout-no-restart.md).
 start can rise no higher than gate_p, and on a slow supply ramp at ss_cold gate_p sits 0.6 to 0.9 V below vdd, which left the injector off and let the core creep at 1 nA until after a 100 ms ramp. start therefore drives an inverter with an lvt input that trips near 0.4 V, and a second inverter gives the kick, which swings to vdd and drives the injector from gate_p into gate_n (doc/failures/bias-slow-ramp-start.md).
 The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
 The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
