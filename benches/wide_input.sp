@@ -12,8 +12,9 @@ xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
 * Newton iterations a sweep point may take before ngspice starts that point again with gmin
-* stepping. At ss_cold the sweep took 27 minutes alone with the default 50 (signoff sim) and
-* 11.6 minutes with 500, which spared the 3 ms power-up transients (a scratch copy of this deck).
+* stepping. With the start-up's sense device on gate_n (since replaced), the sweep at ss_cold took
+* 27 minutes alone with the default 50 (signoff sim) and 11.6 minutes with 500 (a scratch copy of
+* this deck). With 500 it took 9.7 minutes at ss_cold in the CI run of 5a61d7a.
 .option itl2=500
 
 .control

@@ -760,6 +760,6 @@ stated.
    * - P7
      - Dropouts of 0.1 to 3 ms left drain_unit near 0.45 V; no kick, bias off at ss_cold.
      - high
-     - Sense device made a 1/20 unit copy on gate_n; switch-tree DC guesses.
+     - Live device, a 1/20 unit copy on gate_n, under the sense device; switch-tree DC guesses.
      - dropout row, start-up fault.
      - 0.15 to 0.28 ms at every corner.

@@ -226,7 +226,7 @@ During power-up at ff_hot with vin near the bottom of the span, the guard can pa
 ## Start-up
 
 The beta multiplier has a static start-up.
-A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. The sense device, an lvt copy of 1/20 of the unit on gate_n, pulls start back to vss once the core carries current; running, it can pull about 0.5 nA, while the detector sees at most 0.45 V and passes under 0.1 pA. Because the sense device watches the core's current rather than a node voltage, the kick also fires from the partly charged state that a supply dropout leaves (drain_unit at 0.3 to 0.45 V with the core nearly off), and it empties the ready timer (doc/failures/bias-dropout-no-restart.md).
+A long pFET from gate_p, with its gate on drain_unit (the unit's cascode diode, which every cascode of the bias shares), conducts only while the core is dead (gate_p near vdd and drain_unit low), and it lifts start. A normal-threshold sense device on drain_unit pulls start back to vss through a live device, an lvt copy of 1/20 of the unit on gate_n, so start falls only once drain_unit has passed about 0.5 V and the core carries current; running, the pair can pull about 0.5 nA, while the detector sees at most 0.45 V and passes under 0.1 pA. The live device lets the kick fire from the partly charged state that a supply dropout leaves (drain_unit at 0.3 to 0.45 V with the core nearly off), where the sense device alone held start low, and the kick then empties the ready timer (doc/failures/bias-dropout-no-restart.md).
 start can rise no higher than gate_p, and on a slow supply ramp at ss_cold gate_p sits 0.6 to 0.9 V below vdd, which left the injector off and let the core creep at 1 nA until after a 100 ms ramp. start therefore drives an inverter with an lvt input that trips near 0.4 V, and a second inverter gives the kick, which swings to vdd and drives the injector from gate_p into gate_n (doc/failures/bias-slow-ramp-start.md).
 The detector watches drain_unit rather than gate_n because after a brown-out gate_n kept its charge while the cascodes, gated from drain_unit, held the wide branch off (doc/failures/bias-cascode-start-up.md).
 The follower that closes the unit's loop runs at about 0.45 of the core current, and 2.95 pF from unit_low to gate_n compensates that loop without loading drain_unit, which the detector watches (doc/failures/bias-follower-ringing.md).
@@ -274,7 +274,7 @@ make check
 On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone of the gain release with an empty HOME and nothing else running. With the bias-ready timer it took 26.8 minutes on a clean clone of 6fc45b4 and failed (Open items): DC points far from the guesses fall back to gmin stepping and a power-up transient, and the wide_input sweep at ss_cold alone took about 15 minutes (doc/failures/dc-fallback-held-output.md). With the wide_input sweep at 18 mV steps and run first, .ci/run took 18.6 minutes on a clean clone of f824db6 with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending. With the dropout bench's 12 runs added, .ci/run took 28.1 minutes on a clean clone of 072b39b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending, over the 20-minute aim.
 Each DC point restarts its operating point under signoff, which cost about 900 Newton iterations of the whole channel, and the switch tree raised that cost. The DC benches therefore start from operating-point guesses (benches/nodeset.sp, `make nodeset`, with tighter tolerances that keep vout within 1 uV of a run without them), the model's harness shares one sweep between its blocks, and the gain trim's step at every code is read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
 Most of the time is the mismatch samples of the population, offset and function rows.
-Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` (`JOBS=N` sets how many corners run at once) and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias, jt_ota or jt_opamp (a test fails until it has run).
+Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` (`JOBS=N` sets how many corners run at once) and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias, jt_ota, jt_opamp or jt_feedback (a test fails until it has run).
 While designing, one bench at one corner runs as `signoff sim signoff/julep_therm.toml BENCH --corner tt`.
 
 | Folder | Contents |

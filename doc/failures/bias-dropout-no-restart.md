@@ -22,33 +22,32 @@ The start-up recognised a dead core only by a low drain_unit, and the partly cha
    - With its well on vdd (W = 2 um, L = 0.5 um) every dropout run passed (0.39 to 0.55 ms), but the well's junction leaks from vdd into drain_unit: in the held-off start at ss_cold the operating point put drain_unit at 0.66 V instead of 0.40 V, and the core started through the follower without the kick, so the start-up fault (injector left open) could not have been seen there.
    - With its well on drain_unit, W = 2 and 8 um at L = 0.5 um left drain_unit at 0.20 and 0.16 V (0.76 ms after 0.1 ms at 0 V, 1.22 ms after 0.3 ms), and W = 4 um at L = 0.35 um passed every dropout run (0.24 to 0.54 ms).
    That last device was committed, and the CI run on a clean clone failed: with its well on drain_unit, Newton, gmin stepping and source stepping all failed at nearly every DC point of the mismatch decks, which fell back to the 3 ms power-up transient. The run took 50.6 minutes and 348 CPU-minutes, user and system (the run before it, 18.6 minutes), and rows that read a DC point missed (population_die 2.55 C at one tt sample, gain_trim_up 0.75 % at ss_cold). A scratch operating point of one population deck failed the same way with the device's source on a net of its own, which points to the well on drain_unit rather than the path. Dropped.
-3. The live device of attempt 1 at W = 1 um, L = 4 um, a 1/20 copy of the unit, in series under the sense device. It mended every dropout run (`signoff sim`: 0.23 to 0.28 ms at tt, 0.04 to 0.27 ms at ss_cold, 0.22 to 0.26 ms at ff_hot), and at W = 0.42 um, L = 8 um it also passed (0.33 and 0.25 ms after 0.1 and 1 ms at ss_cold). Its CI run on a clean clone (3678c30, with Newton given 200 iterations at an operating point) failed on DC points: wide_input at ss_cold did not finish in 30 minutes, the bias loop's operating point at ss_cold fell back to a transient, one population deck at tt sample 8 stopped with an ngspice error, and gain_trim_up read 6.23 % at ss_cold. The cells were put back as they were.
-4. A weaker sense device on drain_unit, W = 0.42 um, L = 8 um of normal Vt in place of W = 4 um, L = 1 um (`signoff sim` at ss_cold): 0.20 and 0.19 ms after 0.3 and 1 ms at 0 V, but 1.26 ms after 0.1 ms and 0.96 ms after 3 ms. Watching drain_unit still misses a core that is partly on. Dropped.
+3. The live device of attempt 1 at W = 1 um, L = 4 um, a 1/20 copy of the unit, in series under the sense device. It mended every dropout run (`signoff sim`: 0.23 to 0.28 ms at tt, 0.04 to 0.27 ms at ss_cold, 0.22 to 0.26 ms at ff_hot), and at W = 0.42 um, L = 8 um it also passed (0.33 and 0.25 ms after 0.1 and 1 ms at ss_cold). Its first CI run on a clean clone (3678c30, with Newton given 200 iterations at an operating point) failed on DC points: wide_input at ss_cold did not finish in 30 minutes, the bias loop's operating point at ss_cold fell back to a transient, one population deck at tt sample 8 stopped with an ngspice error, and gain_trim_up read 6.23 % at ss_cold. The cells were put back as they were, and this device came back as the repair (below).
+4. The sense device itself as the current copy: an lvt nFET of W = 1 um, L = 4 um on gate_n in place of the normal-Vt device on drain_unit, with no device or net added. Every dropout run passed under `signoff sim` (0.25 to 0.28 ms at tt, 0.15 to 0.26 ms at ss_cold, 0.19 to 0.27 ms at ff_hot), and so did startup, startup_held, brownout and the planted start-up fault. The CI run on a clean clone of 71eba3c (with the DC changes below) failed on DC points: gain_drift_supply 3.03 % and gain_drift_box 2.59 % at ss_cold, trim_drift -9.34 % at tt, and one population deck each at tt sample 10 and ff_hot sample 7 whose power-up fallback stopped with time step too small. Scratch copies of two of its decks, with three versions of the start-up: the gain_drift deck at ss_cold fell back to the power-up transient 5 times with this sense device, and none with the cells before or with attempt 3's series device (26, 22 and 24 gmin steppings); the trim deck at tt once, none and none. Dropped.
+5. A weaker sense device on drain_unit, W = 0.42 um, L = 8 um of normal Vt in place of W = 4 um, L = 1 um (`signoff sim` at ss_cold): 0.20 and 0.19 ms after 0.3 and 1 ms at 0 V, but 1.26 ms after 0.1 ms and 0.96 ms after 3 ms. Watching drain_unit alone still misses a core that is partly on. Dropped.
 
 ## Repair
 
-The sense device itself watches the core's current: an lvt nFET of W = 1 um, L = 4 um with its gate on gate_n, a 1/20 copy of the unit, in place of the normal-Vt W = 4 um, L = 1 um device on drain_unit. No device or net was added. In a running core it can pull about 0.5 nA from start against the detector's 0.1 pA; in a core that is off or creeping after a dropout it pulls almost nothing, so the detector lifts start, the kick fires and it empties the ready timer.
+Attempt 3's live device, with the DC guesses below: the sense device on drain_unit (normal Vt, W = 4 um, L = 1 um) pulls start down through xsense_live, an lvt nFET of W = 1 um, L = 4 um with its gate on gate_n, a 1/20 copy of the unit. In a running core the pair can pull about 0.5 nA from start against the detector's 0.1 pA; in a core that is off or creeping after a dropout the live device passes almost nothing whatever drain_unit holds, so the detector lifts start, the kick fires and it empties the ready timer.
 
 `signoff sim` of the repaired cells at each locked corner:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dropout, 0.1 / 0.3 / 1 / 3 ms at 0 V (ms) | 0.28 / 0.25 / 0.25 / 0.26 | 0.26 / 0.16 / 0.16 / 0.15 | 0.19 / 0.26 / 0.27 / 0.21 |
-| brownout (ms) | 0.37 | 0.38 | 0.29 |
-| startup (ms) | 0.27 | 0.31 | 0.23 |
-| startup_held (ms) | 0.32 | 0.07 | 0.28 |
-| bias_loop phase margin (deg) | 74.1 | 77.1 | 71.2 |
+| dropout, 0.1 / 0.3 / 1 / 3 ms at 0 V (ms) | 0.24 / 0.24 / 0.23 / 0.28 | 0.26 / 0.16 / 0.04 / 0.05 | 0.25 / 0.22 / 0.25 / 0.24 |
+| brownout (ms) | 0.37 | 0.36 | 0.29 |
+| startup (ms) | 0.30 | 0.33 | 0.27 |
+| startup_held (ms) | 0.36 | 0.16 | 0.29 |
 
-At ss_cold the ramp rows (-0.07, -2.53 and -27.1 ms after the 1, 10 and 100 ms ramps end), hold, power and kickback_recovery held as well. With the planted start-up fault applied to a copy (injector left open), startup_held read 3 ms, the end of the run, at every corner.
-In scratch copies of the dropout and brownout decks that also saved the kick, the timer, ready and vout, the kick fired and the timer fell to 0 V in all 15 runs, and vout entered the span (vref +- 0.275 V) no earlier than the bias settled within 10 %, except at ff_hot: 0.009 ms before it after the brownout bench's dip (bias at 85 %) and 0.003 ms before it after 1 ms at 0 V (88 %).
+The bias loop's phase margin at ss_cold is 77.2 degrees and gain_trim at ss_cold meets its rows (gain_trim_pins 0.019 steps).
 
 ## DC points
 
-The repair made ngspice's operating points harder. The gain_trim deck, which had no guesses, read gain_trim_pins 6.24 steps at tt and gain_trim_up 5.30 % at ss_cold, and the bias loop's operating point at ss_cold fell back to a transient. A scratch copy of the gain_trim deck at ss_cold needed 47,576 Newton iterations and four power-up transients over its 16 points with the 45 guesses of the time; with the gain switch tree's nets guessed too (at their ss_cold values) it needed 352 and none. The tree's nodes sit on a tap of the string at every code, so the code-zero guesses hold at every gain code. benches/nodeset.sp now guesses the tree (170 guesses), and the gain_trim deck and the bias loop's deck include it: gain_trim at ss_cold then ran in 23 s with no fallback (gain_trim_pins 0.019 steps), and the bias loop converged at every corner.
-The wide_input sweep at ss_cold still falls back outside the span at most points. Under `signoff sim` it took 27 minutes alone on the repaired cells against 6.4 minutes on the cells before; a scratch copy that lets each sweep point take 500 Newton iterations before gmin stepping took 11.6 minutes, and the deck now does so.
+The start-up changes made ngspice's operating points harder, and the decks without guesses suffered most. With attempt 4's cells the gain_trim deck read gain_trim_pins 6.24 steps at tt and gain_trim_up 5.30 % at ss_cold, and the bias loop's operating point at ss_cold fell back to a transient. A scratch copy of the gain_trim deck at ss_cold with those cells needed 47,576 Newton iterations and four power-up transients over its 16 points with the 45 guesses of the time; with the gain switch tree's nets guessed too (at their ss_cold values) it needed 352 and none. The tree's nodes sit on a tap of the string at every code, so the code-zero guesses hold at every gain code. benches/nodeset.sp now guesses the tree, and the gain_trim deck and the bias loop's deck include it.
+The wide_input sweep at ss_cold falls back outside the span at most points. Under `signoff sim` with attempt 4's cells it took 27 minutes alone against 6.4 minutes on the cells before; a scratch copy that let each sweep point take 500 Newton iterations before gmin stepping took 11.6 minutes, and the deck now does so.
 
 ## Simulation
 
-At ff_hot with 2 or 10 us as the largest step, ngspice slowed to steps of about 15 ns some 2 ms into the 3 ms dip, where a node of the trim block crosses 0 V, and runs had not ended after 4 to 12 minutes (cells before the repair). The dropout deck steps at most 20 us and has a 5-minute limit, so a stalled run fails. On the repaired cells with 1 ms at 0 V, 2 us steps gave t90 0.231 ms at tt and 0.049 ms at ss_cold against 0.251 and 0.157 ms with 20 us steps (`signoff sim` of a copy of the deck): the coarser step read later in both.
+At ff_hot with 2 or 10 us as the largest step, ngspice slowed to steps of about 15 ns some 2 ms into the 3 ms dip, where a node of the trim block crosses 0 V, and runs had not ended after 4 to 12 minutes (cells before the repair). The dropout deck steps at most 20 us and has a 5-minute limit, so a stalled run fails. On attempt 4's cells with 1 ms at 0 V, 2 us steps gave t90 0.231 ms at tt and 0.049 ms at ss_cold against 0.251 and 0.157 ms with 20 us steps (`signoff sim` of a copy of the deck): the coarser step read later in both. Not compared on the repaired cells.
 
-A device added to a cell shifts the mismatch draws of the devices after it (attempt 3 moved the failing population samples), and the repair changes the sense device from nfet_01v8 to nfet_01v8_lvt, whose cards hold a different number of mismatch parameters. Whether the mismatch samples of the repaired cells are the same parts as the samples of the same number before was not checked.
+A device added to a cell shifts the mismatch draws of the devices after it: with attempt 3's device other population samples hit the DC fallbacks than before, so a mismatch sample of the repaired cells is not taken to be the same part as the sample of the same number before.
