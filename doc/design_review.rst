@@ -756,10 +756,12 @@ stated.
      - Offset at ss_cold 5.90 mV over 30 samples in 34 s (signoff sim). Not solved: the CI run on a
        clean clone of 6fc45b4 failed gain_trim_down and gain_trim_pins at ss_cold, model_temperature
        at one tt sample and one ss_cold population sample, all at fallback points, and took 26.8
-       minutes. Listed in signoff/pending.
+       minutes. With the switch tree's nets guessed and the guesses in the gain_trim deck, the CI run
+       of 5a61d7a met the gain trim rows and missed three population rows at tt at fallbacks in the
+       0 and 70 C die sweeps. Listed in signoff/pending.
    * - P7
      - Dropouts of 0.1 to 3 ms left drain_unit near 0.45 V; no kick, bias off at ss_cold.
      - high
      - Live device, a 1/20 unit copy on gate_n, under the sense device; switch-tree DC guesses.
      - dropout row, start-up fault.
-     - 0.15 to 0.28 ms at every corner.
+     - 0.04 to 0.28 ms at every corner (CI, 5a61d7a).

@@ -2,7 +2,7 @@
 
 julep-therm is a nanopower thermistor front end for the always-on domain of a battery-charger PMIC, in SKY130.
 It takes the midpoint of an NTC divider (vin, 0.65 to 1.15 V) and a 0.9 V reference (vref), and gives the chip's monitor ADC a filtered copy of vin - vref about vref, at unity gain with a 1 kHz pole, for 0.73 uW at 1.8 V.
-A six-bit gain trim and a five-bit offset trim, both static pins, let one test at 27 C set each part's gain and offset, after which every one of the 40 mismatch samples in CI reads its battery within 0.54 C over 0 to 60 C at die 0, 27 and 70 C.
+A six-bit gain trim and a five-bit offset trim, both static pins, let one test at 27 C set each part's gain and offset, after which every one of the 40 mismatch samples in the gain release's CI run read its battery within 0.54 C over 0 to 60 C at die 0, 27 and 70 C. In the CI run of this release's start-up (5a61d7a), 36 of the 40 did so within 0.64 C; each of the other four has DC points that fell back (Open items).
 
 The input stage is a wide-linear-range subthreshold OTA: the inputs drive the n-wells of two pfet_01v8 devices, each arm has source and gate degeneration, and a bump pair linearizes the transfer.
 Its output current goes into the summing node of a two-stage Miller op-amp wired as a transimpedance amplifier. The feedback is a string of res_high_po from vout to the summing node (11.9 MOhm) with Cf (13.2 pF of cap_mim_m3_1) across it, and the op-amp's inverting input takes one of the string's 64 taps nearest the summing node, picked by a tree of switches from the gain pins.
@@ -35,9 +35,9 @@ Every resistor is built from one res_high_po width (0.35 um): Rb is 39 unit segm
 The channel's figures come from `signoff run signoff/julep_therm.toml`, which simulates the OTA core (jt_ota) from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, with drawn junction areas and estimated wire loads.
 The model rows come from the Python model (model/), which the model, model_ota and population benches fit to block runs of the same corner and sample in that same run.
 The OTA's own row comes from `signoff run signoff/jt_ota.toml`, which also runs its DRC, LVS and the planted layout fault.
-signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ends in SIGNOFF OPEN in the last CI run (clean clone of f824db6): four rows whose DC points fell back to a wrong state are missed (Open items), and signoff/pending lists them with their figures, beside psrr_low and the later work that is not built yet.
+signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml ends in SIGNOFF OPEN in the last CI run (clean clone of 4e8520b): three population rows whose DC points fell back are missed (Open items), and signoff/pending lists them with their figures, beside psrr_low and the later work that is not built yet.
 Offset, the function row with mismatch and the population use fixed-seed samples (50 at tt for the locked offset row, 30 at ss_cold and ff_hot, 20 a corner for the function, 20 at tt and 10 at ss_cold and ff_hot for the population).
-The figures below are from the CI run (.ci/run on a clean clone) of the gain release, and for the rows added with the supply events (ramps, supply rejection, kickback, hold) from `signoff sim` runs of those benches on this release's cells. The other rows were not refreshed for this release's bias and op-amp: its own `signoff sim` runs gave 0.727 uW of power and a brown-out t90 of 0.51 / 0.82 ms at tt / ss_cold. The last CI run of this release's cells failed (Open items), and its values were not copied here.
+The figures below are from the CI run (.ci/run on a clean clone) of the gain release, except as follows. The start-up, held-off start, brown-out, dropout, ramp and bias-loop rows are from the CI run on a clean clone of 5a61d7a, which has this release's start-up, and the supply rejection, kickback and hold rows from `signoff sim` runs of those benches on this release's cells before the start-up's live device was added. The other rows were not refreshed for this release's bias and op-amp: its own `signoff sim` runs gave 0.727 uW of power.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -62,11 +62,11 @@ The figures below are from the CI run (.ci/run on a clean clone) of the gain rel
 | -3 dB bandwidth (kHz) | 0.5 to 2 | extracted core | 1.01 | 0.83 | 1.27 |
 | -3 dB bandwidth at gain codes +31 / -32, own rows (kHz) | 0.5 to 2 | extracted core | 1.02 / 1.00 | 0.84 / 0.83 | 1.27 / 1.25 |
 | Phase margin, worst of vd = -250, 0, +250 mV and gain codes 0, +31, -32 (deg) | 55 or more | extracted core | 62.5 | 62.3 | 63.1 |
-| Phase margin of the bias core's own loop, own row (deg) | 45 or more | extracted core | 74.8 | 77.7 | 72.0 |
+| Phase margin of the bias core's own loop, own row (deg) | 45 or more | extracted core | 74.1 | 77.2 | 71.2 |
 | Input-referred noise, 0.1 Hz to 1 kHz (uV rms) | 300 | extracted core | 125 | 121 | 129 |
 | Power, divider excluded (uW) | 1.0 | extracted core | 0.741 | | |
 | Power, stretch (uW) | 0.6 | extracted core | 0.741, missed | | |
-| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.20 | 0.22 | 0.20 |
+| Start-up, t90 from a 100 us ramp (ms) | 1.0 | extracted core | 0.30 | 0.33 | 0.27 |
 | Function, worst settled error of five steps (mV) | 70 (25 at tt) | extracted core | 3.8 | 2.3 | 3.8 |
 | Model against transistors over the input sweep (mV) | 3 | model | 0.051 | 0.049 | 0.070 |
 | Model against transistors, stretch, own row (mV) | 1 | model | 0.051 | 0.049 | 0.070 |
@@ -76,9 +76,10 @@ The figures below are from the CI run (.ci/run on a clean clone) of the gain rel
 | Battery-temperature error after the test at 27 C, die 0 to 70 C, own rows (C) | 1 | model's codes, extracted core | 0.17 to 0.48 (20 samples) | 0.21 to 0.53 (10) | 0.24 to 0.52 (10) |
 | Function with mismatch, worst of 20 samples, own row (mV) | 70 | extracted core | 18.6 | 17.1 | 18.6 |
 | Even part of the INL, own row (%) | 1.5 | extracted core | 0.19 | 0.31 | 0.09 |
-| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.16 | 0.17 | 0.21 |
-| Brown-out, t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.42 | 0.69 | 0.22 |
-| Start-up on a 1 / 10 / 100 ms supply ramp, t90 after the ramp's end, own rows (ms) | 1.0 | extracted core | -0.18 / -3.75 / -37.1 | -0.04 / -2.44 / -27.1 | -0.32 / -4.16 / -46.0 |
+| Held-off start, t90 from release, own row (ms) | 1.0 | extracted core | 0.36 | 0.16 | 0.29 |
+| Brown-out (1 us fall, 100 us at 0 V, 1 us rise), t90 from the supply's return, own row (ms) | 1.0 | extracted core | 0.37 | 0.36 | 0.29 |
+| Dropout (10 us fall, 0.1 / 0.3 / 1 / 3 ms at 0 V, 100 us return ramp), t90 from the ramp's end, own row (ms) | 1.0 | extracted core | 0.24 / 0.24 / 0.23 / 0.28 | 0.26 / 0.16 / 0.04 / 0.05 | 0.25 / 0.22 / 0.25 / 0.24 |
+| Start-up on a 1 / 10 / 100 ms supply ramp, t90 after the ramp's end, own rows (ms) | 1.0 | extracted core | -0.20 / -3.71 / -37.1 | -0.08 / -2.39 / -27.1 | -0.32 / -4.62 / -45.9 |
 | vout first in the span after the bias settles, 1 / 10 / 100 ms ramps, own rows (ms) | 0 or more | extracted core | 0.25 / 1.24 / 10.0 | 0.43 / 1.45 / 14.7 | 0.12 / 0.20 / 5.0 |
 | Supply rejection, vdd to vout, 1 Hz to 1 kHz, own row (dB) | 40 or more | extracted core | 37.4, pending | | |
 | Supply rejection, vdd to vout, 1 kHz to 10 MHz, own row (dB) | 20 or more | extracted core | 28.6 | | |
@@ -271,7 +272,7 @@ make check
 
 `make run` draws the OTA core (`make gds`), simulates the whole channel at typical with jt_ota extracted and the other blocks as schematics (power-up with the divider stepped, then the transfer sweep), and plots the transfer into doc/transfer_tt.png.
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core, and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone of the gain release with an empty HOME and nothing else running. With the bias-ready timer it took 26.8 minutes on a clean clone of 6fc45b4 and failed (Open items): DC points far from the guesses fall back to gmin stepping and a power-up transient, and the wide_input sweep at ss_cold alone took about 15 minutes (doc/failures/dc-fallback-held-output.md). With the wide_input sweep at 18 mV steps and run first, .ci/run took 18.6 minutes on a clean clone of f824db6 with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending. With the dropout bench's 12 runs added, .ci/run took 28.1 minutes on a clean clone of 072b39b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending, over the 20-minute aim.
+On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone of the gain release with an empty HOME and nothing else running. With the bias-ready timer it took 26.8 minutes on a clean clone of 6fc45b4 and failed (Open items): DC points far from the guesses fall back to gmin stepping and a power-up transient, and the wide_input sweep at ss_cold alone took about 15 minutes (doc/failures/dc-fallback-held-output.md). With the wide_input sweep at 18 mV steps and run first, .ci/run took 18.6 minutes on a clean clone of f824db6 with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending. With the dropout bench's 12 runs added, .ci/run took 28.1 minutes on a clean clone of 072b39b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending, over the 20-minute aim. With the start-up's live device, the switch tree's guesses and 500 Newton iterations a point in the wide_input sweep, .ci/run took 20.9 minutes on a clean clone of 4e8520b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending; the wide_input sweep at ss_cold, about 10 minutes of it, is the longest single run.
 Each DC point restarts its operating point under signoff, which cost about 900 Newton iterations of the whole channel, and the switch tree raised that cost. The DC benches therefore start from operating-point guesses (benches/nodeset.sp, `make nodeset`, with tighter tolerances that keep vout within 1 uV of a run without them), the model's harness shares one sweep between its blocks, and the gain trim's step at every code is read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
 Most of the time is the mismatch samples of the population, offset and function rows.
 Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` (`JOBS=N` sets how many corners run at once) and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias, jt_ota, jt_opamp or jt_feedback (a test fails until it has run).
@@ -297,13 +298,12 @@ signoff/jt_ota.toml ends in SIGNOFF PASS. signoff/julep_therm.toml does not in t
 
 ## Open items
 
-- CI runs on clean clones of 6fc45b4 (26.8 minutes, SIGNOFF FAIL) and f824db6 (18.6 minutes, SIGNOFF OPEN once the rows were listed as pending) missed the same rows whose DC points fell back to ngspice's gmin stepping or power-up transient and landed in a wrong state: gain_trim_down -8.31 % and gain_trim_pins 8.72 steps at ss_cold (the code-zero point at vd = +0.2 V read about 8 mV low), model_temperature 0.288 C at tt sample 16 (one point about 2.7 mV off), and population ss_cold sample 9, whose fallback transient stopped with time step too small. They are in signoff/pending with their figures. The fallbacks come with the bias-ready timer, which only about 4 nA fills, so gmin stepping passes through the held state (doc/failures/dc-fallback-held-output.md). The first of the two runs was over the 20-minute aim because of the wide_input sweep at ss_cold.
+- DC points far from the guesses fall back to ngspice's gmin stepping and power-up transient, and a fallback can land a few millivolts off or fail outright (doc/failures/dc-fallback-held-output.md). In the CI run on a clean clone of 5a61d7a this missed three population rows, listed in signoff/pending: tt sample 3's channel deck failed at its 0 and 70 C sweeps, which left trim_residual, model_temperature and population_die without a value there, and samples 4 and 17 read the first point of their 70 C sweep about 13 mV high (population_die 3.19 and 3.11 C), and one point of sample 6's 0 C sweep read about 7 mV high (1.005 C); each of those decks fell back to the power-up transient. The die sweeps start from guesses fitted at the corners' own temperatures. The gain trim rows at ss_cold, which missed the same way before, hold since the gain switch tree's nets are guessed and the gain_trim deck includes the guesses.
 - The die-temperature share of the population's error (the largest change of a sample's reading between die 27 C and die 0 or 70 C) was to come down to 0.4 C, and it does so on average but not at the worst sample: 0.22 / 0.22 / 0.34 C on average and 0.49 / 0.37 / 0.53 C at worst at tt, ss_cold and ff_hot over the 300 samples of `make population` (doc/population.md). The gain drift is the larger part (178 of 200 samples at tt, 50 of 50 at ff_hot). It comes from the OTA's g rising above 50 C at ff process, where the source-degeneration diode falls toward 3 UT, which a change of the bias cannot follow because ss process does not show it, and a lower W/L for that diode needs headroom at ss_cold that the arm does not have (doc/failures/gain-drift-fs-crossing.md). It is not mended in this release. The population rows it serves are met: no sample of the 300 reads its battery more than 0.58 C wrong.
 - The power stretch row (0.6 uW) is missed at 0.727 uW. It gates nothing.
 - The planted faults are the start-up injector left open (fails startup_held at every corner), the bump pair wired to the wrong sides (fails ota_even at every corner), a tap switch of the gain trim left open (fails gain_trim_step at every corner) and, in signoff/jt_ota.toml, the merged input wells (fails LVS).
 - Only jt_ota is drawn. The bias, trim, op-amp, feedback with its switch tree and range guard are simulated from their schematics with estimated wire loads.
 - psrr_low (40 dB from 1 Hz to 1 kHz) is pending at 37.4 dB at tt, with out_of_reach after three recorded attempts (the op-amp's nFET driver, its reservoir and boost, the tap switches' wells on the summing node). The rest of the supply path is the drawn OTA's output mirror, which needs a cascode and new layout. The band above 1 kHz is met (psrr_high).
-- The dropout row (bias within 90 % no later than 1 ms after a 100 us return ramp, after a 10 us fall and 0.1, 0.3, 1 or 3 ms at 0 V) is missed at ss_cold and listed in signoff/pending: after 0.3 and 1 ms at 0 V the bias is still under 0.7 nA 3 ms after the return, and after 0.1 and 3 ms it takes 1.29 and 1.26 ms (tt 0.30 to 0.97 ms, ff_hot 0.24 to 0.27 ms; `signoff sim signoff/julep_therm.toml dropout`). A dropout leaves drain_unit partly charged with the core nearly off, where the sense device holds start low and the kick does not fire. A live device on gate_n in series with the sense device mended every dropout run (0.04 to 0.28 ms), but its CI run failed on DC points elsewhere, so the cells are unchanged (doc/failures/bias-dropout-no-restart.md).
-- After a 100 us brown-out at ss_cold the ready timer keeps about 0.55 V, because the core restarts without a kick, so ready can rise while the bias is at about 75 % and vout enters the span some 0.07 ms before the bias settles (scratch copy of the brownout bench). No row covers it. The JEITA windows, which reuse ready, need the timer cleared on a brown-out.
+- After a brown-out or a dropout the kick fires and empties the ready timer in every run of the brownout and dropout decks, and vout enters the span after the bias has settled within 10 %, except at ff_hot, where it enters up to 0.016 ms before, with the bias at 82 to 91 % (scratch copies of the two decks that also saved the timer and vout, on this release's cells). No row covers it.
 - At ff_hot the switch tree's junctions take about 46 pA from the string, which moves vout by about 0.45 mV (0.05 C) between a trim at 27 C and a reading at 70 C. The model carries it (model bench's string_leak_pa).
 - There is no logic in this IP, so there is no logic bench, no OpenROAD flow and no logic fault.

@@ -364,6 +364,17 @@ The kickback bench resets a 2 pF sampling capacitor to vss or vdd and connects i
 
 While ready is low the monitor reads below the span, as for an open NTC. After ready, vout passes through the span and overshoots before it settles, and with a negative offset code it reads up to the untrimmed offset high for several milliseconds more, because the trim DAC's source legs take their gate bias from one LSB and that gate settles several milliseconds after ready on a 100 us power-up; so the firmware must not take the first readings after power-up as a battery temperature. A code of zero or a positive code does not show the trim's part of this. On supply ramps of 1, 10 and 100 ms from 0 V the bias settles before the ramp ends at every locked corner, and vout enters the span 0.12 to 14.7 ms after the bias settles (ramp benches at tt, ss_cold and ff_hot on this release's cells). ready needs the bias mirror's headroom, so on a slow ramp vout is released only once the supply is some 0.2 V above the mirror's gate-source voltage, about 1.4 V at tt and 1.6 V at ss_cold.
 
+### Supply dips and dropouts
+
+After the supply falls to 0 V and comes back, the bias restarts from whatever charge the dip left in it: the start-up's live device sees that the core carries no current even where the dip left the cascode node partly charged, so the kick fires and empties the ready timer, and vout is held at vss until ready rises again. In the CI run on a clean clone of 5a61d7a, at tt, ss_cold and ff_hot:
+
+| Dip | Bias within 90 % of its current, from the supply's return |
+|---|---|
+| 1 us fall, 100 us at 0 V, 1 us rise (brownout bench) | 0.29 to 0.37 ms |
+| 10 us fall, 0.1, 0.3, 1 or 3 ms at 0 V, 100 us return ramp (dropout bench), from the ramp's end | 0.04 to 0.28 ms |
+
+These are the dips that were simulated: every one falls all the way to 0 V. Dips that stop above 0 V and dips held at 0 V for more than 3 ms (other than a power-up from 0 V) were not run. After these dips vout entered the span after the bias had settled, except at ff_hot, where it entered up to 0.016 ms before, with the bias at 82 to 91 % (scratch copies of the two benches). The dips were run with every trim code at zero, so the firmware should treat the first readings after a dip as it treats those after power-up (Power-up and slow supply ramps).
+
 ### Open and shorted thermistor
 
 The sensor_fault bench powers the channel up into an open NTC, then connects it at 0 C and 60 C and shorts it, in one transient.
@@ -400,3 +411,4 @@ Run the test at the part's own supply, because a later change of supply moves th
 - Supply rejection from 1 Hz to 1 kHz is 37.4 dB at tt against the 40 dB own row, which stays pending: the OTA's output mirror in the drawn core carries the supply into the summing node.
 - The gain rises +3.8 % from 27 to 70 C at the fs process crossing, which no row holds (doc/failures/gain-drift-fs-crossing.md).
 - The ADC's sampling kickback and supply ramps slower than 100 us are not simulated.
+- Supply dips that stop above 0 V, and dips at 0 V longer than 3 ms other than a power-up, are not simulated.

@@ -30,21 +30,24 @@ The start-up recognised a dead core only by a low drain_unit, and the partly cha
 
 Attempt 3's live device, with the DC guesses below: the sense device on drain_unit (normal Vt, W = 4 um, L = 1 um) pulls start down through xsense_live, an lvt nFET of W = 1 um, L = 4 um with its gate on gate_n, a 1/20 copy of the unit. In a running core the pair can pull about 0.5 nA from start against the detector's 0.1 pA; in a core that is off or creeping after a dropout the live device passes almost nothing whatever drain_unit holds, so the detector lifts start, the kick fires and it empties the ready timer.
 
-`signoff sim` of the repaired cells at each locked corner:
+The CI run on a clean clone of 5a61d7a (the repaired cells) gave, at each locked corner:
 
-| Bench | tt | ss_cold | ff_hot |
+| Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dropout, 0.1 / 0.3 / 1 / 3 ms at 0 V (ms) | 0.24 / 0.24 / 0.23 / 0.28 | 0.26 / 0.16 / 0.04 / 0.05 | 0.25 / 0.22 / 0.25 / 0.24 |
 | brownout (ms) | 0.37 | 0.36 | 0.29 |
 | startup (ms) | 0.30 | 0.33 | 0.27 |
 | startup_held (ms) | 0.36 | 0.16 | 0.29 |
+| bias_loop_pm (deg) | 74.1 | 77.2 | 71.2 |
 
-The bias loop's phase margin at ss_cold is 77.2 degrees and gain_trim at ss_cold meets its rows (gain_trim_pins 0.019 steps).
+and the planted start-up fault still failed startup_held at every corner. gain_trim met its rows at every corner (gain_trim_pins 0.016 to 0.019 steps), and so did gain_drift and trim_drift. It missed three population rows at DC fallbacks (signoff/pending) and psrr_low.
+In scratch copies of the dropout and brownout decks that also saved the kick, the timer, ready and vout (repaired cells, all 15 runs), the kick fired and the timer fell to 0 V every time. vout entered the span (vref +- 0.275 V) after the bias had settled within 10 %, except at ff_hot, where it entered up to 0.016 ms before, with the bias at 82 to 91 % (brownout bench's dip and 1 ms at 0 V).
 
 ## DC points
 
 The start-up changes made ngspice's operating points harder, and the decks without guesses suffered most. With attempt 4's cells the gain_trim deck read gain_trim_pins 6.24 steps at tt and gain_trim_up 5.30 % at ss_cold, and the bias loop's operating point at ss_cold fell back to a transient. A scratch copy of the gain_trim deck at ss_cold with those cells needed 47,576 Newton iterations and four power-up transients over its 16 points with the 45 guesses of the time; with the gain switch tree's nets guessed too (at their ss_cold values) it needed 352 and none. The tree's nodes sit on a tap of the string at every code, so the code-zero guesses hold at every gain code. benches/nodeset.sp now guesses the tree, and the gain_trim deck and the bias loop's deck include it.
-The wide_input sweep at ss_cold falls back outside the span at most points. Under `signoff sim` with attempt 4's cells it took 27 minutes alone against 6.4 minutes on the cells before; a scratch copy that let each sweep point take 500 Newton iterations before gmin stepping took 11.6 minutes, and the deck now does so.
+The wide_input sweep at ss_cold falls back outside the span at most points. Under `signoff sim` with attempt 4's cells it took 27 minutes alone against 6.4 minutes on the cells before; a scratch copy that let each sweep point take 500 Newton iterations before gmin stepping took 11.6 minutes, and the deck now does so; on the repaired cells it took 9.7 minutes at ss_cold in the CI run of 5a61d7a.
+The population's channel decks start each die sweep (0 and 70 C) from guesses fitted at the corners' own temperatures. In that CI run tt sample 3's deck failed outright at those sweeps, and samples 4 and 17 read their first 70 C point about 13 mV high, which the die rows turned into 3.19 and 3.11 C (signoff/pending; the same samples of the cells before are other parts, see Simulation). A nested sweep that walked the temperature from 27 C in steps of at most 5 C ran sample 3's deck to its end, but in sample 17's deck it moved five of the seven points of the 0 C sweep by 1 to 14 mV from the plain sweep's, and which of the two is the circuit's own state was not settled; not kept.
 
 ## Simulation
 

@@ -20,3 +20,11 @@ Not solved. The CI run on a clean clone of 6fc45b4 (these guesses and the 3 ms f
 Scratch runs of the wide_input deck at ss_cold found the same kind of second state: from 0.40 to 0.75 V the sweep read 8 mV above a fresh operating point at each vin, with the bias's CTAT resistor string 1.3 mV lower, and only after the fallbacks had run; the transient alone and gmin stepping without source stepping both gave the fresh points. Which of the two is the circuit's own DC state, and whether the bias has a second state, was not settled.
 
 Points far from the guesses still fall back and cost several seconds each: the wide_input sweep outside the span (guard tripped below about 0.43 V, OTA limited above about 1.2 V) took about 15 minutes at ss_cold in that CI run, and the model's die sweeps at 0 and 70 C, whose guesses are fitted at the corners' own temperatures, fall back at most points. In scratch runs the op-amp's hold inverter, whose gates sit on bias_ready, changed how often Newton failed from the previous point (0 against 13 fallbacks on one 11-point sweep with its gates tied to vdd), but over four samples no wiring of it removed the fallbacks. The wide_input sweep now steps by 18 mV, under the 20 mV that its post script accepts, and runs first in the configuration.
+
+## With the start-up's live device
+
+Changing the start-up (doc/failures/bias-dropout-no-restart.md) moved which DC points fall back. Two changes cut the fallbacks that the gain trim rows had missed on:
+- The gain switch tree's nets are guessed (benches/nodeset.sp, 171 guesses). Every tree node sits on a tap of the string at every code, so the code-zero guesses hold at each gain code. A scratch copy of the gain_trim deck at ss_cold went from 47,576 Newton iterations and four power-up transients to 352 iterations and none (start-up of that time, guesses at their ss_cold values).
+- The gain_trim deck and the bias loop's deck include the guesses; before, they started every operating point from nothing.
+The CI run on a clean clone of 5a61d7a met gain_trim_down and gain_trim_pins at ss_cold (-10.04 % and 0.019 steps) and the population at ss_cold and ff_hot, and missed three population rows at tt through fallbacks in the die sweeps at 0 and 70 C, whose guesses are fitted at 27 C: sample 3's deck failed outright (gmin stepping, source stepping and the power-up transient all failed), samples 4 and 17 read the first point of the 70 C sweep about 13 mV high and sample 6 one point of the 0 C sweep about 7 mV high, each deck after one power-up transient. A nested sweep that walks the die temperature from 27 C in 5 C steps was tried on samples 3 and 17 and not kept (doc/failures/bias-dropout-no-restart.md, DC points).
+The wide_input deck lets each sweep point take 500 Newton iterations before gmin stepping (9.7 minutes at ss_cold in that run).
