@@ -40,7 +40,7 @@ The CI run on a clean clone of 5a61d7a (the repaired cells) gave, at each locked
 | startup_held (ms) | 0.36 | 0.16 | 0.29 |
 | bias_loop_pm (deg) | 74.1 | 77.2 | 71.2 |
 
-and the planted start-up fault still failed startup_held at every corner. gain_trim met its rows at every corner (gain_trim_pins 0.016 to 0.019 steps), and so did gain_drift and trim_drift. It missed three population rows at DC fallbacks (signoff/pending) and psrr_low.
+and caught the planted start-up fault (faults 3 of 3). gain_trim met its rows at every corner (gain_trim_pins 0.016 to 0.019 steps), and so did gain_drift and trim_drift. It missed three population rows at DC fallbacks (signoff/pending) and psrr_low.
 In scratch copies of the dropout and brownout decks that also saved the kick, the timer, ready and vout (repaired cells, all 15 runs), the kick fired and the timer fell to 0 V every time. vout entered the span (vref +- 0.275 V) after the bias had settled within 10 %, except at ff_hot, where it entered up to 0.016 ms before, with the bias at 82 to 91 % (brownout bench's dip and 1 ms at 0 V).
 
 ## DC points
