@@ -29,10 +29,9 @@ vsegment segment 0 1
 save v(vdd) i(v.xdut.vsense_ib) i(vsegment)
 * 3 ms after the supply is back: the row's 1 ms and the settling windows after it. Steps of at
 * most 20 us: at ff_hot, 2 and 10 us steps slowed to about 15 ns after some 2 ms at 0 V, when a
-* node of the trim block crossed 0 V, and runs had not ended after 4 to 12 minutes (earlier start-up,
-* sense device on drain_unit). Gear still shortens the steps on every edge. With 1 ms at 0 V, 2 us
-* steps gave t90 0.231 / 0.049 ms at tt / ss_cold against 0.251 / 0.157 ms with 20 us (signoff sim of
-* a copy of this deck): 20 us reads later.
+* node of the trim block crossed 0 V, and runs had not ended after 4 to 12 minutes (start-up before
+* its live device). Gear still shortens the steps on every edge. 20 us steps read t90 later than
+* 2 us steps in the two runs compared (doc/failures/bias-dropout-no-restart.md, Simulation).
 let t_stop = t_back_c + 3m
 tran 20u $&t_stop
 let ibias = i(v.xdut.vsense_ib)

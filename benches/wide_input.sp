@@ -12,9 +12,9 @@ xdut vdd 0 vin vref vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 julep_therm
 cadc vout 0 2p
 
 * Newton iterations a sweep point may take before ngspice starts that point again with gmin
-* stepping. With the start-up's sense device on gate_n (since replaced), the sweep at ss_cold took
-* 27 minutes alone with the default 50 (signoff sim) and 11.6 minutes with 500 (a scratch copy of
-* this deck). With 500 it took 9.7 minutes at ss_cold in the CI run of 5a61d7a.
+* stepping and, failing that, the power-up transient. On an earlier start-up 500 cut the sweep at
+* ss_cold from 27 to 11.6 minutes (doc/failures/bias-dropout-no-restart.md, DC points); on these
+* cells it took 9.7 minutes in the CI run of 5a61d7a, and the default 50 was not run on them.
 .option itl2=500
 
 .control

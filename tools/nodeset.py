@@ -19,11 +19,10 @@ INSTANCE = "xdut"
 # Instances whose inner nets are guessed. The OTA's are labelled in its layout, so they keep
 # their names in the extracted netlist. Without the op-amp's, a mismatch sample's DC point found
 # no Newton path from the guesses and fell back to gmin and source stepping, which took about four
-# times as long and could end in a wrong state. Without the gain switch tree's, a scratch copy of
-# the gain_trim deck at ss_cold took 47,576 Newton iterations and four power-up transients over its
-# 16 points (start-up with its sense device on gate_n, since dropped), and 352 iterations with them:
-# every tree node sits on a tap of the string whatever the code, so the code-zero guesses hold
-# within a few millivolts at every gain code.
+# times as long and could end in a wrong state. The gain switch tree's are guessed because every
+# tree node sits on a tap of the string whatever the code, so the code-zero guesses hold within a
+# few millivolts at every gain code; without them the gain_trim deck fell back to the power-up
+# transient (doc/failures/dc-fallback-held-output.md).
 CELLS = {"xbias": "jt_bias", "xota": "jt_ota", "xamp": "jt_opamp", "xfeedback": "jt_feedback"}
 
 # The range guard's flag, and the op-amp's net that the flag switches, are left to the solver, so
