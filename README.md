@@ -272,7 +272,7 @@ make check
 
 `make run` draws the OTA core (`make gds`), simulates the whole channel at typical with jt_ota extracted and the other blocks as schematics (power-up with the divider stepped, then the transfer sweep), and plots the transfer into doc/transfer_tt.png.
 `make check` runs the tests of the measurement code, the model and the tools, draws the OTA core, and runs `signoff run` whole on each configuration in signoff/ (jt_ota.toml, then julep_therm.toml).
-On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone of the gain release with an empty HOME and nothing else running. With the bias-ready timer it took 26.8 minutes on a clean clone of 6fc45b4 and failed (Open items): DC points far from the guesses fall back to gmin stepping and a power-up transient, and the wide_input sweep at ss_cold alone took about 15 minutes (doc/failures/dc-fallback-held-output.md). With the wide_input sweep at 18 mV steps and run first, .ci/run took 18.6 minutes on a clean clone of f824db6 with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending. With the dropout bench's 12 runs added, .ci/run took 28.1 minutes on a clean clone of 072b39b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending, over the 20-minute aim. With the start-up's live device, the switch tree's guesses and 500 Newton iterations a point in the wide_input sweep, .ci/run took 20.9 minutes on a clean clone of 4e8520b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending; the wide_input sweep at ss_cold, about 10 minutes of it, is the longest single run.
+On 8 cores .ci/run took 15.1 minutes and 111 CPU-minutes (user and system) on a clean clone of the gain release with an empty HOME and nothing else running. With the bias-ready timer it took 26.8 minutes on a clean clone of 6fc45b4 and failed (Open items): DC points far from the guesses fall back to gmin stepping and a power-up transient, and the wide_input sweep at ss_cold alone took about 15 minutes (doc/failures/dc-fallback-held-output.md). With the wide_input sweep at 18 mV steps and run first, .ci/run took 18.6 minutes on a clean clone of f824db6 with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending. With the dropout bench's 12 runs added, .ci/run took 28.1 minutes on a clean clone of 072b39b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending, over the 20-minute aim. With the start-up's live device, the switch tree's guesses and 500 Newton iterations a point in the wide_input sweep, .ci/run took 20.9 minutes on a clean clone of 4e8520b with an empty HOME and exited 0, with julep_therm at SIGNOFF OPEN on the rows in signoff/pending; the wide_input sweep at ss_cold (about 9.5 minutes) started 10.6 minutes in and ended the run. With wide_input's rows moved to the top of the configuration it started 2.7 minutes in, and .ci/run took 20.1 minutes on a clean clone of cc026b8 (exit 0, the same verdict), still just over the 20-minute aim; the run is then bound by the total of the mismatch samples and the supply-event benches on 8 cores.
 Each DC point restarts its operating point under signoff, which cost about 900 Newton iterations of the whole channel, and the switch tree raised that cost. The DC benches therefore start from operating-point guesses (benches/nodeset.sp, `make nodeset`, with tighter tolerances that keep vout within 1 uV of a run without them), the model's harness shares one sweep between its blocks, and the gain trim's step at every code is read on the feedback network alone (doc/failures/gain-trim-dc-point-cost.md).
 Most of the time is the mismatch samples of the population, offset and function rows.
 Outside CI, `make datasheet` runs the benches behind the datasheet's plots and draws them, `make population` runs 200 mismatch samples at tt and 50 at each extreme corner and writes doc/population.md with its histograms, `make crossings`, `make records` (`JOBS=N` sets how many corners run at once) and `make drift` write doc/crossings.md, doc/block_figures.md and doc/gain_drift.md, `make optable` writes the operating-point table of the OTA arms, and `make nodeset` writes the DC benches' guesses again after a change to julep_therm, jt_bias, jt_ota, jt_opamp or jt_feedback (a test fails until it has run).
